@@ -1,0 +1,50 @@
+kudu-lift calibration, pump settled at code 3, controller in d_cosim
+
+.include spice/lift_analog.spice
+.include benches/ctrl_cosim.spice
+.include benches/load_sink.spice
+
+* HARVESTER
+voc voc 0 {vin}
+rharvest voc pin 5k
+charvest pin 0 200p
+vpin pin vin_ip 0
+
+* CLOCKS
+vclk1 clk1_src 0 pulse(0 {vin} 0 10n 10n 490n 1u)
+rclk1 clk1_src clk1 10k
+vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
+rclk2 clk2_src clk2 10k
+vclk18 clk18_src 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+rclk18 clk18_src clk18 1k
+
+* RAIL AND REFERENCE
+vdd vdd 0 {vdd}
+vref vref_src 0 0.3
+rref vref_src vref 100
+vrst rst_src 0 pwl(0 0 3.25u 0 3.251u {vdd})
+rrst rst_src rst_n 1k
+
+* LOAD
+iref 0 load_ref 100n
+vload vout load_in 0
+xload load_in load_ref 0 load_sink
+
+* DUT
+xanalog vin_ip vout clk1 clk2 vref strobe ladder_en tap_sel2 tap_sel1 tap_sel0 seg_dis1 seg_dis0 cmp_out vdd 0 lift_analog
+xctrl clk18 rst_n cmp_out strobe ladder_en tap_sel2 tap_sel1 tap_sel0 seg_dis1 seg_dis0 code1 code0 pgood vdd 0 ctrl_cosim
+cobs1 code1 0 10f
+cobs0 code0 0 10f
+cobsp pgood 0 10f
+
+* SETTLED PUMP AT CODE 3
+.ic v(pin)={vin-3m} v(vout)={3.6*vin} v(xanalog.xpump.n1)={1.95*vin} v(xanalog.xpump.n2)={2.85*vin}
+
+.tran 2n 15u 0 10n
+
+.control
+run
+set filetype=binary
+write cal.raw time v(pin) v(vout) v(clk18) v(rst_n) v(strobe) v(pgood) v(code1) v(code0) v(vdd) v(cmp_out) v(xanalog.tap) v(xanalog.vin_sense)
+.endc
+.end

@@ -1,0 +1,83 @@
+lift_ctrl in d_cosim: four calibrations through ctrl_cosim
+
+.include ctrl_cosim.spice
+.param vdd=1.8
+.temp 27
+
+* SUPPLY
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* CLOCK, RESET AND VIN
+* Four 12 us calibrations, each released at 3.25 us into its slot.
+vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 3.25u 0 3.251u {vdd} 12u {vdd} 12.001u 0 15.25u 0 15.251u {vdd}
++ 24u {vdd} 24.001u 0 27.25u 0 27.251u {vdd} 36u {vdd} 36.001u 0 39.25u 0 39.251u {vdd})
+rrst rst_src rst_n 1k
+vvin vin 0 pwl(0 0.105 13u 0.105 13.001u 0.142 25u 0.142 25.001u 0.185 37u 0.185 37.001u 0.235)
+
+* COMPARATOR MODEL
+* Decision vin < selected tap, latched 20 ns after the strobe's rising edge.
+bdecide decide 0 v = v(vin) < 0.125*u(v(tap_sel0)-{vdd/2}) + 0.160*u(v(tap_sel1)-{vdd/2})
++ + 0.210*u(v(tap_sel2)-{vdd/2}) ? {vdd} : 0
+aread [decide strobe] [decide_d strobe_d] reader
+.model reader adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+alatch decide_d strobe_d null null latched null latch
+.model latch d_dff(clk_delay=20n set_delay=1n reset_delay=1n ic=0)
+adrive [latched] [cmp_src] driver
+.model driver dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+rcmp cmp_src cmp_out 1k
+
+* CONTROLLER AND ITS LOADS
+xctrl clk rst_n cmp_out strobe ladder_en tap_sel2 tap_sel1 tap_sel0 seg_dis1 seg_dis0 code1 code0 pgood vdd vss ctrl_cosim
+cstrobe strobe 0 5f
+cladder ladder_en 0 5f
+csel2 tap_sel2 0 5f
+csel1 tap_sel1 0 5f
+csel0 tap_sel0 0 5f
+cdis1 seg_dis1 0 5f
+cdis0 seg_dis0 0 5f
+ccode1 code1 0 5f
+ccode0 code0 0 5f
+cpgood pgood 0 5f
+
+.control
+set num_threads=1
+save vdd clk rst_n strobe pgood code1 code0 seg_dis1 seg_dis0 ladder_en tap_sel2 tap_sel1 tap_sel0 cmp_out
+tran 1n 48u 0 5n
+let half = v(vdd)/2
+
+meas tran high_105 find v(code1) at=11.5u
+meas tran low_105 find v(code0) at=11.5u
+meas tran high_142 find v(code1) at=23.5u
+meas tran low_142 find v(code0) at=23.5u
+meas tran high_185 find v(code1) at=35.5u
+meas tran low_185 find v(code0) at=35.5u
+meas tran high_235 find v(code1) at=47.5u
+meas tran low_235 find v(code0) at=47.5u
+meas tran release_105 when v(rst_n)=0.9 rise=1
+meas tran release_142 when v(rst_n)=0.9 rise=2
+meas tran release_185 when v(rst_n)=0.9 rise=3
+meas tran release_235 when v(rst_n)=0.9 rise=4
+meas tran pgood_105 when v(pgood)=0.9 rise=1
+meas tran pgood_142 when v(pgood)=0.9 rise=2
+meas tran pgood_185 when v(pgood)=0.9 rise=3
+meas tran pgood_235 when v(pgood)=0.9 rise=4
+meas tran strobe_edge when v(strobe)=0.9 rise=1
+meas tran strobe_low max v(strobe) from=9u to=12u
+meas tran dis_low_105 max v(seg_dis1) from=9u to=12u
+
+let code_105 = 2*(high_105 gt half[0]) + (low_105 gt half[0])
+let code_142 = 2*(high_142 gt half[0]) + (low_142 gt half[0])
+let code_185 = 2*(high_185 gt half[0]) + (low_185 gt half[0])
+let code_235 = 2*(high_235 gt half[0]) + (low_235 gt half[0])
+let clocks_105 = (pgood_105 - release_105)/1u
+let clocks_142 = (pgood_142 - release_142)/1u
+let clocks_185 = (pgood_185 - release_185)/1u
+let clocks_235 = (pgood_235 - release_235)/1u
+print code_105 code_142 code_185 code_235
+print clocks_105 clocks_142 clocks_185 clocks_235
+wrdata ctrl_cosim_check.dat v(clk) v(rst_n) v(strobe) v(ladder_en) v(tap_sel1) v(cmp_out) v(code1) v(code0) v(pgood)
+.endc
+.end

@@ -1,0 +1,50 @@
+kudu-lift whole circuit from a cold start
+
+.include spice/lift_analog.spice
+.include spice/lift.spice
+.include benches/load_sink.spice
+
+* HARVESTER
+voc voc 0 pwl(0 0 100n {vin})
+rharvest voc pin 5k
+charvest pin 0 200p
+vpin pin vin_ip 0
+
+* CLOCKS
+* the Vin-level clocks stand for an oscillator on the pin, so their power counts as input power
+vclk1 clk1_src 0 pulse(0 {vin} 0 10n 10n 490n 1u)
+rclk1 clk1_src clk1 10k
+vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
+rclk2 clk2_src clk2 10k
+vclk18 clk18_src 0 pulse(0 {vdd} 36u 1n 1n 499n 1u)
+rclk18 clk18_src clk18 1k
+
+* RAIL AND REFERENCE
+vdd vdd 0 {vdd}
+vref vref_src 0 0.3
+rref vref_src vref 100
+
+* Release a quarter clock after a clk18 edge, so that the clock count of this run is fixed.
+vrst rst_src 0 pwl(0 0 40.25u 0 40.251u {vdd})
+rrst rst_src rst_n 1k
+
+* LOAD
+iref 0 load_ref {iload}
+vload vout load_in 0
+xload load_in load_ref 0 load_sink
+
+* DUT
+xlift vin_ip vout clk1 clk2 clk18 rst_n vref code1 code0 pgood vdd 0 lift
+cobs1 code1 0 10f
+cobs0 code0 0 10f
+cobsp pgood 0 10f
+
+.include build/probes/lift_save.spice
+.tran 2n 250u 0 10n
+
+.control
+run
+set filetype=binary
+write lift.raw
+.endc
+.end

@@ -1,0 +1,49 @@
+kudu-lift whole circuit in steady state from preset nodes
+
+.include spice/lift_analog.spice
+.include spice/lift.spice
+.include benches/load_sink.spice
+
+* HARVESTER
+voc voc 0 {vin}
+rharvest voc pin 5k
+charvest pin 0 200p
+vpin pin vin_ip 0
+
+* CLOCKS
+vclk1 clk1_src 0 pulse(0 {vin} 0 10n 10n 490n 1u)
+rclk1 clk1_src clk1 10k
+vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
+rclk2 clk2_src clk2 10k
+vclk18 clk18_src 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+rclk18 clk18_src clk18 1k
+
+* RAIL AND REFERENCE
+vdd vdd 0 {vdd}
+vref vref_src 0 0.3
+rref vref_src vref 100
+vrst rst_src 0 pwl(0 0 3.25u 0 3.251u {vdd})
+rrst rst_src rst_n 1k
+
+* LOAD
+iref 0 load_ref {iload}
+vload vout load_in 0
+xload load_in load_ref 0 load_sink
+
+* DUT
+xlift vin_ip vout clk1 clk2 clk18 rst_n vref code1 code0 pgood vdd 0 lift
+cobs1 code1 0 10f
+cobs0 code0 0 10f
+cobsp pgood 0 10f
+
+* PRESET NEAR THE SETTLED STATE
+.ic v(pin)={vin} v(vout)={3.8*vin} v(xlift.xanalog.xpump.n1)={1.95*vin} v(xlift.xanalog.xpump.n2)={2.9*vin}
+
+.tran 2n 150u 0 10n
+
+.control
+run
+set filetype=binary
+write steady.raw time v(pin) v(vout) v(vdd) i(vpin) i(vload) i(vdd) v(clk1_src) v(clk2_src) i(vclk1) i(vclk2) v(pgood) v(code1) v(code0)
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. The last column names the test or run that covers the finding, and says where that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - F1
+     - Cold start at 200 and 250 mV with code 3. A body tied to the opposite flying node peaks at k·Vphi + I/(2f(C+Ct)), 1.07 to 1.25·Vin.
+     - high
+     - DBB wells follow the opposite flying node with a reduced swing, and nA1/pA3 wells take the lower of vin and A1 and the higher of vout and A3 (see pump_core notes).
+     - ``lift`` fwd_ratio at three corners, 200 and 250 mV (row body_bias). One-stage forced-current bench ``benches/pump_stage.sp`` (``make pump-records``).
+   * - F2
+     - ff_hot, 200 mV. The pfet_01v8_lvt threshold moves 0.3 V across corners, so Vin-driven PMOS devices that conduct at ss_cold leak several µA at ff_hot.
+     - high
+     - Device data per corner in the design notes. The corner remedies (super cut-off driver gates, corner trim at wake) are not built in this first cut.
+     - ``benches/devices.sp`` (``make devices-records``), driver and pump block benches at three corners, and the pce, vce and function rows at ff_hot.
+   * - F3
+     - Calibration at 142, 185 and 235 mV. Kickback on the high-impedance tap reads as "tap above vin".
+     - high
+     - sense_rc on inm matches the tap's Thevenin resistance and capacitance, so kickback is common mode.
+     - ``offset`` with both real source impedances (row comparator_offset), ``benches/comparator_kick.sp``, and the cal_code rows.
+   * - F4
+     - pce at ff_hot after pgood. Liberty puts an eight-flop controller at 40 to 90 nW.
+     - medium
+     - Fewest flops, and the clock is stopped after pgood. The kit's SPICE gives 3.85 nW at ff_hot for the 35-cell netlist, so no header was placed.
+     - ``lift`` p_rail_nw at every corner, ``benches/ctrl_gates.sp`` at three corners.
+   * - F5
+     - First wake with vdd at 0 V. Active-high enables give one unit and floating segment gates.
+     - medium
+     - Disable lines (0 V enables), and steering driven from pump nodes so that no gate floats with vdd at 0 V.
+     - Dead-rail record (vdd held at 0 V until vout settles, at 105 and 200 mV, ss_cold and ff_hot). Not built yet.
+   * - F6
+     - Calibration at 142 mV with the pump starting cold pulls the pin under the 125 mV tap.
+     - medium
+     - Wake order rail, settled pump, clk18, rst_n. The cal bench presets the pump at code 3.
+     - ``cal`` prints the pin at each strobe. The record at 142 mV with the pump cold is not built yet.
+   * - F7
+     - rst_n released on a clk18 edge skips a comparison or enters an unused state.
+     - medium
+     - Two-flop reset synchroniser, unused states decode to reset, clk18 runs before release.
+     - ``ctrl`` bench sweeps the release ±2 ns around a clk18 edge (rows ctrl_bench, ctrl_reset).
+   * - F8
+     - Cold start at ss_cold. Wells tied to vout are forward-biased while vout lags.
+     - medium
+     - Each deep n-well and the n-wells of pA3 and pB3 are held by a maximum selector across their stage's nodes and vout.
+     - ``lift`` well_fwd_ratio from t = 0 at every corner.
+   * - F9
+     - A harvester with 20 pF of output capacitance dips by 27 mV at each bottom-plate edge.
+     - medium
+     - The harvester model is Voc behind 5 kΩ with 200 pF, stated in the datasheet as the source the IP needs.
+     - ``lift`` prints the lowest pin voltage of the power window (vpin_min_v).
+   * - F10
+     - GBB switches never turn off fully, 26 nW of reverse current with DBB-sized units.
+     - low
+     - The GBB units are sized apart from the DBB units.
+     - Reverse against forward charge per cycle through nA1 and pA3 in ``benches/pump_block.sp``.
+   * - F11
+     - The MIM model has no bottom-plate parasitic, so schematic PCE leaves out about 20 nW.
+     - low
+     - Each schematic bottom plate carries its estimated metal3-to-substrate capacitance.
+     - Schematic against extracted PCE once the core is drawn. Not built yet.
+   * - F12
+     - The model's (N+1)·k·Vin differs from the pump's (1+N·k)·Vin by about 1% of Vout.
+     - low
+     - The model will state which k it uses.
+     - model_vout at every corner. The model is not built yet.
+   * - R1
+     - Harvester falls from 250 to 100 mV with a 1 µs time constant. Capacitively coupled p-wells lag their falling DC terminal by up to 2·Vin.
+     - high
+     - The NMOS body drive follows a falling DC terminal (see pump_core notes).
+     - ``benches/pump_fall.sp`` (``make pump-records``). Not yet a row of the project's own configuration.
+   * - R2
+     - The budget uses Ct = 0.3 pF where the plan estimates 0.4 to 0.8 pF. At 0.8 pF, PCE is 23% at tt.
+     - medium
+     - Ct per flying node is stated in the pump_core notes, and the kit's well-junction diodes are in the schematic.
+     - pce row at every corner, on the schematic with well diodes.

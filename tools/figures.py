@@ -1,0 +1,398 @@
+"""Figures of the whole-circuit benches, taken from the raw file and the deck that ngspice ran."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Real vectors of the first plot of an ngspice raw file, binary or ascii, by lower-case name."""
+    data = Path(path).read_bytes()
+    head_end = data.find(b"Binary:\n")
+    ascii_end = data.find(b"Values:\n")
+    end = head_end if head_end >= 0 else ascii_end
+    if end < 0:
+        raise MeasureError(f"{path}: no Binary: or Values: section")
+    header = data[:end].decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            words = line.split()
+            if len(words) >= 3 and words[0].isdigit():
+                names.append(words[1].lower())
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: header lacks the variable or point count") from error
+    if "complex" in fields.get("flags", "").lower():
+        raise MeasureError(f"{path}: complex data is not a transient")
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
+    if head_end >= 0:
+        body = data[head_end + len(b"Binary:\n"):]
+        if len(body) < 8 * count * points:
+            raise MeasureError(f"{path}: {points} points announced, the file is cut short")
+        values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    else:
+        numbers = data[ascii_end + len(b"Values:\n"):].decode("latin-1").split()
+        try:
+            flat = [float(word) for index, word in enumerate(numbers) if index % (count + 1) != 0]
+        except ValueError as error:
+            raise MeasureError(f"{path}: a value is not a number") from error
+        if len(flat) < count * points:
+            raise MeasureError(f"{path}: {points} points announced, the file is cut short")
+        values = np.array(flat[:count * points]).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: a value is not finite")
+    vectors = {}
+    for index, name in enumerate(names):
+        bare = re.sub(r"^v\((.*)\)$", r"\1", name)
+        if bare.endswith("#branch"):
+            bare = f"i({bare[:-len('#branch')]})"
+        vectors[bare] = values[:, index]
+    if "time" not in vectors or np.any(np.diff(vectors["time"]) < 0):
+        raise MeasureError(f"{path}: no rising time axis")
+    return vectors
+
+
+class Waves:
+    """Vectors of one run, with the ground node as zero."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+        self.time = vectors["time"]
+
+    def __getitem__(self, name):
+        name = name.lower()
+        if name in ("0", "gnd"):
+            return np.zeros_like(self.time)
+        if name not in self.vectors:
+            raise MeasureError(f"the run saved no vector {name}")
+        return self.vectors[name]
+
+
+# SIGNAL MEASURES
+
+def average(time, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule on the simulator's own points."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start))
+
+
+def crossings(time, values, level, rising=True):
+    """Interpolated times at which values cross level in the given direction."""
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def settling_time(time, values, final, share=0.9, start=0.0):
+    """First time after start at which values reach share of final (rising output)."""
+    if final <= 0:
+        raise MeasureError("the final value is not positive, so the output never rose")
+    after = time >= start
+    times = crossings(time[after], values[after], share * final)
+    if values[after][0] >= share * final:
+        raise MeasureError("the output starts above the settling level")
+    if len(times) == 0:
+        raise MeasureError(f"the output never reached {share:.0%} of its final value")
+    return float(times[0]) - start
+
+
+def edges_between(time, values, level, start, stop):
+    """Rising crossings of level in (start, stop]."""
+    times = crossings(time, values, level)
+    return int(np.sum((times > start) & (times <= stop)))
+
+
+# NETLIST
+
+KIND = {"nfet": "nmos", "pfet": "pmos"}
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    return lines
+
+
+def parse_netlist(text):
+    """Subcircuits as {name: (ports, [(instance, nets, cell)])} and the top-level instances."""
+    subckts = {}
+    top = []
+    current = None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+            continue
+        if words[0] == ".ends":
+            if current is None:
+                raise MeasureError("an .ends with no .subckt")
+            subckts[current[0]] = (current[1], current[2])
+            current = None
+            continue
+        if words[0].startswith(("x", "d")):
+            plain = [word for word in words[1:] if "=" not in word]
+            if not plain:
+                raise MeasureError(f"instance {words[0]} names no cell")
+            if words[0].startswith("d"):
+                entry = (words[0], plain[:2], "diode:" + plain[2] if len(plain) > 2 else "diode:")
+            else:
+                entry = (words[0], plain[:-1], plain[-1])
+            (current[2] if current else top).append(entry)
+    if current is not None:
+        raise MeasureError(f"subcircuit {current[0]} has no .ends")
+    return subckts, top
+
+
+def flat_devices(text, within):
+    """Kit MOSFETs and well diodes below instances of the cells named in within, with flat net names."""
+    subckts, top = parse_netlist(text)
+    found = []
+
+    def walk(instances, prefix, nets_of, inside):
+        for name, nets, cell in instances:
+            flat = [nets_of(net) for net in nets]
+            if cell in subckts:
+                ports, body = subckts[cell]
+                if len(ports) != len(flat):
+                    raise MeasureError(f"{prefix}{name} gives {len(flat)} nets to {cell}, which has {len(ports)} ports")
+                mapping = dict(zip(ports, flat))
+                path = f"{prefix}{name}."
+                walk(body, path, lambda net, m=mapping, p=path: m.get(net, "0" if net in ("0", "gnd") else p + net),
+                     inside or cell in within)
+            elif inside:
+                kind = next((KIND[key] for key in KIND if re.search(rf"__{key}_", cell)), None)
+                if kind and len(flat) == 4:
+                    found.append((prefix + name, kind, flat))
+                elif ("diode" in cell) and len(flat) == 2:
+                    found.append((prefix + name, "diode", flat))
+
+    walk(top, "", lambda net: net, False)
+    return found
+
+
+def forward_bias(waves, devices):
+    """Peak source or drain junction forward bias of the MOSFETs, and peak well-junction forward bias."""
+    junction = (0.0, "none")
+    well = (0.0, "none")
+    pmos_wells = set()
+    for name, kind, (drain, _gate, source, body) in ((n, k, nets) for n, k, nets in devices if k != "diode"):
+        for terminal in (drain, source):
+            bias = waves[body] - waves[terminal] if kind == "nmos" else waves[terminal] - waves[body]
+            peak = float(np.max(bias))
+            if peak > junction[0]:
+                junction = (peak, f"{name} {terminal}")
+        if kind == "pmos":
+            pmos_wells.add(body)
+    for name, kind, (anode, cathode) in ((n, k, nets) for n, k, nets in devices if k == "diode"):
+        peak = float(np.max(waves[anode] - waves[cathode]))
+        if peak > well[0]:
+            well = (peak, name)
+    for body in sorted(pmos_wells):
+        peak = float(np.max(-waves[body]))
+        if peak > well[0]:
+            well = (peak, f"substrate to {body}")
+    if not any(kind != "diode" for _, kind, _ in devices):
+        raise MeasureError("no pump or driver MOSFET was found in the netlist")
+    return junction, well
+
+
+# BENCH FIGURES
+
+def deck_text(folder):
+    """The deck as run, with the cells that the sign-off command supplied."""
+    folder = Path(folder)
+    text = (folder / "run.sp").read_text()
+    for match in re.finditer(r"^\.include\s+\"?([^\s\"]+)\"?", text, re.M | re.I):
+        path = Path(match[1]) if Path(match[1]).is_absolute() else folder / match[1]
+        if path.suffix == ".spice" and path.parent == folder:
+            text += "\n" + path.read_text()
+    return text
+
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def power_figures(waves, start, stop, vdd_nodes):
+    """Output power, and the input power from the pin, the two clock sources and the rail."""
+    t = waves.time
+    p_out = average(t, waves["vout"] * waves["i(vload)"], start, stop)
+    p_pin = average(t, waves["pin"] * waves["i(vpin)"], start, stop)
+    p_clk = sum(average(t, -waves[f"clk{k}_src"] * waves[f"i(vclk{k})"], start, stop) for k in (1, 2))
+    p_rail = average(t, -waves[vdd_nodes[0]] * waves[vdd_nodes[1]], start, stop)
+    return p_out, p_pin, p_clk, p_rail
+
+
+def lift_figures(waves, text, window=(200e-6, 250e-6)):
+    start, stop = window
+    t = waves.time
+    vdd = float(np.max(waves["vdd"]))
+    vpin = average(t, waves["pin"], start, stop)
+    vout = average(t, waves["vout"], start, stop)
+    p_out, p_pin, p_clk, p_rail = power_figures(waves, start, stop, ("vdd", "i(vdd)"))
+    if p_pin <= 0 or p_out < 0:
+        raise MeasureError(f"pin power {p_pin:g} W and output power {p_out:g} W make no efficiency")
+    pgood_rise = crossings(t, waves["pgood"], vdd / 2)
+    if len(pgood_rise) == 0 or pgood_rise[0] > start:
+        raise MeasureError("pgood did not rise before the power window")
+    junction, well = forward_bias(waves, flat_devices(text, ("pump_core", "phase_driver")))
+    in_window = (t >= start) & (t <= stop)
+    code = 2 * int(waves["code1"][-1] > vdd / 2) + int(waves["code0"][-1] > vdd / 2)
+    where = {"fwd_at": junction[1], "well_fwd_at": well[1]}
+    figures = {
+        "vce_pct": 100 * vout / (4 * vpin),
+        "pce_pct": 100 * p_out / (p_pin + p_clk + p_rail),
+        "fwd_ratio": junction[0] / vpin,
+        "well_fwd_ratio": well[0] / vpin,
+        "p_rail_nw": 1e9 * p_rail,
+        "code": code,
+        "vout_v": vout,
+        "vpin_v": vpin,
+        "vpin_min_v": float(np.min(waves["pin"][in_window])),
+        "p_in_nw": 1e9 * (p_pin + p_clk + p_rail),
+        "p_out_nw": 1e9 * p_out,
+        "pgood_us": 1e6 * float(pgood_rise[0]),
+    }
+    # A pump that never settles still reports its other figures, and the settle row then has no figure.
+    try:
+        figures["t90_us"] = 1e6 * settling_time(t, waves["vout"], vout)
+    except MeasureError as error:
+        where["t90"] = str(error)
+    return figures, where
+
+
+def cal_figures(waves, release_level=None):
+    t = waves.time
+    vdd = float(np.max(waves["vdd"]))
+    level = release_level or vdd / 2
+    release = crossings(t, waves["rst_n"], level)
+    pgood = crossings(t, waves["pgood"], level)
+    if len(release) == 0:
+        raise MeasureError("rst_n was never released")
+    pgood = pgood[pgood > release[0]]
+    if len(pgood) == 0:
+        raise MeasureError("pgood never rose after reset release")
+    clocks = edges_between(t, waves["clk18"], level, release[0], pgood[0])
+    code = 2 * int(waves["code1"][-1] > level) + int(waves["code0"][-1] > level)
+    figures = {"code": code, "clocks": clocks}
+    strobes = crossings(t, waves["strobe"], level)
+    strobes = strobes[(strobes > release[0]) & (strobes < pgood[0])]
+    for index, moment in enumerate(strobes, 1):
+        figures[f"vpin_strobe{index}_mv"] = 1e3 * float(np.interp(moment, t, waves["pin"]))
+    figures["strobes"] = len(strobes)
+    return figures, {}
+
+
+def steady_figures(waves, window):
+    start, stop = window
+    t = waves.time
+    vpin = average(t, waves["pin"], start, stop)
+    vout = average(t, waves["vout"], start, stop)
+    p_out, p_pin, p_clk, p_rail = power_figures(waves, start, stop, ("vdd", "i(vdd)"))
+    if p_pin <= 0 or p_out < 0:
+        raise MeasureError(f"pin power {p_pin:g} W and output power {p_out:g} W make no efficiency")
+    return {
+        "vce_pct": 100 * vout / (4 * vpin),
+        "pce_pct": 100 * p_out / (p_pin + p_clk + p_rail),
+        "vout_v": vout,
+        "p_rail_nw": 1e9 * p_rail,
+    }, {}
+
+
+def included_text(deck, cells=()):
+    """A deck with the text of every file it includes and of the cells given, paths from the repository root."""
+    text = Path(deck).read_text()
+    parts = [text] + [Path(cell).read_text() for cell in cells]
+    for match in re.finditer(r"^\.include\s+\"?([^\s\"]+)\"?", text, re.M | re.I):
+        if not match[1].startswith("build/"):
+            parts.append(Path(match[1]).read_text())
+    return "\n".join(parts)
+
+
+def save_lines(deck, cells, top_nets, currents):
+    """.save lines for the nets of every pump and driver junction, and the bench's own nets."""
+    nets = set(top_nets)
+    for _name, kind, flat in flat_devices(included_text(deck, cells), ("pump_core", "phase_driver")):
+        nets.update(flat if kind == "diode" else (flat[0], flat[2], flat[3]))
+    nets.discard("0")
+    words = [f"v({net})" for net in sorted(nets)] + [f"i({source})" for source in currents]
+    return [".save " + " ".join(words[index:index + 8]) for index in range(0, len(words), 8)]
+
+
+LIFT_NETS = ("pin", "vout", "vdd", "clk1_src", "clk2_src", "clk18", "rst_n", "pgood", "code1", "code0")
+LIFT_CURRENTS = ("vpin", "vload", "vclk1", "vclk2", "vdd")
+
+
+def main(argv):
+    if len(argv) >= 3 and argv[1] == "probes":
+        try:
+            print("\n".join(save_lines(argv[2], argv[3:], LIFT_NETS, LIFT_CURRENTS)))
+        except (MeasureError, OSError) as error:
+            print(f"error: probes: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 2 or argv[1] not in ("lift", "cal", "steady"):
+        print("usage: python3 -m tools.figures lift|cal|steady", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        waves = Waves(read_raw(folder / f"{bench}.raw"))
+        if bench == "lift":
+            figures, where = lift_figures(waves, deck_text(folder))
+        elif bench == "cal":
+            figures, where = cal_figures(waves)
+        else:
+            figures, where = steady_figures(waves, (100e-6, 150e-6))
+    except (MeasureError, OSError) as error:
+        print(f"error: {bench} figures: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in where.items():
+        print(f"# {name}: {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
