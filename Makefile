@@ -38,7 +38,7 @@ signoff: build
 	exit $$status
 
 # RECORDS OUTSIDE CI
-records: devices-records comparator-records
+records: devices-records comparator-records pump-records
 
 devices-records:
 	@mkdir -p build/records

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. The last column names the test or run that covers the finding, and says where that is not built yet.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. R3 records the departures of the first cut from the plan, which have not been through a review. The last column names the test or run that covers the finding, and says where that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F1
      - Cold start at 200 and 250 mV with code 3. A body tied to the opposite flying node peaks at k·Vphi + I/(2f(C+Ct)), 1.07 to 1.25·Vin.
      - high
-     - DBB wells follow the opposite flying node with a reduced swing, and nA1/pA3 wells take the lower of vin and A1 and the higher of vout and A3 (see pump_core notes).
-     - ``lift`` fwd_ratio at three corners, 200 and 250 mV (row body_bias). One-stage forced-current bench ``benches/pump_stage.sp`` (``make pump-records``).
+     - DBB wells are coupled from the opposite flying node by 100 fF (kb measured 0.17 to 0.54) and reset once a cycle to their DC terminal. nA1/nB1 take the lower of vin and their flying node, pA3/pB3 the higher of vout and theirs.
+     - ``lift`` fwd_ratio at three corners, 200 and 250 mV (row body_bias, met at tt, missed at ss_cold). ``benches/pump_stage.sp`` (``make pump-records``) misses the 5 mV agreement with the formula, because the refill drop through the switch is not in it.
    * - F2
      - ff_hot, 200 mV. The pfet_01v8_lvt threshold moves 0.3 V across corners, so Vin-driven PMOS devices that conduct at ss_cold leak several µA at ff_hot.
      - high
-     - Device data per corner in the design notes. The corner remedies (super cut-off driver gates, corner trim at wake) are not built in this first cut.
-     - ``benches/devices.sp`` (``make devices-records``), driver and pump block benches at three corners, and the pce, vce and function rows at ff_hot.
+     - Device data per corner in the design notes. The corner remedies (super cut-off driver gates, corner trim at wake) are not built in this first cut, and the records confirm the finding: no full phi swing at ss_cold, 0.8 µW of driver leakage at ff_hot.
+     - ``benches/devices.sp`` (``make devices-records``), ``benches/driver.sp`` and ``benches/pump_block.sp`` at three corners (``make pump-records``), and the pce, vce and function rows at ss_cold and ff_hot (missed, pending).
    * - F3
      - Calibration at 142, 185 and 235 mV. Kickback on the high-impedance tap reads as "tap above vin".
      - high
@@ -30,7 +30,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F4
      - pce at ff_hot after pgood. Liberty puts an eight-flop controller at 40 to 90 nW.
      - medium
-     - Fewest flops, and the clock is stopped after pgood. The kit's SPICE gives 3.85 nW at ff_hot for the 35-cell netlist, so no header was placed.
+     - Eight flops, and the clock is stopped after pgood by an AND gate on a falling-edge flop. The kit's SPICE gives 3.85 nW at ff_hot for the 35-cell netlist, against 482 nW from the Liberty tables at ff_100C_1v95, so no header was placed.
      - ``lift`` p_rail_nw at every corner, ``benches/ctrl_gates.sp`` at three corners.
    * - F5
      - First wake with vdd at 0 V. Active-high enables give one unit and floating segment gates.
@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - GBB switches never turn off fully, 26 nW of reverse current with DBB-sized units.
      - low
      - The GBB units are sized apart from the DBB units.
-     - Reverse against forward charge per cycle through nA1 and pA3 in ``benches/pump_block.sp``.
+     - Reverse against forward charge per cycle through nA1 and pA3 in ``benches/pump_block.sp``: 7.6% and 12.5% at tt and 200 mV. The 105 mV case has no figure, because the pump does not start there.
    * - F11
      - The MIM model has no bottom-plate parasitic, so schematic PCE leaves out about 20 nW.
      - low
@@ -75,10 +75,15 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R1
      - Harvester falls from 250 to 100 mV with a 1 µs time constant. Capacitively coupled p-wells lag their falling DC terminal by up to 2·Vin.
      - high
-     - The NMOS body drive follows a falling DC terminal (see pump_core notes).
-     - ``benches/pump_fall.sp`` (``make pump-records``). Not yet a row of the project's own configuration.
+     - Each DBB p-well is reset once a cycle to its DC terminal, so it follows a falling DC terminal within 40 mV by 5 µs after the fall.
+     - ``benches/pump_fall.sp`` (``make pump-records``). The switch p-wells reach 0.50·Vin at tt and 1.38·Vin at ff_hot, and the stage-3 boost clamps reach 1.50·Vin at tt. Still open, and not yet a row of the project's own configuration.
    * - R2
      - The budget uses Ct = 0.3 pF where the plan estimates 0.4 to 0.8 pF. At 0.8 pF, PCE is 23% at tt.
      - medium
-     - Ct per flying node is stated in the pump_core notes, and the kit's well-junction diodes are in the schematic.
-     - pce row at every corner, on the schematic with well diodes.
+     - The kit's well-junction parameters are in the schematic (local models without the kit's series resistance). Ct per flying node is estimated at 0.45 pF, above the 0.4 pF limit, and not yet reduced.
+     - pce row at every corner, on the schematic with well diodes (19.3% at tt, pending).
+   * - R3
+     - The first cut departs from the switch table: nA2/nB2 gated from stage 3, nA3/nB3 from boost nodes g4a/g4b, pA3/pB3 from b3/a3, native charging switches in the substrate, and drivers that invert the opposite clock with a native pull-down.
+     - high
+     - None yet. These changes need the plan's review, and the native devices break the rule that every NMOS sits in deep n-well.
+     - Listed in ``signoff/pending``.

@@ -207,9 +207,25 @@ def test_lift_figures_known_answers():
     assert result["fwd_ratio"] == pytest.approx(0.1 / 0.2, rel=1e-6)
 
 
-def test_lift_without_pgood_fails():
+def test_lift_without_pgood_has_no_power_figures():
     waves = lift_waves()
     waves.vectors["pgood"] = np.zeros_like(waves.time)
+    result, where = figures.lift_figures(waves, NETLIST)
+    assert "pce_pct" not in result and "p_rail_nw" not in result
+    assert result["vce_pct"] == pytest.approx(80.0, rel=1e-3)
+    assert "pgood" in where
+
+
+def test_lift_pgood_after_window_start_is_not_calibrated():
+    waves = lift_waves()
+    waves.vectors["pgood"] = np.where(waves.time > 210e-6, 1.8, 0.0)
+    result, _ = figures.lift_figures(waves, NETLIST)
+    assert "pce_pct" not in result
+
+
+def test_lift_missing_pump_vector_fails():
+    waves = lift_waves()
+    del waves.vectors["pw"]
     with pytest.raises(MeasureError):
         figures.lift_figures(waves, NETLIST)
 

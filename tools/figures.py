@@ -273,8 +273,7 @@ def lift_figures(waves, text, window=(200e-6, 250e-6)):
     if p_pin <= 0 or p_out < 0:
         raise MeasureError(f"pin power {p_pin:g} W and output power {p_out:g} W make no efficiency")
     pgood_rise = crossings(t, waves["pgood"], vdd / 2)
-    if len(pgood_rise) == 0 or pgood_rise[0] > start:
-        raise MeasureError("pgood did not rise before the power window")
+    calibrated = len(pgood_rise) > 0 and pgood_rise[0] <= start
     junction, well = forward_bias(waves, flat_devices(text, ("pump_core", "phase_driver")))
     in_window = (t >= start) & (t <= stop)
     code = 2 * int(waves["code1"][-1] > vdd / 2) + int(waves["code0"][-1] > vdd / 2)
@@ -291,8 +290,14 @@ def lift_figures(waves, text, window=(200e-6, 250e-6)):
         "vpin_min_v": float(np.min(waves["pin"][in_window])),
         "p_in_nw": 1e9 * (p_pin + p_clk + p_rail),
         "p_out_nw": 1e9 * p_out,
-        "pgood_us": 1e6 * float(pgood_rise[0]),
     }
+    # The rail draw and PCE count the rail after pgood, so a run that never calibrated has neither.
+    if calibrated:
+        figures["pgood_us"] = 1e6 * float(pgood_rise[0])
+    else:
+        for name in ("pce_pct", "p_rail_nw", "p_in_nw"):
+            del figures[name]
+        where["pgood"] = "pgood did not rise before the power window"
     # A pump that never settles still reports its other figures, and the settle row then has no figure.
     try:
         figures["t90_us"] = 1e6 * settling_time(t, waves["vout"], vout)

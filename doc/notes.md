@@ -1,5 +1,192 @@
 # kudu-lift design notes
 
+RESULTS_SECTION
+
+## Pump core
+
+pump_core is the three-stage cross-coupled pump of the plan, with 10 pF flying caps (four 2.5 pF cap_mim_m3_1 units each) and the 20 pF output cap (eight units). Stage k has flying nodes a_k and b_k between the DC nodes vin, n1, n2 and vout. The a caps are driven by phi1 and the b caps by phi2. Each switch position has an always-on unit, a one-unit segment (seg_dis0) and a two-unit segment (seg_dis1). A segment gate is fed through a PMOS pass gated by its seg_dis line and clamped off by an NMOS, so 0 V on seg_dis (also a dead rail) enables it, and no gate floats.
+
+The switch table departs from the plan in four places. Each is an architecture change that has not been through the plan's review yet.
+
+| Device | Plan | As built | Reason |
+|---|---|---|---|
+| nA2, nB2 | gate b2 (a2), DBB | gate b3 (a3), GBB, well DBB from b2 (a2) | at Vgs = Vin an LVT switch needs about 1000 um for 100 nA |
+| nA3, nB3 | gate b3 (a3), DBB | gate g4b (g4a), boosted, well DBB from b3 (a3) | no pump node lies 2·Vin above n2. g4a and g4b are coupled from phi1 and phi2 by 0.8 pF and clamped to dnw3 |
+| pA3, pB3 | gate b2 (a2), GBB | gate b3 (a3), well the higher of vout and a3 | a PMOS at Vsg = Vin when off conducts 23 nA/um, so the GBB unit would leak 10% of the load at minimum width |
+| charging switches | LVT NMOS only | a native nfet_05v0_nvt (2/0.9 um) in parallel with each charging NMOS, gate on the opposite flying node, in the substrate | the LVT units alone could not start the pump (see the design failures) |
+
+A start-up diode (a diode-connected pfet_01v8_lvt, 40/0.35 um) from each lower DC node to its flying node refills a flying node that sits below its DC node at a cold start. In steady state its Vsg is zero or negative in both phases.
+
+Every LVT NMOS sits in a p-well over a deep n-well. Each deep n-well is held by a maximum selector over its stage's flying nodes and its lower DC node (vin, n1, n2, and vout for dnw3). The lower DC node had to be added, because without it dnw1 sat below vin at a cold start and the p-well junctions conducted. The six native switches sit in the substrate, so the specification's rule that every NMOS sits in deep n-well is not met by them. This stands in the pending list.
+
+Each DBB well is coupled from its opposite flying node by 100 fF and reset once a cycle to its DC terminal by a small clamp. nA1 and nB1 take the lower of vin and their flying node, and pA3 and pB3 the higher of vout and theirs.
+
+| Part | W/L (um) | Code 3 total |
+|---|---|---|
+| charging NMOS, LVT (all stages) | 25/0.15 unit | 100 um |
+| charging NMOS, native | 2/0.9 | one device |
+| delivering PMOS (all stages) | 12/0.35 unit | 48 um |
+| start-up diode | 40/0.35 | one device |
+| steering pass PMOS, clamp NMOS | 1/0.35, 0.42/0.15 | per segment |
+| DBB coupling cap | 7 x 7 cap_mim_m3_1 (100 fF) | |
+| stage-3 boost caps | 20 x 20 cap_mim_m3_1 (0.8 pF) | |
+
+The top-plate parasitic of a flying node was estimated from the device sizes at about 0.45 pF (gates of the switches it drives, its own junctions, the steering passes and its DBB coupling cap in series with a well). That is above the 0.4 pF that the second review of the plan allows, and it is one reason for the PCE miss below.
+
+The well junctions (a pw2dn for each p-well to its deep n-well, a ps2dn for each deep n-well and a pd2nw for each DBB n-well to the substrate) use local diode models with the kit's junction and corner parameters but without the kit's series resistance. The kit's value comes out near 9 pOhm with areas in um^2, and ngspice then reads spurious microamps at the operating point and stops with "timestep too small" as soon as a well conducts. Their capacitance matches the kit's subcircuits (53 fF for 100 um^2 and 40 um of pw2dn).
+
+## Phase driver
+
+Each phase driver is one CMOS inverter on vin: a pfet_01v8_lvt of 600/0.35 um and a native nfet_05v0_nvt of 16/0.9 um. It takes the opposite clock phase, so phi1's driver inverts clk2 and phi2's inverts clk1, and no weak first stage is needed. The 10 kOhm clock source charges the 600 um gate faster than any on-chip PMOS at Vsg = Vin could.
+
+Driver size against a cold start at tt (200 mV, 100 nA, 250 us), with the core at three times its present unit widths and without the native switches. These came from scratch decks that are not kept in the project:
+
+| PMOS / native NMOS (um) | vout at 250 us (V) |
+|---|---|
+| 300 / 4 | 0.302 (core at 6 times the unit widths) |
+| 600 / 4 | 0.362 |
+| 600 / 8 | 0.404 |
+| 600 / 16 | 0.414 |
+| 600 / 32 | 0.405 |
+| 1200 / 16 | 0.437 |
+| ideal 500 Ohm drives | 0.590 |
+
+We kept 600 / 16. The clock power grows with the PMOS gate (23 nW for both drivers at 600 um), and doubling it gave 6% more output.
+
+The driver's PMOS is the F2 case in full. At ff_hot its 600 um leaks 22 nA/um at Vsg = 0, about 13 µA from the pin, and the pin sags by tens of millivolts. The plan's remedy, super cut-off gate levels from a boosted node or a corner trim that thins the driver on fast, hot silicon, is not built in this first cut.
+
+### Design failures
+
+- **The first cut did not pump.** From a cold start at 200 mV and 100 nA with code 3, vout stayed near 14 mV. The charging switches were LVT NMOS only, and at Vgs = Vin they pass 0.14 nA/um. With ideal 500 Ohm phase drives the same core reached 0.28 V after 100 us. A native nfet_05v0_nvt of 2/0.9 um was added beside each charging NMOS. It passes 1.3 uA/um at Vgs = Vin, and with it the core reaches 0.63 V at 250 us with the real drivers (a scratch run at tt).
+- **The bootstrapped driver could not pull down.** The first driver had an LVT NMOS whose gate was coupled from clk and restored to vin. With the fixed ports there is no level above vin or below ground to restore from, so phi swung only 44 to 197 mV at tt. The driver is now one inverter with a native pull-down, and it takes the opposite clock phase, so no first inverter is needed.
+- **The start-up PMOS did not conduct at a cold start.** It was gated by the same-phase node of the next stage, which at a cold start sits at the same DC level as the flying node, so its Vsg stayed near zero. With ideal drives a1 swung from 74 to 259 mV around a 200 mV vin after 100 us. The device is now diode-connected from the lower DC node to the flying node.
+- **Wider LVT switches did not help.** Six times the unit widths with ideal drives gave 0.58 V at 100 nA, but only 0.64 V at 1 nA, so the loss was not conduction. The PMOS off current at Vsg = 0 (0.19 nA/um at tt) grows with width and flows back through every delivering switch. The units were kept at the first sizes.
+- **Deep n-wells below vin at a cold start.** The first selectors took only the flying nodes, and dnw1 sat below vin, so the p-well junctions conducted. The selectors now include the stage's lower DC node.
+- **Stage 3 held off by its boost reference.** With g4a and g4b referenced to vout, they sat below n2 at a cold start, and vout never rose. They are referenced to dnw3.
+- **Kit well diodes stopped the transient.** See the well junctions above.
+- **The whole-circuit raw file was 537 MB.** The lift bench saved every node, the controller's cells included. It now saves only the nets of the pump and driver junctions and the bench's own nets, listed by `make probes` from the netlists (18 MB).
+
+## Pump and driver records
+These records characterise pump_core and phase_driver as built, one bench at one corner at a time, outside CI. Every figure below is from the schematic (estimated wire loads and 0.85% bottom-plate parasitics, junction areas on every device). `make pump-records` remakes all of them and keeps the printed output of each run in `build/records/NAME_CORNER.txt`, with the run folders under `build/records/run/`. Each run is `signoff sim signoff/lift.toml BENCH --corner CORNER -j 1 --out build/records/run/NAME_CORNER`, with the overrides given in the tables.
+
+The benches share one set of sources. The harvester is Voc behind 5 kOhm with 200 pF at the pin, the clocks are 0 to Vin pulses at 1 MHz with 10 ns edges through 10 kOhm, the width code comes through 1 kOhm, and the load is load_sink mirrored from an ideal reference current.
+
+### Phase driver
+
+One phase_driver drives three 10 pF caps (four cap_mim_m3_1 units each) with their bottom-plate parasitic, 30 fF of wire, and 0.4 pF on each top plate with 1 GOhm to ground. Vin is 200 mV. Crowbar is the smaller of the two channel currents within 100 ns of a clock edge, and off leakage is the same current elsewhere. The channel currents are the id vectors of the kit devices.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phi_rise_ns (10 to 90%) | 36.2 | 390 | 10.5 |
+| phi_fall_ns (10 to 90%) | 23.2 | 40.1 | 17.9 |
+| phi_low_mv | 0.3 | -1.6 | 18.6 |
+| phi_high_mv | 197.0 | 66.5 | 179.3 |
+| vin_current_na | 484 | 122 | 4889 |
+| vin power (nW) | 95.6 | 24.4 | 858 |
+| clock_power_nw | 13.3 | 12.9 | 18.5 |
+| crowbar_nw | 5.3 | 0.1 | 172.8 |
+| off_leakage_nw | 23.4 | 1.3 | 633 |
+| load charge (nW) | 66.9 | 23.0 | 52.1 |
+
+Command: `signoff sim signoff/lift.toml driver --corner CORNER -j 1 --out build/records/run/driver_CORNER` (schematic).
+
+- At tt the off leakage is already 23 nW a driver. The native pull-down passes about 150 nA at Vgs = 0 while phi is high, and the 600 um PMOS about 100 nA at Vsg = 0 while phi is low.
+- At ss_cold the PMOS cannot pull phi up. phi reaches 66 mV of 200 mV, with a 390 ns rise (F2).
+- At ff_hot both devices conduct when off. Off leakage is 633 nW and crowbar 173 nW a driver, and phi never reaches 0 V (F2).
+
+### Pump block
+
+pump_core with both drivers, wired as at the top level, from a Voc step at t = 0, 200 us run, 100 nA load. The figures are averaged from 190 to 200 us. PCE counts the pin power and both clock sources. Charge per cycle through nA1 (unit and both segments), the native xnva1 and pA3 (unit and both segments) is integrated from the id vectors of the kit devices inside pump_core. ngspice gives id as a magnitude whichever way the device conducts, so the direction is taken from the flying node against its DC terminal (A1 above vin is reverse for nA1, A3 below vout is reverse for pA3).
+
+| Figure | tt, 200 mV | ss_cold, 200 mV | ff_hot, 200 mV | tt, 105 mV | tt, 235 mV, code 0 |
+|---|---|---|---|---|---|
+| vout (mV) | 626 | 0.02 | 317 | 15.3 | 752 |
+| pin (mV) | 192 | 199 | 149 | 102 | 226 |
+| vce_pct | 81.4 | 0.0 | 53.2 | 3.7 | 83.0 |
+| pce_pct | 19.1 | 0.0 | 2.0 | 0.6 | 18.0 |
+| pout (nW) | 62.8 | 0.0 | 31.1 | 0.5 | 76.2 |
+| pin power (nW) | 302 | 49.7 | 1522 | 65.7 | 386 |
+| clock power (nW) | 26.8 | 26.4 | 33.3 | 7.2 | 37.4 |
+| t90_us | 97.2 | not reached | 14.1 | not reached | 85.2 |
+| mean vin current (nA) | 1572 | 250 | 10224 | 646 | 1704 |
+| phi rise / fall (ns) | 39.7 / 24.5 | no full swing | 18.4 / 81.6 | 183 / 68 | 21.3 / 16.3 |
+| phi high (mV) | 189 | 72 | 151 | 84 | 226 |
+| nA1 reverse / forward (fC) | 2.15 / 24.5 | 0 / 0.0006 | 3.34 / 33.8 | 0.03 / 0.06 | 1.44 / 26.0 |
+| xnva1 reverse / forward (fC) | 3.92 / 55.5 | 0 / 2.59 | 23.9 / 204 | 2.45 / 20.2 | 4.26 / 74.5 |
+| nA1 with xnva1, reverse share (%) | 7.6 | 0 | 11.5 | 12.2 | 5.7 |
+| pA3 reverse / forward (fC) | 8.04 / 64.6 | 0.0002 / 0.023 | 270 / 378 | 0 / 13.2 | 4.45 / 60.0 |
+| pA3 reverse share (%) | 12.5 | 0.8 | 71.4 | 0 | 7.4 |
+
+Commands (schematic):
+
+- `signoff sim signoff/lift.toml pump_block --corner CORNER -j 1 --out build/records/run/pump_block_CORNER`
+- `signoff sim signoff/lift.toml pump_block --corner tt -j 1 --at vin=0.105 --out build/records/run/pump_block_vin105_tt`
+- `signoff sim signoff/lift.toml pump_block --corner tt -j 1 --at vin=0.235 --at seg=1.8 --out build/records/run/pump_block_code0_vin235_tt`
+
+The t90 and edge figures at ss_cold and at 105 mV come from waveforms that never settle or never swing, so they are printed but carry no meaning. They are marked "not reached" and "no full swing" above.
+
+What fails:
+
+- PCE misses the specification's 25% at every corner. At tt the pin draws 1.57 uA for 100 nA out. The two drivers alone account for about 190 nW in the driver testbench (57 nW of it off leakage and crowbar), against 110 nW budgeted for the plate parasitics, drivers and clock sources together.
+- The pump does not start at ss_cold. The drivers give 72 mV of swing from a 200 mV pin, which is below what the native charging switches need.
+- At ff_hot the pin draws 10 uA and sags to 149 mV. pA3 returns 71% of its forward charge, as F2 predicts for a Vin-driven PMOS at Vsg = k·Vin.
+- At 105 mV and code 3 the pump does not start at tt (vout 15 mV). The 105 mV and 200 mV pair that F10 asks for is therefore only meaningful at 200 mV, where the reverse share is 7.6% through nA1 and xnva1 and 12.5% through pA3.
+- t90 at tt is 97 us, inside the specification's 100 us but far from the 50 us target.
+
+### One stage under forced current
+
+The bench holds stage 2 of pump_core as a local subcircuit (pump_stage_test) whose device lines are copied unchanged from the stage 2 lines of the cell. n1 is held at 1.95·Vin through 1 kOhm, n2 carries a 20 pF hold cap and a forced current sink. A3 and B3, which gate the stage 2 NMOS and reset the p-wells, are kept as the stage 3 flying caps with their native refill from n2 and the dnw3 selectors. C is measured on a replica of four units at the corner, k is the jump of B2 over the phi2 rising edge against the phi swing, and kb is the well jump against the B2 jump (pwa2 on the rising edge, nwa2 on the falling one). The formula is kb·k·Vphi + I/(2f(C+Ct)) with C+Ct = C/k. Peaks are taken from 30 to 40 us on both channel terminals.
+
+| Figure (tt) | 0.1 uA | 0.4 uA | 1 uA |
+|---|---|---|---|
+| n2 (mV) | 553 | 483 | 264 |
+| k | 0.947 | 0.931 | 0.893 |
+| kb, p-well / n-well | 0.170 / 0.433 | 0.175 / 0.435 | 0.181 / 0.412 |
+| I/(2f(C+Ct)) (mV) | 4.7 | 18.6 | 44.7 |
+| A2 undershoot below n1 (mV) | 14.2 | 56.6 | 184 |
+| NMOS peak, measured / formula (mV) | 51.0 / 35.9 | 79.0 / 49.7 | 97.2 / 74.9 |
+| PMOS peak, measured / formula (mV) | 95.1 / 84.2 | 127.5 / 95.9 | 204.5 / 113.5 |
+
+| Error, measured minus formula (mV) | 0.1 uA | 0.4 uA | 1 uA |
+|---|---|---|---|
+| NMOS, tt | 15.1 | 29.3 | 22.3 |
+| PMOS, tt | 10.9 | 31.6 | 90.9 |
+| NMOS, ss_cold | 21.8 | -4.1 | 85.7 |
+| NMOS, ff_hot | 48.3 | 41.4 | 20.4 |
+| PMOS, ff_hot | 47.3 | 39.2 | 24.7 |
+
+Command: `signoff sim signoff/lift.toml pump_stage --corner CORNER -j 1 --out build/records/run/pump_stage_CORNER` (schematic).
+
+- The 5 mV agreement fails at every corner and current. The flying node falls below its DC terminal by much more than I/(2f(C+Ct)) (14 against 4.7 mV at 0.1 uA, tt), because the refill through nA2 is limited by its on-resistance and not by charge alone. The formula leaves this term out.
+- At 1 uA the stage does not carry the current at tt (n2 falls to 264 mV, below n1). At ss_cold n2 does not settle above 0.1 uA and the PMOS figures are negative, so the ss_cold row is listed for the NMOS only.
+- The p-well coupling kb is 0.17 to 0.33 and the n-well coupling 0.39 to 0.54, against about 0.5 in the architecture.
+
+### Falling Vin
+
+pump_core with both drivers, code 3, 100 nA, preset near its settled state at Voc = 250 mV. Voc falls to 100 mV at 40 us with a 1 us time constant, and the clock amplitude follows Voc. The peak is taken from 40 to 90 us over every NMOS of the core, body against each channel terminal, and given as a share of the pin voltage from 85 to 90 us. The switch p-wells are also tracked on their own. The well lag is the p-well average against its DC terminal from 85 to 90 us.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pin before / after (mV) | 240 / 97 | 246 / 100 | 190 / 72 |
+| vout before / after (mV) | 854 / 497 | 717 / 498 | 449 / 80 |
+| fwd_fall_ratio | 1.50 | 0.89 | 1.66 |
+| peak (mV), device | 146, xlg4b (g4b below dnw3) | 88.8, nB2 (pwb2 over B2) | 119, xlg4b (g4b below dnw3) |
+| peak time (us) | 40.06 | 40.51 | 40.03 |
+| same pair before the fall (mV) | 146 | 95 | 120 |
+| switch p-wells only, ratio | 0.50, nA2 | 0.89, nB2 | 1.38, nB2 |
+| p-well lag, stage 1 / 2 / 3 (mV) | -14 to -5 / -5 to 10 / -40 to -39 | 32 to 33 / -8 to 37 / -33 to -14 | -26 / -28 / -40 |
+
+Command: `signoff sim signoff/lift.toml pump_fall --corner CORNER -j 1 --out build/records/run/pump_fall_CORNER` (schematic).
+
+- Forward bias stays under the final Vin only at ss_cold. At tt and ff_hot the worst device is the stage 3 gate clamp xlg4b, whose drain g4b swings about 120 to 146 mV below its body dnw3 in every cycle, before the fall as well as after it. Measured against 100 mV, that is 1.5 to 1.66·Vin.
+- At ff_hot the switch p-wells alone reach 1.38·Vin (nB2). The pump has collapsed there (vout 80 mV) and the stage 2 nodes sit close together.
+- The p-wells follow their DC terminal within 40 mV at every corner by 45 us. At ss_cold pwa1, pwb1 and pwb2 sit 32 to 37 mV above theirs.
+
+### Open
+
+- F2 is not resolved. phi has no full swing at ss_cold, the drivers leak about 0.8 uW at ff_hot, and pA3 sends back 71% of its forward charge at ff_hot.
+- The g4a and g4b clamps are forward-biased against dnw3 by 120 to 146 mV in every cycle.
+
 ## LVT devices at low gate drive
 
 Drain current per micron of width (nA/um) at |Vds| = Vin, source and body tied, W = 10 um, from `benches/devices.sp` (`make devices-records`, schematic, one run per corner). The NMOS is nfet_01v8_lvt at L = 0.15 um and the PMOS is pfet_01v8_lvt at L = 0.35 um.
@@ -24,4 +211,211 @@ What follows from the table:
 - At 200 mV and tt the LVT PMOS carries about 160 times the current of the LVT NMOS at the same |Vgs| = Vin. An NMOS switch driven with Vgs = Vin needs hundreds of microns to pass 200 nA, so every NMOS that can take a boosted gate should get one.
 - The PMOS off current at ff_hot (22 nA/um at Vgs = 0) is about equal to its on current at tt (23 nA/um at Vgs = Vin). This is F2 in numbers: a Vin-driven PMOS that is sized to conduct at ss_cold (0.36 nA/um) leaks sixty times more when it is off at ff_hot.
 - The NMOS spread from ss_cold to ff_hot at Vgs = 2·Vin is 85 times at 200 mV and 360 times at 100 mV.
-- A sweep of L at tt (200 mV, Vgs = Vin and 2·Vin) showed nfet_01v8_lvt at L = 0.5 um carrying about twice the current of L = 0.15 um at Vgs = 0.4 V (reverse short-channel effect), while the PMOS loses current with length (L = 0.5 um gives a fifth of L = 0.35 um at Vsg = 0.2 V).
+- The same bench carries both devices at L = 0.5 um. At tt and 200 mV the nfet_01v8_lvt at L = 0.5 um carries about twice the current of L = 0.15 um at Vgs = 2·Vin (reverse short-channel effect), while the pfet_01v8_lvt at L = 0.5 um carries a tenth of its L = 0.35 um current at Vsg = Vin. The PMOS on/off ratio is about 120 at either length.
+
+CORNER_BUDGET
+
+## Comparator, ladder and sense RC
+
+The calibration compares the harvester pin with one ladder tap per strobe. The ladder tap drives the comparator's inp directly, and the pin reaches inm through sense_rc, a copy of the tap's source impedance. Out is 1 when inp is above inm, that is, when Vin is below the tap.
+
+| Subcircuit | Ports, in order |
+|---|---|
+| comparator | inp inm strobe out vdd vss |
+| ladder | vref en sel2 sel1 sel0 tap vdd vss |
+| sense_rc | in out vss |
+
+### Comparator
+
+The comparator is a PMOS-input StrongARM on vdd, followed by two inverters and a NAND SR latch. While strobe is low the reset devices hold p, q, x and y at vss and the tail is off. On the rising edge of strobe the resets let go first and the tail turns on one inverter later. The side with the lower gate charges its drain faster, the latch resolves in 3 to 9 ns, and the SR latch holds out until the next decision. With strobe held low the block draws only leakage.
+
+| Device | Size (W/L, um) | Reason |
+|---|---|---|
+| input pair, pfet_01v8 | 16/1, nf 4 | 16 um2 gives sigma(Vt) 1.5 mV. pfet_01v8 is used because its Vt mismatch coefficient is half that of pfet_01v8_lvt |
+| tail, pfet_01v8 | 1/1 | weak, so the pair stays near threshold and its gm/Id stays high |
+| latch pfets, pfet_01v8_lvt, well on vdd | 4/1 | low Vt, so the latch starts while the input pair is still in saturation |
+| latch nfets, nfet_01v8 | 1/0.5 | enter late, their mismatch counts about 1/60 |
+| resets, nfet_01v8 | 0.42/0.15 | least injected charge |
+| x and y inverters | n 0.42/0.15, p 1.5/0.15 | threshold 0.91 V (dc sweep of the inverter alone, tt), above the common rise of x and y, so that rise does not set the SR latch |
+| SR latch and reset_b inverter pfets | pfet_01v8_hvt 0.84/0.15 | a 0.15 um pfet_01v8 leaks 0.3 nA/um at tt |
+
+Input-referred sensitivities were taken with the offset bench at tt without mismatch, on a copy of the comparator (not kept in the project) with an offset source in series with the gate of one device of each pair (schematic). An input pair offset moves the trip by 1.01 mV/mV, a latch pfet by 0.06, a latch nfet by 0.015, and a reset or x/y inverter by less than 0.008.
+
+### Ladder
+
+The string has 60 equal res_high_po units (w 1, l 6.5, about 2.49 kOhm each, 149.5 kOhm in all) from vref to vss. The 210, 160 and 125 mV taps sit 18, 28 and 35 units below the top. An nfet_01v8 (10/0.15) at the top is the series switch. With en low the string drains to vss, so no tap and no transmission gate sees vref, whether vdd is up or not. The multiplexer is three transmission gates (nfet_01v8 and pfet_01v8, 1/0.15) with their select inverters on vdd. A 22 x 22 um cap_mim_m3_1 (about 1 pF) sits on the tap.
+
+The string current is 2.0 uA at tt, and it flows only while en is high.
+
+### Sense RC and the kickback
+
+At the strobe the tail rises by about 0.5 V and pulls both gates up through Cgs. We give both inputs the same source impedance and a 1 pF kit capacitor, so that the kick is common mode and stays at tens of millivolts. A preamplifier would need a static bias current, and a lower-impedance ladder would need several times the vref current. During the 3 to 9 ns decision the kick is set by the capacitors, not by the resistors, because RC is about 38 ns. The resistor mismatch between the taps (32 to 38 kOhm) therefore matters little.
+
+sense_rc is 15 of the ladder's resistor units in series (37.4 kOhm nominal) and the same 22 x 22 um cap_mim_m3_1, so it tracks the tap over process and temperature.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tap Thevenin R, 125 / 160 / 210 mV (kOhm) | 37.3 / 38.2 / 32.5 | 41.6 / 42.6 / 36.3 | 32.9 / 33.7 / 28.6 |
+| tap node C with the comparator on it (fF) | 1024 | 1153 | 902 |
+
+These come from ladder_taps (a 100 nA step into the tap, R from the step and C from the time constant, schematic).
+
+### Results
+
+All figures are schematic.
+
+Offset, from `signoff sim signoff/lift.toml offset --corner tt` (30 fixed-seed mismatch samples, tt_mm):
+
+| Figure | Value | Limit or target |
+|---|---|---|
+| mean offset | -0.37 mV | target within +/-3 mV |
+| sigma | 1.79 mV | target 3 sigma <= 9 mV |
+| mean - 3 sigma, mean + 3 sigma | -5.73 mV, +4.99 mV | within +/-15 mV |
+| samples, least and greatest | -3.77 mV, +2.43 mV | |
+| 160 mV tap across the samples | 159.50 to 160.05 mV, sigma 0.15 mV | |
+
+The offset is the pin voltage at the flip minus the tap voltage, both taken 2 ns before the strobe, so a positive offset means the comparator trips with Vin above the tap. Without mismatch the offset bench gives -0.20 mV at tt, -0.14 mV at ss_cold and -0.24 mV at ff_hot. A sample runs in about 18 s.
+
+Calibration cases, from comparator_kick (Vin 142 mV compared with the 160 and 125 mV taps, 185 mV with the 160 and 210 mV taps, pin behind 5 kOhm and 200 pF and sense_rc):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decisions, 142 mV then 185 mV | 1 0, 0 1 | 1 0, 0 1 | 1 0, 0 1 |
+| common kick on inp and inm (mV) | 37 to 44 | 21 to 27 | 57 to 65 |
+| differential kick at the start of regeneration (mV) | -1.6 to +1.2 | -1.4 to +1.0 | -1.9 to +1.3 |
+| delay from strobe to x or y at vdd/2 (ns) | 4.9 to 5.2 | 8.5 to 9.1 | 3.2 to 3.3 |
+| comparator vdd draw, strobe low (nW) | 0.13 | 0.10 | 0.37 |
+
+The differential kick follows the decision in sign, so it is the decision's own coupling and not an error. Its effect near the trip is part of the offset figure.
+
+Ladder, from ladder_taps:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| taps (mV) | 124.83 / 159.79 / 209.72 | 124.83 / 159.78 / 209.71 | 124.82 / 159.77 / 209.70 |
+| vref current, en high (uA) | 2.00 | 1.80 | 2.27 |
+| vref current, en low (pA) | 1.2 | 0.33 | 42 |
+| vref current, en low and vdd at 0 V (pA) | 1.2 | 0.33 | 42 |
+| ladder vdd draw, en low (nW) | 0.037 | 0.024 | 0.11 |
+
+The taps sit 0.2 to 0.3 mV low because of the head switch and the bench's 100 Ohm reference output resistance. Adding this ladder error to the offset's mean plus 3 sigma gives about 6 mV, inside the 13.5 mV gap that is left at 142 mV.
+
+The records are made by `make comparator-records`, which writes build/records/comparator_kick_CORNER.txt and build/records/ladder_taps_CORNER.txt for tt, ss_cold and ff_hot. In the records, a_out1 to b_out2 are given as a share of vdd.
+
+### Design failures
+
+- **Vref current with vdd dead.** The first ladder had its switch at the foot. With en low the string floated up to vref, and with vdd at 0 V the transmission gate pfets' drains forward-biased into their n-well, so 11 nA flowed from vref at tt. The switch was moved to the top, so the string now drains to vss, and the current is 1.2 pA.
+- **Idle draw of 1 nW.** The SR latch used 0.15 um pfet_01v8, which leaks 0.3 nA/um at tt with Vgs = 0. The comparator drew 0.98 nW with strobe low. Every pfet that is off while idle is now hvt (0.13 nW).
+- **False flips in the offset bench.** With the time step left to the step control (up to 20 ns) the bench reported -21 mV on the nominal circuit. Out glitched low while x and y rose together, and a 2 ns step in the regeneration moved the trip by 0.6 mV. The strobe source now has corners every 0.5 ns for 12 ns after each rising edge, which gives the same trip as a 0.25 ns maximum step, within 0.1 mV.
+- **Glitch on out.** With a strong tail (4/0.5) p and q charged almost to the tail before the latch moved, and x and y rose together to 0.6 V, so both inverters switched. The tail was made weak (1/1) and the x/y inverters were given standard pfets for a 0.91 V threshold (hvt had put it lower).
+- **Sigma of 7 mV.** The first samples spread with sigma near 7 mV. The kit scales nfet_01v8 Vt mismatch up about four times at 0.42/0.15 (sigma about 55 mV), and the resets released at the same time as the tail turned on, so their spread set when each side began. The latch pfets, with the well on vdd and their Vt raised by body effect, started only when the input pair was already in triode, which gave a latch gain of only 2.3. The resets now let go one inverter ahead of the tail, and the latch pfets are lvt. The latch sensitivity fell from 0.44 to 0.06 and the reset sensitivity fell below 0.008.
+- **Wrong decisions with well-tied latch pfets.** Tying the latch pfets' wells to p and q removed their body effect, but their gate capacitance to the well then coupled x to q and y to p. The faster side pulled the wrong output up first, so every decision was inverted. The wells went back to vdd, with lvt devices.
+- **Comparing samples across decks.** A mismatch draw depends on the instance order in the deck, so the same seed in a deck with other blocks gives another comparator. Sensitivities were therefore taken with deliberate offsets on the nominal circuit.
+
+### Open
+
+- Only the tt offset is a row. The offset at ss_cold and ff_hot with mismatch was not run.
+- The n-well loads of p and q and the wire loads are estimates (5 fF and 2 to 10 fF), marked in the netlists.
+- The calibration bench with the controller has not been run with these blocks here.
+
+## Controller
+
+lift_ctrl runs the two-step search of Vin against the ladder at reset release, loads the width code, raises pgood and stops its own clock. It is synthesised from `rtl/lift_ctrl.sv` onto sky130_fd_sc_hd by Yosys, and the gate netlist is written as SPICE of kit cells for every bench that counts rail power. The RTL itself runs in d_cosim through `benches/ctrl_cosim.spice`.
+
+### Ports
+
+| Port | Dir | Function |
+|---|---|---|
+| clk | in | clk18, 1 MHz, 0 to vdd |
+| rst_n | in | active low, asynchronous assertion, synchronised release |
+| cmp_out | in | comparator output, 1 when Vin < selected tap |
+| strobe | out | registered pulse, high for one whole clock in each compare step |
+| ladder_en | out | 1 from the synchroniser release to pgood |
+| tap_sel[2:0] | out | one-hot, [0] 125 mV, [1] 160 mV, [2] 210 mV, 0 while the ladder is off |
+| seg_dis[1:0] | out | ~code, 0 V enables a segment |
+| code[1:0] | out | 3 in reset and during calibration, loaded once with pgood |
+| pgood | out | 0 in reset, 1 from the load on |
+
+The SPICE port order is `clk rst_n cmp_out strobe ladder_en tap_sel2 tap_sel1 tap_sel0 seg_dis1 seg_dis0 code1 code0 pgood vdd vss`, for both `lift_ctrl` (build/ctrl/lift_ctrl.spice) and `ctrl_cosim`.
+
+### Sequence
+
+Edges are rising edges of clk counted from the release of rst_n. The comparator decides on the rising edge of strobe, and its latched output is taken at the next rising edge, when strobe falls.
+
+| Edges | step | ladder_en | tap | strobe | At the closing edge |
+|---|---|---|---|---|---|
+| up to e1 | | 0 | off | 0 | sync_first set |
+| e1 to e2 | | 0 | off | 0 | sync_second set, search runs |
+| e2 to e3 | 0 | 1 | 160 mV | 0 | ladder settles |
+| e3 to e4 | 1 | 1 | 160 mV | 1 | below_mid = cmp_out |
+| e4 to e5 | 2 | 1 | 125 mV if below_mid, else 210 mV | 0 | tap settles |
+| e5 to e6 | 3 | 1 | same | 1 | below_second = cmp_out, done set, step back to 0 |
+| after e6 | 0 | 0 | off | 0 | halted set at the next falling edge, clock stopped |
+
+- code = {below_mid, below_second} while pgood is high, and 3 before. Both decision flops reset to 1, so the code outputs move once, at e6, even for code0, whose flop is written on the same edge as done.
+- Each tap gets one clock period to settle before its strobe, less one gate delay.
+- pgood rises 5 to 6 clocks after release, depending on where the release falls in the clock period. The specification's limit is 8, so two clocks are left for a corner trim.
+- Unused states go back to reset. The synchroniser state (sync_first 0, sync_second 1) does not count as running, and done with a nonzero step keeps the clock running and clears the state on the next edge.
+
+### Clock gate
+
+Every flop is clocked by gclk = clk AND NOT halted (one sky130_fd_sc_hd__and2_1 instantiated in the RTL). halted is a falling-edge flop, so gclk can only close while clk is low, and once it is set gclk stays low until rst_n is asserted again. After pgood no flop and no internal node switches with clk. Only the and2 input gate sees the clock, and it draws from the clock source, not from vdd.
+
+### Cells
+
+The tt synthesis (`make ctrl`, build/ctrl/yosys.log) gives 35 cells, 357.8 um2.
+
+| Group | Cells |
+|---|---|
+| flops | 5 dfrtp_1, 2 dfstp_1, 1 dfrtn_1 |
+| clock gate | 1 and2_1 |
+| tie | 1 conb_1 (sync_first D) |
+| logic | 25 others (a21oi, and2, and3, and3b, clkinv, mux2, nand2, nand2b, nor2, nor2b, nor4bb, o21ai, o21bai) |
+
+The netlist writer copies the kit's own subcircuits unchanged. They use X lines of sky130_fd_pr__nfet_01v8, special_nfet_01v8, pfet_01v8_hvt and res_generic_po (in conb_1), all of which the combined library defines as subcircuits. Their sizes are written as w=420000u, which is 0.42 under the library's own `.option scale=1.0u`, so nothing was changed. ngspice must run with `set ngbehavior=hsa`, as the kit's spinit asks. The kit cell netlists carry no junction areas, so drain junction leakage is missing from every figure below.
+
+### Results
+
+Transistor-level figures come from `make -f mk/ctrl.mk ctrl-gates CTRL_CORNER=...` (benches/ctrl_gates.sp on build/ctrl/lift_ctrl.spice, schematic of kit cells, 5 fF on each output). Each run makes four calibrations at Vin 105, 142, 185 and 235 mV with a behavioural comparator (decision 20 ns after the strobe edge, 1 ns edges, 1 kOhm). The rail power is the average of vdd times its current, from 50 to 66 us with clk still running and from 80 to 100 us with clk stopped.
+
+| Corner | Codes (105, 142, 185, 235 mV) | Clocks to pgood | Rail, clk running (nW) | Rail, clk stopped (nW) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 3, 2, 1, 0 | 5.25 | 0.98 | 0.81 |
+| ss_cold, 1.62 V, 0 C | 3, 2, 1, 0 | 5.25 | 0.58 | 0.51 |
+| ff_hot, 1.98 V, 70 C | 3, 2, 1, 0 | 5.25 | 4.28 | 3.85 |
+
+The plan's F4 estimate of 40 to 90 nW at ff_hot was taken from Liberty. Summed over these 35 cells, the kit's Liberty gives 0.16 nW at tt_025C_1v80 and 482 nW at ff_100C_1v95. The same deck at ff, 1.95 V and 100 C (a run-folder copy of benches/ctrl_gates.sp, not a make target) gives 18.1 nW with clk stopped, so the SPICE models and the Liberty tables differ by about 25 times there. At ff_hot the controller stays well under the 30 nW that the plan allows before a header is needed, so no header is placed.
+
+Logic figures:
+
+| Run | Result |
+|---|---|
+| `make -f mk/ctrl.mk ctrl-test` (RTL, 36 calibrations, release from -2 to +2 ns in 0.5 ns steps around a clk edge, plus a reset in the second compare) | failures = 0, unknown_outputs = 0, pgood 5.00 to 6.00 clocks after release |
+| `make -f mk/ctrl.mk ctrl-test-gates` (the same bench on the Yosys gate netlist with the kit's functional models) | failures = 0, unknown_outputs = 0 |
+| `make -f mk/ctrl.mk ctrl-cosim-check` (benches/ctrl_cosim_check.sp, RTL in d_cosim, tt parameters) | codes 3, 2, 1, 0, pgood 5.25 clocks after release |
+| ctrl-test with the code reset value set to 0 (a copy of the RTL, outside the tree) | failures = 49, ends in $fatal |
+
+### Integration
+
+- `rtl/lift_ctrl.sv` has `timescale 1ns / 1ps`, because d_cosim's Icarus interface needs a time unit.
+- The Icarus builds read the kit's functional Verilog (`-DFUNCTIONAL -DUNIT_DELAY=#1`, primitives.v and sky130_fd_sc_hd.v as `-l` library files) for the and2_1 instance. Yosys reads the tt Liberty as a cell library through the link build/ctrl/hd_tt.lib.
+- `benches/ctrl_cosim.spice` names its Icarus file as `$ROOT/build/ctrl/lift_ctrl.vvp`. The sign-off command replaces `$ROOT` with the repository root when it reads a deck. A deck run by hand needs the same substitution, which `make ctrl-cosim-check` does in build/ctrl/cosim.
+- The wrapper's adc_bridge thresholds are the parameter {vdd}/2, since adc_bridge cannot follow a node. Its outputs are 0 to 1 V dac_bridge levels (1 ns edges) scaled by v(vdd, vss) in B sources, so they follow the rail node, also while it is at 0 V, and each output has 2 kOhm in series. d_cosim's own output delay is 300 ps.
+- The d_cosim outputs are 0 V at the operating point and reach their reset values about 1.3 ns after t = 0, so code reads 0 for that time.
+
+### Open points
+
+- strobe stays high for a whole clock. The comparator must hold its decision in the SR latch while strobe is low and draw no static current while strobe is high.
+- At e4 the new tap select rises as tap_sel[1] falls, with no break-before-make, and tap_sel[0] or tap_sel[2] can show a pulse of a few ps because step[1] and below_mid change on the same edge. The ladder multiplexer must tolerate both.
+- The outputs are driven by size-1 kit cells with no buffer. The loads of the ladder switches and the pump steering are not yet known.
+- Timing of the gate netlist is left to the flow bench.
+
+### Design failures
+
+**dlclkp clock gate drew 14 nW after pgood.** The first cut gated the clock with sky130_fd_sc_hd__dlclkp_1. With clk still running after pgood, ctrl_gates at tt gave 14.7 nW of rail power against 0.75 nW with clk stopped. The latch inside dlclkp is transparent while clk is low, so its clock inverters switch on every edge whether the gate is open or not. The gate is now an and2_1 on a falling-edge flop (halted), which gives 0.98 against 0.81 nW at tt, for one more flop.
+
+**Reset held from t = 0 was not seen in Icarus.** With rst_n low from time 0, the flops stayed unknown until the first clock edge. In the testbench the outputs were x for the first half clock, and through d_cosim code read 0 until 0.5 us. Edge-triggered reset needs an edge, and both the variable initialiser and d_cosim's initial input values are applied before the always blocks wait on their events. The testbench now leaves rst_n unknown for 100 ps before driving it low, and the wrapper holds the RTL's rst_n high for the first 1 ps through a d_or. Silicon sees the level, so the RTL is unchanged.
+
+**Reset checks failed on the gate netlist.** The kit's functional models give every flop a unit delay of 1 ns, and the testbench checked the outputs 1 ns after asserting reset. The checks now wait 5 ns.
+
+**Control-block measures came out empty.** `>` in a `let` expression is taken as an output redirect, and `{vdd}` is not expanded inside `.control`. The decks use `gt` and v(vdd).
