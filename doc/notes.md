@@ -1,6 +1,22 @@
 # kudu-lift design notes
 
-RESULTS_SECTION
+## Whole-circuit results
+
+The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, and the controller as a netlist of kit cells) pumps and calibrates at tt. From a cold start at 200 mV and 100 nA, vout settles at 0.60 V with the pin at 192.6 mV, and the controller loads code 1 at 46 us. These figures come from `signoff sim signoff/lift.toml lift --corner tt --at vin=0.2 --at iload=1e-7` (schematic).
+
+| Figure | Value |
+|---|---|
+| VCE | 77.9% |
+| PCE | 19.4% |
+| input power (pin, both clock sources, rail) | 309 nW |
+| output power | 60.1 nW |
+| t90 from the Voc step | 104.9 us |
+| largest junction forward bias / Vin | 0.997 (the drain of pB1_u against its DBB well) |
+| largest well forward bias / Vin | 0.37 |
+| rail draw after pgood | 0.90 nW |
+| lowest pin voltage in the power window | 192.0 mV |
+
+The other corners and rows are in the README table and in `signoff/pending`. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 69.1% and PCE 4.3% at tt.
 
 ## Pump core
 
@@ -213,7 +229,20 @@ What follows from the table:
 - The NMOS spread from ss_cold to ff_hot at Vgs = 2·Vin is 85 times at 200 mV and 360 times at 100 mV.
 - The same bench carries both devices at L = 0.5 um. At tt and 200 mV the nfet_01v8_lvt at L = 0.5 um carries about twice the current of L = 0.15 um at Vgs = 2·Vin (reverse short-channel effect), while the pfet_01v8_lvt at L = 0.5 um carries a tenth of its L = 0.35 um current at Vsg = Vin. The PMOS on/off ratio is about 120 at either length.
 
-CORNER_BUDGET
+## PCE budget per corner
+
+The budget of the plan assumed 20 nW for drivers, clock sources and their leakage at 200 mV and 100 nA. The driver record and the device table give the real terms for one driver into its three plates (`make pump-records`, schematic).
+
+| Term at 200 mV, one driver | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| clock source (gate charge) | 13 nW | 13 nW | 19 nW |
+| crowbar | 5 nW | 0.1 nW | 173 nW |
+| off leakage | 23 nW | 1.3 nW | 633 nW |
+| load charge (plates, Ct and pumped charge) | 67 nW | 23 nW | 52 nW |
+
+Two drivers account for about 216 nW at tt, out of the 309 nW that the lift bench measures there for 60 nW out (PCE 19.4%). At ff_hot the two drivers take about 1.75 uW in the driver record, which holds vin at 200 mV, and the lift bench measures 1.56 uW with the pin sagging to 149 mV (PCE 2.0%). At ss_cold the budget has no meaning, because the driver PMOS (0.36 nA/um at Vsg = Vin) cannot swing the plates.
+
+The device table shows why no single size serves all three corners. A Vin-driven pfet_01v8_lvt that is strong enough at ss_cold leaks at ff_hot about sixty times what it conducts at ss_cold. We take both remedies of the plan for the next step. Super cut-off gate levels for the driver PMOS, taken from a boosted pump node, cut the ff_hot leakage. A corner trim at wake, which compares a replica's off current with a ladder tap in the spare calibration clocks, enables fewer driver and switch units on fast, hot silicon and more on slow, cold silicon. The trim is separate from the width code. The first cut has neither, so it is sized for tt.
 
 ## Comparator, ladder and sense RC
 
