@@ -43,8 +43,8 @@ xcb3_2 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xcb3_3 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xcb3_4 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 cbp_b3 phi2 0 84.4f
-xnva3 a3 b3 n2 0 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
-xnvb3 b3 a3 n2 0 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
+xnva3 a3 b3 n2 0 sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8
+xnvb3 b3 a3 n2 0 sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8
 xsd3_a3 dnw3 b3 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsd3_b3 dnw3 a3 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsd3_n2a3 dnw3 a3 n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,8 +102,8 @@ Xpb2_s0 b2 gpb2_s0 n2 nwb2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 
 Xpb2_s1 b2 gpb2_s1 n2 nwb2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
 
 * NATIVE CHARGING SWITCHES
-Xnva2 a2 b2 n1 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
-Xnvb2 b2 a2 n1 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
+Xnva2 a2 b2 n1 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8
+Xnvb2 b2 a2 n1 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8
 
 * START-UP DIODES
 Xsu_na2 a2 a2 n1 dnw2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - GBB switches never turn off fully, 26 nW of reverse current with DBB-sized units.
      - low
      - The GBB units are sized apart from the DBB units.
-     - Reverse against forward charge per cycle through nA1 and pA3 in ``benches/pump_block.sp``: 7.6% and 12.5% at tt and 200 mV. The 105 mV case has no figure, because the pump does not start there.
+     - Reverse against forward charge per cycle through nA1 and pA3 in ``benches/pump_block.sp``: 23.9% (mostly through the native switch) and 13.0% at tt and 200 mV. The 105 mV case has no figure, because the pump does not start there.
    * - F11
      - The MIM model has no bottom-plate parasitic, so schematic PCE leaves out about 20 nW.
      - low
@@ -76,7 +76,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Harvester falls from 250 to 100 mV with a 1 µs time constant. Capacitively coupled p-wells lag their falling DC terminal by up to 2·Vin.
      - high
      - Each DBB p-well is reset once a cycle to its DC terminal, so it follows a falling DC terminal within 40 mV by 5 µs after the fall.
-     - ``benches/pump_fall.sp`` (``make pump-records``). The switch p-wells reach 0.50·Vin at tt and 1.38·Vin at ff_hot, and the stage-3 boost clamps reach 1.50·Vin at tt. Still open, and not yet a row of the project's own configuration.
+     - ``benches/pump_fall.sp`` (``make pump-records``). The switch p-wells reach 0.53·Vin at tt and 1.12·Vin at ff_hot, and the stage-3 boost clamps reach 1.49·Vin at tt. Still open. The case is the row fall_body_bias of the project's own configuration, which is pending.
    * - R2
      - The budget uses Ct = 0.3 pF where the plan estimates 0.4 to 0.8 pF. At 0.8 pF, PCE is 23% at tt.
      - medium

@@ -13,7 +13,8 @@ PUMP_RUNS := $(foreach corner,$(PUMP_CORNERS),driver_$(corner),driver,$(corner),
 # PUMP RECORDS
 # The runs go one after another in a single recipe, so make -j never starts a second
 # simulation, and every run is made before a failure is reported. seg=1.8 disables the
-# segments at tt only, where vdd is 1.8 V.
+# segments at tt only, where vdd is 1.8 V. A missed row is not a failed record: the sign-off
+# command exits 1 for it, so only the run log decides.
 pump-records:
 	@mkdir -p build/records/run
 	@failed=; for run in $(PUMP_RUNS); do \
@@ -21,7 +22,7 @@ pump-records:
 	  corner=$${rest%%,*}; overrides=$$(echo $${rest#*,} | tr + ' '); \
 	  echo "== $$name"; rm -rf build/records/run/$$name; \
 	  signoff sim signoff/lift.toml $$bench --corner $$corner -j 1 $$overrides \
-	    --out build/records/run/$$name > build/records/$$name.txt 2>&1 || status=1; \
+	    --out build/records/run/$$name > build/records/$$name.txt 2>&1; \
 	  log=$$(find build/records/run/$$name/spec/$$bench -name run.log | head -n 1); \
 	  [ -n "$$log" ] && grep -E '^[a-z][a-z0-9_]* = |^fwd_[a-z_]*worst:' $$log >> build/records/$$name.txt || status=1; \
 	  if [ -z "$$log" ] || grep -qE '^Error|error:|Timestep too small|aborted' $$log; then status=1; fi; \

@@ -101,12 +101,12 @@ Xpb3_s1 b3 gpb3_s1 vout nwb3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=5.2
 * NATIVE CHARGING SWITCHES
 * nfet_01v8_lvt passes 0.14 nA/um at Vgs = Vin, so the pump could not start on its
 * GBB units alone. These native devices sit in the substrate, outside any deep n-well.
-Xnva1 a1 b1 vin vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ native, 1.3 uA/um at Vgs = Vin carries the cold start
-Xnvb1 b1 a1 vin vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ native, 1.3 uA/um at Vgs = Vin carries the cold start
-Xnva2 a2 b2 n1 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ native, 1.3 uA/um at Vgs = Vin carries the cold start
-Xnvb2 b2 a2 n1 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ native, 1.3 uA/um at Vgs = Vin carries the cold start
-Xnva3 a3 b3 n2 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ native, 1.3 uA/um at Vgs = Vin carries the cold start
-Xnvb3 b3 a3 n2 vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ native, 1.3 uA/um at Vgs = Vin carries the cold start
+Xnva1 a1 b1 vin vss sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8 $ native, 8 um gave the shortest t90 of 2, 4 and 8 um at tt
+Xnvb1 b1 a1 vin vss sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8 $ native, 8 um gave the shortest t90 of 2, 4 and 8 um at tt
+Xnva2 a2 b2 n1 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8 $ native, 8 um gave the shortest t90 of 2, 4 and 8 um at tt
+Xnvb2 b2 a2 n1 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8 $ native, 8 um gave the shortest t90 of 2, 4 and 8 um at tt
+Xnva3 a3 b3 n2 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8 $ native, 8 um gave the shortest t90 of 2, 4 and 8 um at tt
+Xnvb3 b3 a3 n2 vss sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=4 ad=1.2 as=1.8 pd=9.2 ps=13.8 $ native, 8 um gave the shortest t90 of 2, 4 and 8 um at tt
 
 * START-UP DIODES
 Xsu_na1 a1 a1 vin dnw1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ start-up diode, refills a flying node held below its DC node

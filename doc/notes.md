@@ -29,7 +29,7 @@ The switch table departs from the plan in four places. Each is an architecture c
 | nA2, nB2 | gate b2 (a2), DBB | gate b3 (a3), GBB, well DBB from b2 (a2) | at Vgs = Vin an LVT switch needs about 1000 um for 100 nA |
 | nA3, nB3 | gate b3 (a3), DBB | gate g4b (g4a), boosted, well DBB from b3 (a3) | no pump node lies 2·Vin above n2. g4a and g4b are coupled from phi1 and phi2 by 0.8 pF and clamped to dnw3 |
 | pA3, pB3 | gate b2 (a2), GBB | gate b3 (a3), well the higher of vout and a3 | a PMOS at Vsg = Vin when off conducts 23 nA/um, so the GBB unit would leak 10% of the load at minimum width |
-| charging switches | LVT NMOS only | a native nfet_05v0_nvt (2/0.9 um) in parallel with each charging NMOS, gate on the opposite flying node, in the substrate | the LVT units alone could not start the pump (see the design failures) |
+| charging switches | LVT NMOS only | a native nfet_05v0_nvt (8/0.9 um) in parallel with each charging NMOS, gate on the opposite flying node, in the substrate | the LVT units alone could not start the pump (see the design failures) |
 
 A start-up diode (a diode-connected pfet_01v8_lvt, 40/0.35 um) from each lower DC node to its flying node refills a flying node that sits below its DC node at a cold start. In steady state its Vsg is zero or negative in both phases.
 
@@ -40,7 +40,7 @@ Each DBB well is coupled from its opposite flying node by 100 fF and reset once 
 | Part | W/L (um) | Code 3 total |
 |---|---|---|
 | charging NMOS, LVT (all stages) | 25/0.15 unit | 100 um |
-| charging NMOS, native | 2/0.9 | one device |
+| charging NMOS, native | 8/0.9, nf 4 | one device |
 | delivering PMOS (all stages) | 12/0.35 unit | 48 um |
 | start-up diode | 40/0.35 | one device |
 | steering pass PMOS, clamp NMOS | 1/0.35, 0.42/0.15 | per segment |
@@ -73,7 +73,7 @@ The driver's PMOS is the F2 case in full. At ff_hot its 600 um leaks 22 nA/um at
 
 ### Design failures
 
-- **The first cut did not pump.** From a cold start at 200 mV and 100 nA with code 3, vout stayed near 14 mV. The charging switches were LVT NMOS only, and at Vgs = Vin they pass 0.14 nA/um. With ideal 500 Ohm phase drives the same core reached 0.28 V after 100 us. A native nfet_05v0_nvt of 2/0.9 um was added beside each charging NMOS. It passes 1.3 uA/um at Vgs = Vin, and with it the core reaches 0.63 V at 250 us with the real drivers (a scratch run at tt).
+- **The first cut did not pump.** From a cold start at 200 mV and 100 nA with code 3, vout stayed near 14 mV. The charging switches were LVT NMOS only, and at Vgs = Vin they pass 0.14 nA/um. With ideal 500 Ohm phase drives the same core reached 0.28 V after 100 us. A native nfet_05v0_nvt was added beside each charging NMOS. It passes 1.3 uA/um at Vgs = Vin. At 2/0.9 um the core reached 0.63 V at 250 us with the real drivers (a scratch run at tt). pump_block at tt (200 mV, 100 nA) then gave VCE 81.5%, 84.7% and 86.0% and t90 96.9, 81.1 and 73.9 us for natives of 2, 4 and 8 um, with PCE between 19.2% and 19.9%, so the natives are 8 um.
 - **The bootstrapped driver could not pull down.** The first driver had an LVT NMOS whose gate was coupled from clk and restored to vin. With the fixed ports there is no level above vin or below ground to restore from, so phi swung only 44 to 197 mV at tt. The driver is now one inverter with a native pull-down, and it takes the opposite clock phase, so no first inverter is needed.
 - **The start-up PMOS did not conduct at a cold start.** It was gated by the same-phase node of the next stage, which at a cold start sits at the same DC level as the flying node, so its Vsg stayed near zero. With ideal drives a1 swung from 74 to 259 mV around a 200 mV vin after 100 us. The device is now diode-connected from the lower DC node to the flying node.
 - **Wider LVT switches did not help.** Six times the unit widths with ideal drives gave 0.58 V at 100 nA, but only 0.64 V at 1 nA, so the loss was not conduction. The PMOS off current at Vsg = 0 (0.19 nA/um at tt) grows with width and flows back through every delivering switch. The units were kept at the first sizes.
@@ -116,22 +116,22 @@ pump_core with both drivers, wired as at the top level, from a Voc step at t = 0
 
 | Figure | tt, 200 mV | ss_cold, 200 mV | ff_hot, 200 mV | tt, 105 mV | tt, 235 mV, code 0 |
 |---|---|---|---|---|---|
-| vout (mV) | 626 | 0.02 | 317 | 15.3 | 752 |
-| pin (mV) | 192 | 199 | 149 | 102 | 226 |
-| vce_pct | 81.4 | 0.0 | 53.2 | 3.7 | 83.0 |
-| pce_pct | 19.1 | 0.0 | 2.0 | 0.6 | 18.0 |
-| pout (nW) | 62.8 | 0.0 | 31.1 | 0.5 | 76.2 |
-| pin power (nW) | 302 | 49.7 | 1522 | 65.7 | 386 |
-| clock power (nW) | 26.8 | 26.4 | 33.3 | 7.2 | 37.4 |
-| t90_us | 97.2 | not reached | 14.1 | not reached | 85.2 |
-| mean vin current (nA) | 1572 | 250 | 10224 | 646 | 1704 |
-| phi rise / fall (ns) | 39.7 / 24.5 | no full swing | 18.4 / 81.6 | 183 / 68 | 21.3 / 16.3 |
-| phi high (mV) | 189 | 72 | 151 | 84 | 226 |
-| nA1 reverse / forward (fC) | 2.15 / 24.5 | 0 / 0.0006 | 3.34 / 33.8 | 0.03 / 0.06 | 1.44 / 26.0 |
-| xnva1 reverse / forward (fC) | 3.92 / 55.5 | 0 / 2.59 | 23.9 / 204 | 2.45 / 20.2 | 4.26 / 74.5 |
-| nA1 with xnva1, reverse share (%) | 7.6 | 0 | 11.5 | 12.2 | 5.7 |
-| pA3 reverse / forward (fC) | 8.04 / 64.6 | 0.0002 / 0.023 | 270 / 378 | 0 / 13.2 | 4.45 / 60.0 |
-| pA3 reverse share (%) | 12.5 | 0.8 | 71.4 | 0 | 7.4 |
+| vout (mV) | 660 | 0.02 | 327 | 14.7 | 777 |
+| pin (mV) | 192 | 199 | 148 | 102 | 226 |
+| vce_pct | 86.0 | 0.0 | 55.3 | 3.6 | 85.9 |
+| pce_pct | 19.7 | 0.0 | 2.0 | 0.6 | 18.2 |
+| pout (nW) | 66.4 | 0.0 | 32.1 | 0.4 | 78.9 |
+| pin power (nW) | 312 | 50.5 | 1541 | 71.1 | 397 |
+| clock power (nW) | 24.9 | 22.9 | 32.5 | 6.1 | 36.2 |
+| t90_us | 73.9 | not reached | 13.1 | not reached | 70.1 |
+| mean vin current (nA) | 1624 | 254 | 10436 | 701 | 1756 |
+| phi rise / fall (ns) | 39.6 / 25.2 | no full swing | 22.5 / 106.5 | 193 / 63 | 21.1 / 16.3 |
+| phi high (mV) | 189 | 68 | 150 | 79 | 225 |
+| nA1 reverse / forward (fC) | 3.03 / 10.9 | 0 / 0 | 4.51 / 19.2 | 0.04 / 0.03 | 1.85 / 10.3 |
+| xnva1 reverse / forward (fC) | 19.3 / 82.3 | 0.27 / 3.56 | 124 / 416 | 15.2 / 33.6 | 20.0 / 104 |
+| nA1 with xnva1, reverse share (%) | 23.9 | 7.6 | 29.5 | 45.5 | 19.2 |
+| pA3 reverse / forward (fC) | 8.35 / 64.1 | 0.0002 / 0.021 | 259 / 364 | 0 / 12.8 | 4.49 / 59.8 |
+| pA3 reverse share (%) | 13.0 | 0.8 | 71.1 | 0 | 7.5 |
 
 Commands (schematic):
 
@@ -143,11 +143,11 @@ The t90 and edge figures at ss_cold and at 105 mV come from waveforms that never
 
 What fails:
 
-- PCE misses the specification's 25% at every corner. At tt the pin draws 1.57 uA for 100 nA out. The two drivers alone account for about 190 nW in the driver testbench (57 nW of it off leakage and crowbar), against 110 nW budgeted for the plate parasitics, drivers and clock sources together.
-- The pump does not start at ss_cold. The drivers give 72 mV of swing from a 200 mV pin, which is below what the native charging switches need.
-- At ff_hot the pin draws 10 uA and sags to 149 mV. pA3 returns 71% of its forward charge, as F2 predicts for a Vin-driven PMOS at Vsg = k·Vin.
-- At 105 mV and code 3 the pump does not start at tt (vout 15 mV). The 105 mV and 200 mV pair that F10 asks for is therefore only meaningful at 200 mV, where the reverse share is 7.6% through nA1 and xnva1 and 12.5% through pA3.
-- t90 at tt is 97 us, inside the specification's 100 us but far from the 50 us target.
+- PCE misses the specification's 25% at every corner. At tt the pin draws 1.62 uA for 100 nA out. The two drivers alone account for about 200 nW in the driver testbench (57 nW of it off leakage and crowbar), against 110 nW budgeted for the plate parasitics, drivers and clock sources together.
+- The pump does not start at ss_cold. The drivers give 68 mV of swing from a 200 mV pin, which is below what the native charging switches need.
+- At ff_hot the pin draws 10 uA and sags to 148 mV. pA3 returns 71% of its forward charge, as F2 predicts for a Vin-driven PMOS.
+- At 105 mV and code 3 the pump does not start at tt (vout 15 mV). The F10 pair is therefore only meaningful at 200 mV, where the reverse share is 23.9% through nA1 with the native xnva1 and 13.0% through pA3. Most of the reverse charge goes through the native switch, which is off only at Vgs = 0. At 2 um the native gave 7.6% and a t90 of 97 us, so the 8 um natives trade reverse charge for settling.
+- t90 at tt is 74 us, inside the specification's 100 us but above the 50 us target.
 
 ### One stage under forced current
 
@@ -155,26 +155,26 @@ The bench holds stage 2 of pump_core as a local subcircuit (pump_stage_test) who
 
 | Figure (tt) | 0.1 uA | 0.4 uA | 1 uA |
 |---|---|---|---|
-| n2 (mV) | 553 | 483 | 264 |
-| k | 0.947 | 0.931 | 0.893 |
-| kb, p-well / n-well | 0.170 / 0.433 | 0.175 / 0.435 | 0.181 / 0.412 |
-| I/(2f(C+Ct)) (mV) | 4.7 | 18.6 | 44.7 |
-| A2 undershoot below n1 (mV) | 14.2 | 56.6 | 184 |
-| NMOS peak, measured / formula (mV) | 51.0 / 35.9 | 79.0 / 49.7 | 97.2 / 74.9 |
-| PMOS peak, measured / formula (mV) | 95.1 / 84.2 | 127.5 / 95.9 | 204.5 / 113.5 |
+| n2 (mV) | 559 | 511 | 346 |
+| k | 0.949 | 0.934 | 0.867 |
+| kb, p-well / n-well | 0.169 / 0.438 | 0.175 / 0.439 | 0.184 / 0.432 |
+| I/(2f(C+Ct)) (mV) | 4.7 | 18.7 | 43.4 |
+| A2 undershoot below n1 (mV) | 8.3 | 25.4 | 87.4 |
+| NMOS peak, measured / formula (mV) | 40.8 / 35.8 | 62.8 / 49.8 | 77.6 / 73.2 |
+| PMOS peak, measured / formula (mV) | 93.2 / 85.3 | 128.4 / 97.0 | 216.6 / 113.3 |
 
 | Error, measured minus formula (mV) | 0.1 uA | 0.4 uA | 1 uA |
 |---|---|---|---|
-| NMOS, tt | 15.1 | 29.3 | 22.3 |
-| PMOS, tt | 10.9 | 31.6 | 90.9 |
-| NMOS, ss_cold | 21.8 | -4.1 | 85.7 |
-| NMOS, ff_hot | 48.3 | 41.4 | 20.4 |
-| PMOS, ff_hot | 47.3 | 39.2 | 24.7 |
+| NMOS, tt | 5.0 | 12.9 | 4.4 |
+| PMOS, tt | 7.9 | 31.4 | 103.3 |
+| NMOS, ss_cold | 30.3 | 3.1 | 98.1 |
+| NMOS, ff_hot | 40.5 | 33.9 | 15.9 |
+| PMOS, ff_hot | 47.7 | 40.3 | 26.6 |
 
 Command: `signoff sim signoff/lift.toml pump_stage --corner CORNER -j 1 --out build/records/run/pump_stage_CORNER` (schematic).
 
-- The 5 mV agreement fails at every corner and current. The flying node falls below its DC terminal by much more than I/(2f(C+Ct)) (14 against 4.7 mV at 0.1 uA, tt), because the refill through nA2 is limited by its on-resistance and not by charge alone. The formula leaves this term out.
-- At 1 uA the stage does not carry the current at tt (n2 falls to 264 mV, below n1). At ss_cold n2 does not settle above 0.1 uA and the PMOS figures are negative, so the ss_cold row is listed for the NMOS only.
+- The 5 mV agreement holds only for the NMOS at tt at 0.1 and 1 uA. Elsewhere the flying node falls below its DC terminal by more than I/(2f(C+Ct)) (25 against 18.7 mV at 0.4 uA, tt), because the refill through the charging switches is limited by their on-resistance and not by charge alone. The formula leaves this term out.
+- At 1 uA the stage sags (n2 falls to 346 mV at tt). At ss_cold n2 does not settle above 0.1 uA and the PMOS figures are negative, so the ss_cold row is listed for the NMOS only.
 - The p-well coupling kb is 0.17 to 0.33 and the n-well coupling 0.39 to 0.54, against about 0.5 in the architecture.
 
 ### Falling Vin
@@ -183,20 +183,20 @@ pump_core with both drivers, code 3, 100 nA, preset near its settled state at Vo
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pin before / after (mV) | 240 / 97 | 246 / 100 | 190 / 72 |
-| vout before / after (mV) | 854 / 497 | 717 / 498 | 449 / 80 |
-| fwd_fall_ratio | 1.50 | 0.89 | 1.66 |
-| peak (mV), device | 146, xlg4b (g4b below dnw3) | 88.8, nB2 (pwb2 over B2) | 119, xlg4b (g4b below dnw3) |
-| peak time (us) | 40.06 | 40.51 | 40.03 |
-| same pair before the fall (mV) | 146 | 95 | 120 |
-| switch p-wells only, ratio | 0.50, nA2 | 0.89, nB2 | 1.38, nB2 |
-| p-well lag, stage 1 / 2 / 3 (mV) | -14 to -5 / -5 to 10 / -40 to -39 | 32 to 33 / -8 to 37 / -33 to -14 | -26 / -28 / -40 |
+| pin before / after (mV) | 239 / 97 | 246 / 100 | 189 / 72 |
+| vout before / after (mV) | 872 / 514 | 709 / 490 | 460 / 82 |
+| fwd_fall_ratio | 1.49 | 0.84 | 1.57 |
+| peak (mV), device | 144, xlg4b (g4b below dnw3) | 84, xlg4a (g4a below dnw3) | 112, xlg4b (g4b below dnw3) |
+| peak time (us) | 40.06 | 40.01 | 40.04 |
+| same pair before the fall (mV) | 145 | 103 | 113 |
+| switch p-wells only, ratio | 0.53, nA2 | 0.78, nB2 | 1.12, nB2 |
+| p-well lag, stage 1 / 2 / 3 (mV) | -28 to -6 / -8 to 0 / -39 | 38 to 42 / -8 to 35 / -34 to -16 | -25 / -28 / -41 |
 
 Command: `signoff sim signoff/lift.toml pump_fall --corner CORNER -j 1 --out build/records/run/pump_fall_CORNER` (schematic).
 
-- Forward bias stays under the final Vin only at ss_cold. At tt and ff_hot the worst device is the stage 3 gate clamp xlg4b, whose drain g4b swings about 120 to 146 mV below its body dnw3 in every cycle, before the fall as well as after it. Measured against 100 mV, that is 1.5 to 1.66·Vin.
-- At ff_hot the switch p-wells alone reach 1.38·Vin (nB2). The pump has collapsed there (vout 80 mV) and the stage 2 nodes sit close together.
-- The p-wells follow their DC terminal within 40 mV at every corner by 45 us. At ss_cold pwa1, pwb1 and pwb2 sit 32 to 37 mV above theirs.
+- Forward bias stays under the final Vin only at ss_cold. At tt and ff_hot the worst device is the stage 3 gate clamp xlg4b, whose drain g4b swings about 110 to 145 mV below its body dnw3 in every cycle, before the fall as well as after it. Measured against 97 mV and 72 mV, that is 1.49 and 1.57·Vin.
+- At ff_hot the switch p-wells alone reach 1.12·Vin (nB2). The pump has collapsed there (vout 82 mV) and the stage 2 nodes sit close together.
+- The p-wells follow their DC terminal within 42 mV at every corner by 45 us. At ss_cold pwa1, pwb1 and pwb2 sit 35 to 42 mV above theirs.
 
 ### Open
 
