@@ -20,7 +20,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F2
      - ff_hot, 200 mV. The pfet_01v8_lvt threshold moves 0.3 V across corners, so Vin-driven PMOS devices that conduct at ss_cold leak several µA at ff_hot.
      - high
-     - Device data per corner in the design notes. The corner remedies (super cut-off driver gates, corner trim at wake) are not built in this first cut, and the records confirm the finding: no full phi swing at ss_cold, 0.8 µW of driver leakage at ff_hot.
+     - Device data per corner in the design notes. The corner remedies (super cut-off driver gates, corner trim at wake) are not built in this first cut, and the records confirm the finding: no full phi swing at ss_cold, about 0.8 µW of leakage and crowbar in each driver at ff_hot.
      - ``benches/devices.sp`` (``make devices-records``), ``benches/driver.sp`` and ``benches/pump_block.sp`` at three corners (``make pump-records``), and the pce, vce and function rows at ss_cold and ff_hot (missed, pending).
    * - F3
      - Calibration at 142, 185 and 235 mV. Kickback on the high-impedance tap reads as "tap above vin".

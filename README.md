@@ -16,23 +16,24 @@ kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 
 
 ## Results
 
-The first cut pumps and calibrates at the typical corner, and misses most rows at the slow and fast corners. Every figure below is from the schematic (estimated wire loads, bottom-plate parasitics and well junctions). None is from an extracted layout or from the model, since neither exists yet. The whole-circuit figures come from `signoff run signoff/lift.toml` (bench lift, cold start from a Voc step, 250 us), the others from the bench named.
+The first cut pumps, settles and calibrates at the typical corner, and misses most rows at the slow and fast corners. Every figure below is from the schematic (estimated wire loads, bottom-plate parasitics and well junctions). None is from an extracted layout or from the model, since neither exists yet. The whole-circuit figures come from `signoff run signoff/lift.toml` (bench lift, cold start from a Voc step, 250 us), the others from the bench named.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| VCE at 200 mV, 100 nA (function, at least 60%) | 77.9% | 0.004% | 52.4% | lift |
-| VCE at 200 mV, 10 nA (at least 60%) | 90.0% | 0.03% | 54.8% | lift |
-| PCE at 200 mV, 100 nA (at least 25%) | 19.4% | 0% | 2.0% | lift |
-| t90 after the Vin step (at most 100 us) | 104.9 us | no rise | 13.6 us | lift |
-| body-source forward bias / Vin, 200 mV (at most 1) | 0.997 | 1.06 | 0.77 | lift |
-| body-source forward bias / Vin, 250 mV (at most 1) | 0.96 | 1.26 | see pending | lift |
-| 1.8 V rail draw after calibration (at most 10 nW, tt) | 0.90 nW | | | lift |
+| VCE at 200 mV, 100 nA (function, at least 60%) | 82.4% | 0.004% | 55.3% | lift |
+| VCE at 200 mV, 10 nA (at least 60%) | 91.7% | 0.03% | 56.8% | lift |
+| PCE at 200 mV, 100 nA (at least 25%) | 20.0% | 0% | no figure (pgood late) | lift |
+| t90 after the Vin step (at most 100 us) | 82.2 us | no rise | 13.1 us (to a low final value) | lift |
+| body-source forward bias / Vin, 200 mV (at most 1) | 1.07 | 1.07 | 0.80 | lift |
+| body-source forward bias / Vin, 250 mV (at most 1) | 1.04 | 1.21 | 0.79 | lift |
+| 1.8 V rail draw after calibration (at most 10 nW, tt) | 0.95 nW | | | lift |
 | calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0) | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 3, 2, 1 | cal |
 | clocks from reset release to pgood (at most 8) | 6 | 6 | 6 | cal |
-| comparator offset, mean ± 3 sigma, 30 samples (within ±15 mV) | −5.7 to +5.0 mV | | | offset |
+| comparator offset, mean ± 3 sigma, 30 samples (within ±15 mV) | −5.6 to +4.8 mV | | | offset |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
-| PCE at 100 mV, 10 nA (stretch, at least 10%) | 4.3% | | | steady |
-| VCE at 100 mV, 10 nA (stretch, at least 70%) | 69.1% | | | steady |
+| PCE at 100 mV, 10 nA (stretch, at least 10%) | 3.8% | | | steady |
+| VCE at 100 mV, 10 nA (stretch, at least 70%) | 65.0% | | | steady |
+| forward bias / final Vin after a 250 to 100 mV fall (project row, at most 1) | 1.49 | 0.84 | 1.57 | pump_fall |
 
 What is not met, and why, is in `signoff/pending`. In short, the corner spread of the LVT devices (F2 of the design review) is not handled yet. At ss_cold the drivers cannot swing the bottom plates, and at ff_hot their leakage pulls the harvester pin down by up to 50 mV. The model, the controller's OpenROAD flow and the pump core layout are not built yet. doc/notes.md holds the block notes, the device data and the records made outside CI.
 

@@ -2,21 +2,20 @@
 
 ## Whole-circuit results
 
-The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, and the controller as a netlist of kit cells) pumps and calibrates at tt. From a cold start at 200 mV and 100 nA, vout settles at 0.60 V with the pin at 192.6 mV, and the controller loads code 1 at 46 us. These figures come from `signoff sim signoff/lift.toml lift --corner tt --at vin=0.2 --at iload=1e-7` (schematic).
+The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, and the controller as a netlist of kit cells) pumps and calibrates at tt. From a cold start at 200 mV and 100 nA, vout settles at 0.63 V with the pin at 192.4 mV, and the controller loads code 1 at 46 us. These figures come from `signoff run signoff/lift.toml`, bench lift at tt, 200 mV and 100 nA (schematic).
 
 | Figure | Value |
 |---|---|
-| VCE | 77.9% |
-| PCE | 19.4% |
-| input power (pin, both clock sources, rail) | 309 nW |
-| output power | 60.1 nW |
-| t90 from the Voc step | 104.9 us |
-| largest junction forward bias / Vin | 0.997 (the drain of pB1_u against its DBB well) |
-| largest well forward bias / Vin | 0.37 |
-| rail draw after pgood | 0.90 nW |
-| lowest pin voltage in the power window | 192.0 mV |
+| VCE | 82.4% |
+| PCE | 20.0% |
+| input power (pin, both clock sources, rail) | 319 nW |
+| output power | 63.6 nW |
+| t90 from the Voc step | 82.2 us |
+| largest junction forward bias / Vin | 1.07 (the drain of pB1_u against its DBB well, at 6.6 us in the cold start, 0.47 in steady state) |
+| largest well forward bias / Vin | 0.36 |
+| rail draw after pgood | 0.95 nW |
 
-The other corners and rows are in the README table and in `signoff/pending`. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 69.1% and PCE 4.3% at tt.
+The other corners and rows are in the README table and in `signoff/pending`. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 65.0% and PCE 3.8% at tt.
 
 ## Pump core
 
@@ -93,16 +92,16 @@ One phase_driver drives three 10 pF caps (four cap_mim_m3_1 units each) with the
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| phi_rise_ns (10 to 90%) | 36.2 | 390 | 10.5 |
-| phi_fall_ns (10 to 90%) | 23.2 | 40.1 | 17.9 |
-| phi_low_mv | 0.3 | -1.6 | 18.6 |
+| phi_rise_ns (10 to 90%) | 35.9 | 390 | 10.7 |
+| phi_fall_ns (10 to 90%) | 23.7 | 39.7 | 17.3 |
+| phi_low_mv | 0.3 | -1.6 | 18.7 |
 | phi_high_mv | 197.0 | 66.5 | 179.3 |
-| vin_current_na | 484 | 122 | 4889 |
-| vin power (nW) | 95.6 | 24.4 | 858 |
-| clock_power_nw | 13.3 | 12.9 | 18.5 |
-| crowbar_nw | 5.3 | 0.1 | 172.8 |
-| off_leakage_nw | 23.4 | 1.3 | 633 |
-| load charge (nW) | 66.9 | 23.0 | 52.1 |
+| vin_current_na | 489 | 123 | 4882 |
+| vin power (nW) | 96.6 | 24.5 | 857 |
+| clock_power_nw | 12.6 | 12.2 | 17.9 |
+| crowbar_nw | 5.2 | 0.1 | 168.7 |
+| off_leakage_nw | 23.4 | 1.3 | 637 |
+| load charge (nW) | 68.0 | 23.1 | 51.7 |
 
 Command: `signoff sim signoff/lift.toml driver --corner CORNER -j 1 --out build/records/run/driver_CORNER` (schematic).
 
@@ -200,7 +199,7 @@ Command: `signoff sim signoff/lift.toml pump_fall --corner CORNER -j 1 --out bui
 
 ### Open
 
-- F2 is not resolved. phi has no full swing at ss_cold, the drivers leak about 0.8 uW at ff_hot, and pA3 sends back 71% of its forward charge at ff_hot.
+- F2 is not resolved. phi has no full swing at ss_cold, each driver leaks about 0.8 uW at ff_hot, and pA3 sends back 71% of its forward charge at ff_hot.
 - The g4a and g4b clamps are forward-biased against dnw3 by 120 to 146 mV in every cycle.
 
 ## LVT devices at low gate drive
@@ -235,12 +234,12 @@ The budget of the plan assumed 20 nW for drivers, clock sources and their leakag
 
 | Term at 200 mV, one driver | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| clock source (gate charge) | 13 nW | 13 nW | 19 nW |
-| crowbar | 5 nW | 0.1 nW | 173 nW |
-| off leakage | 23 nW | 1.3 nW | 633 nW |
-| load charge (plates, Ct and pumped charge) | 67 nW | 23 nW | 52 nW |
+| clock source (gate charge) | 13 nW | 12 nW | 18 nW |
+| crowbar | 5 nW | 0.1 nW | 169 nW |
+| off leakage | 23 nW | 1.3 nW | 637 nW |
+| load charge (plates, Ct and pumped charge) | 68 nW | 23 nW | 52 nW |
 
-Two drivers account for about 216 nW at tt, out of the 309 nW that the lift bench measures there for 60 nW out (PCE 19.4%). At ff_hot the two drivers take about 1.75 uW in the driver record, which holds vin at 200 mV, and the lift bench measures 1.56 uW with the pin sagging to 149 mV (PCE 2.0%). At ss_cold the budget has no meaning, because the driver PMOS (0.36 nA/um at Vsg = Vin) cannot swing the plates.
+Two drivers account for about 218 nW at tt, out of the 319 nW that the lift bench measures there for 64 nW out (PCE 20.0%). At ff_hot the two drivers take about 1.75 uW in the driver record, which holds vin at 200 mV, and pump_block measures 1.54 uW from the pin with the pin sagging to 148 mV (PCE 2.0%). At ss_cold the budget has no meaning, because the driver PMOS (0.36 nA/um at Vsg = Vin) cannot swing the plates.
 
 The device table shows why no single size serves all three corners. A Vin-driven pfet_01v8_lvt that is strong enough at ss_cold leaks at ff_hot about sixty times what it conducts at ss_cold. We take both remedies of the plan for the next step. Super cut-off gate levels for the driver PMOS, taken from a boosted pump node, cut the ff_hot leakage. A corner trim at wake, which compares a replica's off current with a ladder tap in the spare calibration clocks, enables fewer driver and switch units on fast, hot silicon and more on slow, cold silicon. The trim is separate from the width code. The first cut has neither, so it is sized for tt.
 
