@@ -1,64 +1,64 @@
 .subckt pump_core vin vout phi1 phi2 seg_dis0 seg_dis1 vss
 
 * FLYING CAPACITORS
-Xca1_1 a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca1_2 a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca1_3 a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca1_4 a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Cbp_a1_1 phi1 vss 2.11e-14
-Cbp_a1_2 phi1 vss 2.11e-14
-Cbp_a1_3 phi1 vss 2.11e-14
-Cbp_a1_4 phi1 vss 2.11e-14
-Xcb1_1 b1 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb1_2 b1 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb1_3 b1 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb1_4 b1 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Cbp_b1_1 phi2 vss 2.11e-14
-Cbp_b1_2 phi2 vss 2.11e-14
-Cbp_b1_3 phi2 vss 2.11e-14
-Cbp_b1_4 phi2 vss 2.11e-14
-Xca2_1 a2 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca2_2 a2 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca2_3 a2 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca2_4 a2 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Cbp_a2_1 phi1 vss 2.11e-14
-Cbp_a2_2 phi1 vss 2.11e-14
-Cbp_a2_3 phi1 vss 2.11e-14
-Cbp_a2_4 phi1 vss 2.11e-14
-Xcb2_1 b2 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb2_2 b2 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb2_3 b2 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb2_4 b2 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Cbp_b2_1 phi2 vss 2.11e-14
-Cbp_b2_2 phi2 vss 2.11e-14
-Cbp_b2_3 phi2 vss 2.11e-14
-Cbp_b2_4 phi2 vss 2.11e-14
-Xca3_1 a3 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca3_2 a3 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca3_3 a3 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xca3_4 a3 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Cbp_a3_1 phi1 vss 2.11e-14
-Cbp_a3_2 phi1 vss 2.11e-14
-Cbp_a3_3 phi1 vss 2.11e-14
-Cbp_a3_4 phi1 vss 2.11e-14
-Xcb3_1 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb3_2 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb3_3 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcb3_4 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Cbp_b3_1 phi2 vss 2.11e-14
-Cbp_b3_2 phi2 vss 2.11e-14
-Cbp_b3_3 phi2 vss 2.11e-14
-Cbp_b3_4 phi2 vss 2.11e-14
+Xca1_1 a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca1_2 a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca1_3 a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca1_4 a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Cbp_a1_1 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a1_2 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a1_3 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a1_4 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Xcb1_1 b1 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb1_2 b1 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb1_3 b1 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb1_4 b1 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Cbp_b1_1 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b1_2 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b1_3 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b1_4 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Xca2_1 a2 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca2_2 a2 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca2_3 a2 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca2_4 a2 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Cbp_a2_1 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a2_2 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a2_3 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a2_4 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Xcb2_1 b2 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb2_2 b2 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb2_3 b2 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb2_4 b2 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Cbp_b2_1 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b2_2 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b2_3 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b2_4 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Xca3_1 a3 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca3_2 a3 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca3_3 a3 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xca3_4 a3 phi1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Cbp_a3_1 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a3_2 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a3_3 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_a3_4 phi1 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Xcb3_1 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb3_2 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb3_3 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Xcb3_4 b3 phi2 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit for the common-centroid array
+Cbp_b3_1 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b3_2 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b3_3 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_b3_4 phi2 vss 2.11e-14 $ estimated metal3 bottom-plate load, 0.85% of the unit
 
 * OUTPUT CAPACITOR
-Xcout_1 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcout_2 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcout_3 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcout_4 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcout_5 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcout_6 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcout_7 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-Xcout_8 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+Xcout_1 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit of the output cap
+Xcout_2 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit of the output cap
+Xcout_3 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit of the output cap
+Xcout_4 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit of the output cap
+Xcout_5 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit of the output cap
+Xcout_6 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit of the output cap
+Xcout_7 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit of the output cap
+Xcout_8 vout vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF unit of the output cap
 
 * SWITCHES
 Xna1_u a1 b2 vin pwa1 sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ GBB unit, gate 2 Vin above vin when on
@@ -117,115 +117,115 @@ Xsu_na3 a3 a3 n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11
 Xsu_nb3 b3 b3 n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ start-up diode, refills a flying node held below its DC node
 
 * SEGMENT GATE STEERING
-Xsp_na1_s0 gna1_s0 seg_dis0 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_na1_s0 gna1_s0 seg_dis0 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_na1_s1 gna1_s1 seg_dis1 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_na1_s1 gna1_s1 seg_dis1 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_nb1_s0 gnb1_s0 seg_dis0 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_nb1_s0 gnb1_s0 seg_dis0 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_nb1_s1 gnb1_s1 seg_dis1 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_nb1_s1 gnb1_s1 seg_dis1 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pa1_s0 gpa1_s0 seg_dis0 b1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pa1_s0 gpa1_s0 seg_dis0 n1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pa1_s1 gpa1_s1 seg_dis1 b1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pa1_s1 gpa1_s1 seg_dis1 n1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pb1_s0 gpb1_s0 seg_dis0 a1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pb1_s0 gpb1_s0 seg_dis0 n1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pb1_s1 gpb1_s1 seg_dis1 a1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pb1_s1 gpb1_s1 seg_dis1 n1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_na2_s0 gna2_s0 seg_dis0 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_na2_s0 gna2_s0 seg_dis0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_na2_s1 gna2_s1 seg_dis1 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_na2_s1 gna2_s1 seg_dis1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_nb2_s0 gnb2_s0 seg_dis0 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_nb2_s0 gnb2_s0 seg_dis0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_nb2_s1 gnb2_s1 seg_dis1 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_nb2_s1 gnb2_s1 seg_dis1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pa2_s0 gpa2_s0 seg_dis0 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pa2_s0 gpa2_s0 seg_dis0 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pa2_s1 gpa2_s1 seg_dis1 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pa2_s1 gpa2_s1 seg_dis1 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pb2_s0 gpb2_s0 seg_dis0 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pb2_s0 gpb2_s0 seg_dis0 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pb2_s1 gpb2_s1 seg_dis1 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pb2_s1 gpb2_s1 seg_dis1 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_na3_s0 gna3_s0 seg_dis0 g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_na3_s0 gna3_s0 seg_dis0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_na3_s1 gna3_s1 seg_dis1 g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_na3_s1 gna3_s1 seg_dis1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_nb3_s0 gnb3_s0 seg_dis0 g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_nb3_s0 gnb3_s0 seg_dis0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_nb3_s1 gnb3_s1 seg_dis1 g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_nb3_s1 gnb3_s1 seg_dis1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pa3_s0 gpa3_s0 seg_dis0 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pa3_s0 gpa3_s0 seg_dis0 vout n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pa3_s1 gpa3_s1 seg_dis1 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pa3_s1 gpa3_s1 seg_dis1 vout n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pb3_s0 gpb3_s0 seg_dis0 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pb3_s0 gpb3_s0 seg_dis0 vout n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp_pb3_s1 gpb3_s1 seg_dis1 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsn_pb3_s1 gpb3_s1 seg_dis1 vout n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsp_na1_s0 gna1_s0 seg_dis0 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_na1_s0 gna1_s0 seg_dis0 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_na1_s1 gna1_s1 seg_dis1 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_na1_s1 gna1_s1 seg_dis1 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_nb1_s0 gnb1_s0 seg_dis0 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_nb1_s0 gnb1_s0 seg_dis0 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_nb1_s1 gnb1_s1 seg_dis1 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_nb1_s1 gnb1_s1 seg_dis1 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pa1_s0 gpa1_s0 seg_dis0 b1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pa1_s0 gpa1_s0 seg_dis0 n1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pa1_s1 gpa1_s1 seg_dis1 b1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pa1_s1 gpa1_s1 seg_dis1 n1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pb1_s0 gpb1_s0 seg_dis0 a1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pb1_s0 gpb1_s0 seg_dis0 n1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pb1_s1 gpb1_s1 seg_dis1 a1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pb1_s1 gpb1_s1 seg_dis1 n1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_na2_s0 gna2_s0 seg_dis0 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_na2_s0 gna2_s0 seg_dis0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_na2_s1 gna2_s1 seg_dis1 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_na2_s1 gna2_s1 seg_dis1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_nb2_s0 gnb2_s0 seg_dis0 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_nb2_s0 gnb2_s0 seg_dis0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_nb2_s1 gnb2_s1 seg_dis1 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_nb2_s1 gnb2_s1 seg_dis1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pa2_s0 gpa2_s0 seg_dis0 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pa2_s0 gpa2_s0 seg_dis0 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pa2_s1 gpa2_s1 seg_dis1 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pa2_s1 gpa2_s1 seg_dis1 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pb2_s0 gpb2_s0 seg_dis0 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pb2_s0 gpb2_s0 seg_dis0 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pb2_s1 gpb2_s1 seg_dis1 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pb2_s1 gpb2_s1 seg_dis1 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_na3_s0 gna3_s0 seg_dis0 g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_na3_s0 gna3_s0 seg_dis0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_na3_s1 gna3_s1 seg_dis1 g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_na3_s1 gna3_s1 seg_dis1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_nb3_s0 gnb3_s0 seg_dis0 g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_nb3_s0 gnb3_s0 seg_dis0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_nb3_s1 gnb3_s1 seg_dis1 g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_nb3_s1 gnb3_s1 seg_dis1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pa3_s0 gpa3_s0 seg_dis0 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pa3_s0 gpa3_s0 seg_dis0 vout n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pa3_s1 gpa3_s1 seg_dis1 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pa3_s1 gpa3_s1 seg_dis1 vout n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pb3_s0 gpb3_s0 seg_dis0 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pb3_s0 gpb3_s0 seg_dis0 vout n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
+Xsp_pb3_s1 gpb3_s1 seg_dis1 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum pass, carries one segment gate charge
+Xsn_pb3_s1 gpb3_s1 seg_dis1 vout n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum clamp, holds a disabled gate off
 
 * BODY DRIVE
 * Each DBB well is coupled from its opposite flying node by 100 fF and reset once a
 * cycle to its DC terminal. nA1 and pA3 take the lower of vin and A1 and the higher
 * of vout and A3 through their selector pairs.
-Xbna1_v pwa1 a2 vin pwa1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbna1_f pwa1 vin a1 pwa1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbnb1_v pwb1 b2 vin pwb1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbnb1_f pwb1 vin b1 pwb1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcb_pa1 b1 nwa1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xbc_pa1 nwa1 a1 n1 nwa1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcb_pb1 a1 nwb1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xbc_pb1 nwb1 b1 n1 nwb1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcb_na2 b2 pwa2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xbc_na2 pwa2 a3 n1 pwa2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcb_nb2 a2 pwb2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xbc_nb2 pwb2 b3 n1 pwb2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcb_pa2 b2 nwa2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xbc_pa2 nwa2 a2 n2 nwa2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcb_pb2 a2 nwb2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xbc_pb2 nwb2 b2 n2 nwb2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcb_na3 b3 pwa3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xbc_na3 pwa3 g4a n2 pwa3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcb_nb3 a3 pwb3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xbc_nb3 pwb3 g4b n2 pwb3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbpa3_o nwa3 a3 vout nwa3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbpa3_f nwa3 vout a3 nwa3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbpb3_o nwb3 b3 vout nwb3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbpb3_f nwb3 vout b3 nwb3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbna1_v pwa1 a2 vin pwa1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, selects the lower of vin and the flying node
+Xbna1_f pwa1 vin a1 pwa1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, selects the lower of vin and the flying node
+Xbnb1_v pwb1 b2 vin pwb1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, selects the lower of vin and the flying node
+Xbnb1_f pwb1 vin b1 pwb1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, selects the lower of vin and the flying node
+Xcb_pa1 b1 nwa1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, couples the well to its opposite flying node
+Xbc_pa1 nwa1 a1 n1 nwa1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small reset, restores the well once a cycle
+Xcb_pb1 a1 nwb1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, couples the well to its opposite flying node
+Xbc_pb1 nwb1 b1 n1 nwb1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small reset, restores the well once a cycle
+Xcb_na2 b2 pwa2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, couples the well to its opposite flying node
+Xbc_na2 pwa2 a3 n1 pwa2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small reset, restores the well once a cycle
+Xcb_nb2 a2 pwb2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, couples the well to its opposite flying node
+Xbc_nb2 pwb2 b3 n1 pwb2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small reset, restores the well once a cycle
+Xcb_pa2 b2 nwa2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, couples the well to its opposite flying node
+Xbc_pa2 nwa2 a2 n2 nwa2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small reset, restores the well once a cycle
+Xcb_pb2 a2 nwb2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, couples the well to its opposite flying node
+Xbc_pb2 nwb2 b2 n2 nwb2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small reset, restores the well once a cycle
+Xcb_na3 b3 pwa3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, couples the well to its opposite flying node
+Xbc_na3 pwa3 g4a n2 pwa3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small reset, restores the well once a cycle
+Xcb_nb3 a3 pwb3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, couples the well to its opposite flying node
+Xbc_nb3 pwb3 g4b n2 pwb3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small reset, restores the well once a cycle
+Xbpa3_o nwa3 a3 vout nwa3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, selects the higher of vout and the flying node
+Xbpa3_f nwa3 vout a3 nwa3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, selects the higher of vout and the flying node
+Xbpb3_o nwb3 b3 vout nwb3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, selects the higher of vout and the flying node
+Xbpb3_f nwb3 vout b3 nwb3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, selects the higher of vout and the flying node
 
 * STAGE 3 NMOS GATE BOOST
 * No pump node lies 2 Vin above n2, so g4a and g4b are coupled from the phases by
 * 0.8 pF and clamped to dnw3.
-Xcg4a g4a phi1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Xcg4b g4b phi2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Cbp_g4a phi1 vss 8.227e-15
-Cbp_g4b phi2 vss 8.227e-15
-Xlg4a g4a g4b dnw3 dnw3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlg4b g4b g4a dnw3 dnw3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdg4a g4a g4a dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdg4b g4b g4b dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcg4a g4a phi1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF boost, about six times the gates it drives
+Xcg4b g4b phi2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF boost, about six times the gates it drives
+Cbp_g4a phi1 vss 8.227e-15 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Cbp_g4b phi2 vss 8.227e-15 $ estimated metal3 bottom-plate load, 0.85% of the unit
+Xlg4a g4a g4b dnw3 dnw3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um cross-coupled clamp to dnw3
+Xlg4b g4b g4a dnw3 dnw3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um cross-coupled clamp to dnw3
+Xdg4a g4a g4a dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um start-up diode for the boost node
+Xdg4b g4b g4b dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um start-up diode for the boost node
 
 * DEEP N-WELL SELECTORS
-Xsd1_a1 dnw1 b1 a1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd1_b1 dnw1 a1 b1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd2_a2 dnw2 b2 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd2_b2 dnw2 a2 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd3_a3 dnw3 b3 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd3_b3 dnw3 a3 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd4_g4a dnw4 g4b g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd4_g4b dnw4 g4a g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd1_vina1 dnw1 a1 vin dnw1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd1_vinb1 dnw1 b1 vin dnw1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd2_n1a2 dnw2 a2 n1 dnw2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd2_n1b2 dnw2 b2 n1 dnw2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd3_n2a3 dnw3 a3 n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd3_n2b3 dnw3 b3 n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd3_vouta3 dnw3 a3 vout dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd3_voutb3 dnw3 b3 vout dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd4_dnw3g4a dnw4 g4a dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsd4_dnw3g4b dnw4 g4b dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsd1_a1 dnw1 b1 a1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd1_b1 dnw1 a1 b1 dnw1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd2_a2 dnw2 b2 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd2_b2 dnw2 a2 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd3_a3 dnw3 b3 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd3_b3 dnw3 a3 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd4_g4a dnw4 g4b g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd4_g4b dnw4 g4a g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd1_vina1 dnw1 a1 vin dnw1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd1_vinb1 dnw1 b1 vin dnw1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd2_n1a2 dnw2 a2 n1 dnw2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd2_n1b2 dnw2 b2 n1 dnw2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd3_n2a3 dnw3 a3 n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd3_n2b3 dnw3 b3 n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd3_vouta3 dnw3 a3 vout dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd3_voutb3 dnw3 b3 vout dnw3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd4_dnw3g4a dnw4 g4a dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
+Xsd4_dnw3g4b dnw4 g4b dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, carries only well charge
 
 * WELL JUNCTIONS
 * Kit junction parameters without the kit's series resistance, which comes out near

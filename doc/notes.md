@@ -17,6 +17,12 @@ The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, an
 
 The other corners and rows are in the README table and in `signoff/pending`. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 65.0% and PCE 3.8% at tt.
 
+### Design failures
+
+- **The controller stalled at ff_hot.** In the lift bench at ff_hot, pgood never rose. A 60 us rerun with the controller's nets saved showed step1 never set, and the gated clock over- and undershooting (from -0.10 to 2.16 V on a 1.98 V rail). Trapezoidal integration rings on the 1 ns logic edges. The controller's own testbench ran with gear and passed. Every run now integrates with gear (the [spice] options of the configuration), and pgood rises at ff_hot, though 17 to 23 clocks late (listed in `signoff/pending`).
+- **A run that never calibrated gave no figures.** The lift figures stopped at the missing pgood, so the VCE of that run was lost too. Now only PCE and the rail draw, which are defined after pgood, are left out.
+- **Forward bias grew with wider native switches.** With 8 um natives the drain of pB1 rises 206 mV above its DBB n-well during the cold start (1.07·Vin at tt), where the 2 um natives gave 0.997. A 5 x 5 um n-well coupling cap in place of 7 x 7 um gave 1.09, so the coupling was kept. The row stays pending.
+
 ## Pump core
 
 pump_core is the three-stage cross-coupled pump of the plan, with 10 pF flying caps (four 2.5 pF cap_mim_m3_1 units each) and the 20 pF output cap (eight units). Stage k has flying nodes a_k and b_k between the DC nodes vin, n1, n2 and vout. The a caps are driven by phi1 and the b caps by phi2. Each switch position has an always-on unit, a one-unit segment (seg_dis0) and a two-unit segment (seg_dis1). A segment gate is fed through a PMOS pass gated by its seg_dis line and clamped off by an NMOS, so 0 V on seg_dis (also a dead rail) enables it, and no gate floats.
