@@ -207,6 +207,14 @@ def test_lift_figures_known_answers():
     assert result["fwd_ratio"] == pytest.approx(0.1 / 0.2, rel=1e-6)
 
 
+def test_lift_output_below_pin_has_no_settling_time():
+    waves = lift_waves()
+    waves.vectors["vout"] = 0.001 * (1 - np.exp(-waves.time / 1e-6))
+    result, where = figures.lift_figures(waves, NETLIST)
+    assert "t90_us" not in result
+    assert "above the pin" in where["t90"]
+
+
 def test_lift_without_pgood_has_no_power_figures():
     waves = lift_waves()
     waves.vectors["pgood"] = np.zeros_like(waves.time)

@@ -299,7 +299,10 @@ def lift_figures(waves, text, window=(200e-6, 250e-6)):
             del figures[name]
         where["pgood"] = "pgood did not rise before the power window"
     # A pump that never settles still reports its other figures, and the settle row then has no figure.
+    # An output that stays below the pin has not pumped, and its 90% point would mean nothing.
     try:
+        if vout <= vpin:
+            raise MeasureError("the output never rose above the pin")
         figures["t90_us"] = 1e6 * settling_time(t, waves["vout"], vout)
     except MeasureError as error:
         where["t90"] = str(error)
