@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps build probes lift check unit signoff records devices-records clean
+.PHONY: all deps build probes lift check unit signoff records devices-records pump-records comparator-records clean
 
 all: build
 
@@ -38,13 +38,31 @@ signoff: build
 	exit $$status
 
 # RECORDS OUTSIDE CI
+# A run is NAME,BENCH,CORNER,OVERRIDES, with + for a space in the overrides. The runs go one
+# after another in a single recipe, so make -j never starts a second simulation, and every
+# run is made before a failure is reported. A missed row is not a failed record: the sign-off
+# command exits 1 for it, so only the run log decides.
+define run_records
+	@mkdir -p build/records/run
+	@failed=; for run in $(1); do \
+	  status=0; name=$${run%%,*}; rest=$${run#*,}; bench=$${rest%%,*}; rest=$${rest#*,}; \
+	  corner=$${rest%%,*}; overrides=$$(echo $${rest#*,} | tr + ' '); \
+	  echo "== $$name"; rm -rf build/records/run/$$name; \
+	  signoff sim signoff/lift.toml $$bench --corner $$corner -j 1 $$overrides \
+	    --out build/records/run/$$name > build/records/$$name.txt 2>&1; \
+	  log=$$(find build/records/run/$$name/spec/$$bench -name run.log | head -n 1); \
+	  [ -n "$$log" ] && grep -E '^[a-z][a-z0-9_]* = |^fwd_[a-z_]*worst:' $$log >> build/records/$$name.txt || status=1; \
+	  if [ -z "$$log" ] || grep -qE '^Error|error:|Timestep too small|aborted' $$log; then status=1; fi; \
+	  cat build/records/$$name.txt; \
+	  if [ $$status -ne 0 ]; then echo "$$name failed, see $$log"; failed="$$failed $$name"; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+endef
+
 records: devices-records comparator-records pump-records
 
 devices-records:
-	@mkdir -p build/records
-	for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/lift.toml devices --corner $$corner > build/records/devices_$$corner.txt || exit 1; \
-	done
+	$(call run_records,$(foreach corner,tt ss_cold ff_hot,devices_$(corner),devices,$(corner),))
 
 clean:
 	rm -rf build

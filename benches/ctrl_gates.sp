@@ -1,10 +1,6 @@
 lift_ctrl gates: four calibrations and the rail draw after pgood
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/ctrl/lift_ctrl.spice
-.param vdd=1.8
-.temp 27
-.option method=gear
+.include build/ctrl/lift_ctrl.spice
 
 * SUPPLY
 vvdd vdd 0 {vdd}

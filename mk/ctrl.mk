@@ -48,22 +48,8 @@ ctrl-cosim-check: $(CTRL_OUT)/lift_ctrl.vvp benches/ctrl_cosim.spice benches/ctr
 	  [ $$status -eq 0 ] && ! grep -qiE '^error|fatal' ctrl_cosim_check.log
 
 # TRANSISTOR CHECK
-# One corner a run: make ctrl-gates CTRL_CORNER=ss_cold (tt, ss_cold or ff_hot).
-CTRL_CORNER ?= tt
-ctrl_corner_tt      := tt 1.8 27
-ctrl_corner_ss_cold := ss 1.62 0
-ctrl_corner_ff_hot  := ff 1.98 70
-
-ctrl-gates: $(CTRL_OUT)/lift_ctrl.spice benches/ctrl_gates.sp
-	mkdir -p $(CTRL_OUT)/gates
-	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(CTRL_OUT)/gates/.spiceinit
-	set -- $(ctrl_corner_$(CTRL_CORNER)); [ $$# -eq 3 ] || exit 1; \
-	  sed -e "s|sky130.lib.spice tt|sky130.lib.spice $$1|" -e "s|^.param vdd=1.8|.param vdd=$$2|" \
-	      -e "s|^.temp 27|.temp $$3|" -e "s|^.include ../build/ctrl/|.include ../|" \
-	      benches/ctrl_gates.sp > $(CTRL_OUT)/gates/ctrl_gates_$(CTRL_CORNER).sp
-	cd $(CTRL_OUT)/gates && ngspice -b ctrl_gates_$(CTRL_CORNER).sp > ctrl_gates_$(CTRL_CORNER).log 2>&1; \
-	  status=$$?; grep -E '^(code|clocks|p|strobe|ladder)_[a-z0-9_]+ = ' ctrl_gates_$(CTRL_CORNER).log; \
-	  [ $$status -eq 0 ] && ! grep -qiE '^error|fatal' ctrl_gates_$(CTRL_CORNER).log
+ctrl-gates: $(CTRL_OUT)/lift_ctrl.spice
+	$(call run_records,$(foreach corner,tt ss_cold ff_hot,ctrl_gates_$(corner),ctrl_gates,$(corner),))
 
 # SIGN-OFF BENCH
 # A failing check still exits 0 here, so that its failures reach the sign-off command as a figure.

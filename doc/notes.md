@@ -318,7 +318,7 @@ Calibration cases, from comparator_kick (Vin 142 mV compared with the 160 and 12
 | common kick on inp and inm (mV) | 37 to 44 | 21 to 27 | 57 to 65 |
 | differential kick at the start of regeneration (mV) | -1.6 to +1.2 | -1.4 to +1.0 | -1.9 to +1.3 |
 | delay from strobe to x or y at vdd/2 (ns) | 4.9 to 5.2 | 8.5 to 9.1 | 3.2 to 3.3 |
-| comparator vdd draw, strobe low (nW) | 0.13 | 0.10 | 0.37 |
+| comparator vdd draw, strobe low (nW) | 0.12 | 0.10 | 0.40 |
 
 The differential kick follows the decision in sign, so it is the decision's own coupling and not an error. Its effect near the trip is part of the offset figure.
 
@@ -334,7 +334,7 @@ Ladder, from ladder_taps:
 
 The taps sit 0.2 to 0.3 mV low because of the head switch and the bench's 100 Ohm reference output resistance. Adding this ladder error to the offset's mean plus 3 sigma gives about 6 mV, inside the 13.5 mV gap that is left at 142 mV.
 
-The records are made by `make comparator-records`, which writes build/records/comparator_kick_CORNER.txt and build/records/ladder_taps_CORNER.txt for tt, ss_cold and ff_hot. In the records, a_out1 to b_out2 are given as a share of vdd.
+The records are made by `make comparator-records`, which runs `signoff sim signoff/lift.toml BENCH --corner CORNER -j 1` for each bench and corner and writes build/records/comparator_kick_CORNER.txt and build/records/ladder_taps_CORNER.txt for tt, ss_cold and ff_hot. In the records, a_out1 to b_out2 are given as a share of vdd.
 
 ### Design failures
 
@@ -410,7 +410,7 @@ The netlist writer copies the kit's own subcircuits unchanged. They use X lines 
 
 ### Results
 
-Transistor-level figures come from `make -f mk/ctrl.mk ctrl-gates CTRL_CORNER=...` (benches/ctrl_gates.sp on build/ctrl/lift_ctrl.spice, schematic of kit cells, 5 fF on each output). Each run makes four calibrations at Vin 105, 142, 185 and 235 mV with a behavioural comparator (decision 20 ns after the strobe edge, 1 ns edges, 1 kOhm). The rail power is the average of vdd times its current, from 50 to 66 us with clk still running and from 80 to 100 us with clk stopped.
+Transistor-level figures come from `make ctrl-gates` (benches/ctrl_gates.sp through `signoff sim` at tt, ss_cold and ff_hot, on build/ctrl/lift_ctrl.spice, schematic of kit cells, 5 fF on each output). Each run makes four calibrations at Vin 105, 142, 185 and 235 mV with a behavioural comparator (decision 20 ns after the strobe edge, 1 ns edges, 1 kOhm). The rail power is the average of vdd times its current, from 50 to 66 us with clk still running and from 80 to 100 us with clk stopped.
 
 | Corner | Codes (105, 142, 185, 235 mV) | Clocks to pgood | Rail, clk running (nW) | Rail, clk stopped (nW) |
 |---|---|---|---|---|
@@ -424,9 +424,9 @@ Logic figures:
 
 | Run | Result |
 |---|---|
-| `make -f mk/ctrl.mk ctrl-test` (RTL, 36 calibrations, release from -2 to +2 ns in 0.5 ns steps around a clk edge, plus a reset in the second compare) | failures = 0, unknown_outputs = 0, pgood 5.00 to 6.00 clocks after release |
-| `make -f mk/ctrl.mk ctrl-test-gates` (the same bench on the Yosys gate netlist with the kit's functional models) | failures = 0, unknown_outputs = 0 |
-| `make -f mk/ctrl.mk ctrl-cosim-check` (benches/ctrl_cosim_check.sp, RTL in d_cosim, tt parameters) | codes 3, 2, 1, 0, pgood 5.25 clocks after release |
+| `make ctrl-test` (RTL, 36 calibrations, release from -2 to +2 ns in 0.5 ns steps around a clk edge, plus a reset in the second compare) | failures = 0, unknown_outputs = 0, pgood 5.00 to 6.00 clocks after release |
+| `make ctrl-test-gates` (the same bench on the Yosys gate netlist with the kit's functional models) | failures = 0, unknown_outputs = 0 |
+| `make ctrl-cosim-check` (benches/ctrl_cosim_check.sp, RTL in d_cosim, tt parameters) | codes 3, 2, 1, 0, pgood 5.25 clocks after release |
 | ctrl-test with the code reset value set to 0 (a copy of the RTL, outside the tree) | failures = 49, ends in $fatal |
 
 ### Integration
