@@ -9,14 +9,21 @@ all: build
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
-build: ctrl probes
+build: ctrl probes layout
 
-probes: build/probes/lift_save.spice
+PUMP_CELLS := spice/pump.spice spice/pump_core.spice spice/phase_driver.spice
 
-# The lift bench saves only the nets of pump and driver junctions, found from the netlists.
-build/probes/lift_save.spice: benches/lift.sp spice/lift.spice spice/lift_analog.spice spice/pump_core.spice spice/phase_driver.spice tools/figures.py
+probes: build/probes/lift_save.spice build/probes/core_save.spice
+
+# The lift and core benches save only the nets of pump and driver junctions, found from the netlists.
+build/probes/lift_save.spice: benches/lift.sp spice/lift.spice spice/lift_analog.spice $(PUMP_CELLS) tools/figures.py
 	mkdir -p build/probes
-	$(PYTHON) -m tools.figures probes benches/lift.sp spice/pump_core.spice spice/phase_driver.spice > $@.tmp
+	$(PYTHON) -m tools.figures probes benches/lift.sp $(PUMP_CELLS) > $@.tmp
+	mv $@.tmp $@
+
+build/probes/core_save.spice: benches/core.sp $(PUMP_CELLS) tools/figures.py
+	mkdir -p build/probes
+	$(PYTHON) -m tools.figures core-probes benches/core.sp $(PUMP_CELLS) > $@.tmp
 	mv $@.tmp $@
 
 # MAIN JOB

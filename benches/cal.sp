@@ -1,5 +1,6 @@
 kudu-lift calibration, pump settled at code 3, controller in d_cosim
 
+.include spice/pump.spice
 .include spice/lift_analog.spice
 .include benches/ctrl_cosim.spice
 .include benches/load_sink.spice
@@ -31,10 +32,16 @@ vload vout load_in 0
 xload load_in load_ref 0 load_sink
 
 * DUT
-xanalog vin_ip vout clk1 clk2 vref strobe ladder_en tap_sel2 tap_sel1 tap_sel0 seg_dis1 seg_dis0 cmp_out vdd 0 lift_analog
-xctrl clk18 rst_n cmp_out strobe ladder_en tap_sel2 tap_sel1 tap_sel0 seg_dis1 seg_dis0 code1 code0 pgood vdd 0 ctrl_cosim
+xanalog vin_ip vout clk1 clk2 vref strobe ladder_en tap_sel2 tap_sel1 tap_sel0
++ sense_en sense_charge sense_clear sense_strobe seg_dis1 seg_dis0 cmp_out on_pass off_pass
++ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n vdd 0 lift_analog
+xctrl clk18 rst_n cmp_out on_pass off_pass strobe ladder_en tap_sel2 tap_sel1 tap_sel0
++ sense_en sense_charge sense_clear sense_strobe seg_dis1 seg_dis0 code1 code0 strength1 strength0
++ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n pgood vdd 0 ctrl_cosim
 cobs1 code1 0 10f
 cobs0 code0 0 10f
+cobsh strength1 0 10f
+cobsl strength0 0 10f
 cobsp pgood 0 10f
 
 * SETTLED PUMP AT CODE 3
@@ -45,6 +52,34 @@ cobsp pgood 0 10f
 .control
 run
 set filetype=binary
-write cal.raw time v(pin) v(vout) v(clk18) v(rst_n) v(strobe) v(pgood) v(code1) v(code0) v(vdd) v(cmp_out) v(xanalog.tap) v(xanalog.vin_sense)
+write cal.raw time v(pin) v(vout) v(clk18) v(rst_n) v(strobe) v(pgood) v(code1) v(code0) v(vdd) v(cmp_out) v(xanalog.tap) v(xanalog.vin_sense) v(strength1) v(strength0) v(sense_strobe) v(on_pass) v(off_pass) v(xanalog.rep_on) v(xanalog.rep_off) v(xanalog.half)
+let level = 0.5*vecmax(v(vdd))
+
+* STROBES
+meas tran first_at when v(strobe)=level rise=1
+meas tran second_at when v(strobe)=level rise=2
+meas tran sense_at when v(sense_strobe)=level rise=1
+meas tran pin_first find v(pin) when v(strobe)=level rise=1
+meas tran pin_second find v(pin) when v(strobe)=level rise=2
+meas tran rep_on_sense find v(xanalog.rep_on) when v(sense_strobe)=level rise=1
+meas tran rep_off_sense find v(xanalog.rep_off) when v(sense_strobe)=level rise=1
+meas tran half_sense find v(xanalog.half) when v(sense_strobe)=level rise=1
+
+* RESULT
+meas tran release when v(rst_n)=level rise=1
+meas tran pgood_at when v(pgood)=level rise=1
+meas tran code_high find v(code1) at=14.9u
+meas tran code_low find v(code0) at=14.9u
+meas tran strength_high find v(strength1) at=14.9u
+meas tran strength_low find v(strength0) at=14.9u
+let code = 2*(code_high gt level) + (code_low gt level)
+let strength = 2*(strength_high gt level) + (strength_low gt level)
+let clocks = (pgood_at - release)/1u
+let pin_first_mv = 1e3*pin_first
+let pin_second_mv = 1e3*pin_second
+let rep_on_mv = 1e3*rep_on_sense
+let rep_off_mv = 1e3*rep_off_sense
+let half_mv = 1e3*half_sense
+print code strength clocks pin_first_mv pin_second_mv rep_on_mv rep_off_mv half_mv
 .endc
 .end

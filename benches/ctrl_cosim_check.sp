@@ -29,33 +29,67 @@ adrive [latched] [cmp_src] driver
 .model driver dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 rcmp cmp_src cmp_out 1k
 
+* REPLICA MODEL
+* Answers of the two strength comparators for each calibration, latched 20 ns
+* after the strength strobe: slow at 105 mV, typical at 142 and 235 mV, fast at 185 mV.
+von on_src 0 pwl(0 0 13u 0 13.001u {vdd})
+voff off_src 0 pwl(0 0 25u 0 25.001u {vdd} 37u {vdd} 37.001u 0)
+asense [on_src off_src sense_strobe] [on_d off_d sense_strobe_d] reader
+alatchon on_d sense_strobe_d null null on_latched null latch
+alatchoff off_d sense_strobe_d null null off_latched null latch
+adriveon [on_latched off_latched] [on_drv off_drv] driver
+ron on_drv on_pass 1k
+roff off_drv off_pass 1k
+
 * CONTROLLER AND ITS LOADS
-xctrl clk rst_n cmp_out strobe ladder_en tap_sel2 tap_sel1 tap_sel0 seg_dis1 seg_dis0 code1 code0 pgood vdd vss ctrl_cosim
+xctrl clk rst_n cmp_out on_pass off_pass strobe ladder_en tap_sel2 tap_sel1 tap_sel0
++ sense_en sense_charge sense_clear sense_strobe seg_dis1 seg_dis0 code1 code0 strength1 strength0
++ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n pgood vdd vss ctrl_cosim
 cstrobe strobe 0 5f
 cladder ladder_en 0 5f
 csel2 tap_sel2 0 5f
 csel1 tap_sel1 0 5f
 csel0 tap_sel0 0 5f
+csense_en sense_en 0 5f
+ccharge sense_charge 0 5f
+cclear sense_clear 0 5f
+csense_strobe sense_strobe 0 10f
 cdis1 seg_dis1 0 5f
 cdis0 seg_dis0 0 5f
 ccode1 code1 0 5f
 ccode0 code0 0 5f
+cstrength1 strength1 0 5f
+cstrength0 strength0 0 5f
+cslow str_slow 0 20f
+cslow_n str_slow_n 0 20f
+ctyp str_typ 0 20f
+ctyp_n str_typ_n 0 20f
+cfast str_fast 0 20f
+cfast_n str_fast_n 0 20f
 cpgood pgood 0 5f
 
 .control
 set num_threads=1
-save vdd clk rst_n strobe pgood code1 code0 seg_dis1 seg_dis0 ladder_en tap_sel2 tap_sel1 tap_sel0 cmp_out
+save vdd clk rst_n strobe pgood code1 code0 strength1 strength0 str_slow str_typ str_fast sense_strobe on_pass off_pass seg_dis1 seg_dis0 ladder_en tap_sel2 tap_sel1 tap_sel0 cmp_out
 tran 1n 48u 0 5n
 let half = v(vdd)/2
 
 meas tran high_105 find v(code1) at=11.5u
 meas tran low_105 find v(code0) at=11.5u
+meas tran fast_105 find v(strength1) at=11.5u
+meas tran typ_105 find v(strength0) at=11.5u
 meas tran high_142 find v(code1) at=23.5u
 meas tran low_142 find v(code0) at=23.5u
+meas tran fast_142 find v(strength1) at=23.5u
+meas tran typ_142 find v(strength0) at=23.5u
 meas tran high_185 find v(code1) at=35.5u
 meas tran low_185 find v(code0) at=35.5u
+meas tran fast_185 find v(strength1) at=35.5u
+meas tran typ_185 find v(strength0) at=35.5u
 meas tran high_235 find v(code1) at=47.5u
 meas tran low_235 find v(code0) at=47.5u
+meas tran fast_235 find v(strength1) at=47.5u
+meas tran typ_235 find v(strength0) at=47.5u
 meas tran release_105 when v(rst_n)=0.9 rise=1
 meas tran release_142 when v(rst_n)=0.9 rise=2
 meas tran release_185 when v(rst_n)=0.9 rise=3
@@ -69,14 +103,19 @@ meas tran strobe_low max v(strobe) from=9u to=12u
 meas tran dis_low_105 max v(seg_dis1) from=9u to=12u
 
 let code_105 = 2*(high_105 gt half[0]) + (low_105 gt half[0])
+let strength_105 = 2*(fast_105 gt half[0]) + (typ_105 gt half[0])
 let code_142 = 2*(high_142 gt half[0]) + (low_142 gt half[0])
+let strength_142 = 2*(fast_142 gt half[0]) + (typ_142 gt half[0])
 let code_185 = 2*(high_185 gt half[0]) + (low_185 gt half[0])
+let strength_185 = 2*(fast_185 gt half[0]) + (typ_185 gt half[0])
 let code_235 = 2*(high_235 gt half[0]) + (low_235 gt half[0])
+let strength_235 = 2*(fast_235 gt half[0]) + (typ_235 gt half[0])
 let clocks_105 = (pgood_105 - release_105)/1u
 let clocks_142 = (pgood_142 - release_142)/1u
 let clocks_185 = (pgood_185 - release_185)/1u
 let clocks_235 = (pgood_235 - release_235)/1u
 print code_105 code_142 code_185 code_235
+print strength_105 strength_142 strength_185 strength_235
 print clocks_105 clocks_142 clocks_185 clocks_235
 wrdata ctrl_cosim_check.dat v(clk) v(rst_n) v(strobe) v(ladder_en) v(tap_sel1) v(cmp_out) v(code1) v(code0) v(pgood)
 .endc

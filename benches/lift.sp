@@ -1,8 +1,11 @@
 kudu-lift whole circuit from a cold start
 
+.include spice/pump.spice
 .include spice/lift_analog.spice
 .include spice/lift.spice
 .include benches/load_sink.spice
+
+.param rail=1
 
 * HARVESTER
 voc voc 0 pwl(0 0 100n {vin})
@@ -16,16 +19,17 @@ vclk1 clk1_src 0 pulse(0 {vin} 0 10n 10n 490n 1u)
 rclk1 clk1_src clk1 10k
 vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
 rclk2 clk2_src clk2 10k
-vclk18 clk18_src 0 pulse(0 {vdd} 36u 1n 1n 499n 1u)
+vclk18 clk18_src 0 pulse(0 {vdd*rail} 36u 1n 1n 499n 1u)
 rclk18 clk18_src clk18 1k
 
 * RAIL AND REFERENCE
-vdd vdd 0 {vdd}
+* rail=0 holds the rail and every line from it at 0 V, the first wake of a tag.
+vdd vdd 0 {vdd*rail}
 vref vref_src 0 0.3
 rref vref_src vref 100
 
 * Release a quarter clock after a clk18 edge, so that the clock count of this run is fixed.
-vrst rst_src 0 pwl(0 0 40.25u 0 40.251u {vdd})
+vrst rst_src 0 pwl(0 0 40.25u 0 40.251u {vdd*rail})
 rrst rst_src rst_n 1k
 
 * LOAD
@@ -34,9 +38,11 @@ vload vout load_in 0
 xload load_in load_ref 0 load_sink
 
 * DUT
-xlift vin_ip vout clk1 clk2 clk18 rst_n vref code1 code0 pgood vdd 0 lift
+xlift vin_ip vout clk1 clk2 clk18 rst_n vref code1 code0 strength1 strength0 pgood vdd 0 lift
 cobs1 code1 0 10f
 cobs0 code0 0 10f
+cobsh strength1 0 10f
+cobsl strength0 0 10f
 cobsp pgood 0 10f
 
 .include build/probes/lift_save.spice

@@ -1,5 +1,6 @@
 kudu-lift whole circuit in steady state from preset nodes
 
+.include spice/pump.spice
 .include spice/lift_analog.spice
 .include spice/lift.spice
 .include benches/load_sink.spice
@@ -31,9 +32,11 @@ vload vout load_in 0
 xload load_in load_ref 0 load_sink
 
 * DUT
-xlift vin_ip vout clk1 clk2 clk18 rst_n vref code1 code0 pgood vdd 0 lift
+xlift vin_ip vout clk1 clk2 clk18 rst_n vref code1 code0 strength1 strength0 pgood vdd 0 lift
 cobs1 code1 0 10f
 cobs0 code0 0 10f
+cobsh strength1 0 10f
+cobsl strength0 0 10f
 cobsp pgood 0 10f
 
 * PRESET NEAR THE SETTLED STATE
@@ -44,6 +47,6 @@ cobsp pgood 0 10f
 .control
 run
 set filetype=binary
-write steady.raw time v(pin) v(vout) v(vdd) i(vpin) i(vload) i(vdd) v(clk1_src) v(clk2_src) i(vclk1) i(vclk2) v(pgood) v(code1) v(code0)
+write steady.raw time v(pin) v(vout) v(vdd) i(vpin) i(vload) i(vdd) v(clk1_src) v(clk2_src) i(vclk1) i(vclk2) v(pgood) v(code1) v(code0) v(strength1) v(strength0)
 .endc
 .end

@@ -87,3 +87,68 @@ The plan was reviewed before design by reviewers who had only the specification 
      - high
      - None yet. These changes need the plan's review, and the native devices break the rule that every NMOS sits in deep n-well.
      - Listed in ``signoff/pending``.
+   * - C1
+     - Nothing starts at ss_cold: phi swings 68 of 200 mV, n1 52 mV, n2 5 mV, vout 0.
+     - high
+     - Strength code read at wake. Slow setting: drivers with a follower and a gate coupled below ground, delivering PMOS with 2·Vin of gate drive, native start path from vin to n1, n2 and vout.
+     - pump_block at ss_cold (VCE 92.0%, schematic, stand-in drivers), rows function, vce and settle at ss_cold (pending, not measured on the joined circuit).
+   * - C2
+     - Driver and switch leakage at ff_hot, about 0.8 µW a driver, pin at 148 mV.
+     - high
+     - Fast setting: driver n-well at three quarters of vdd, pull-down gate shifted below ground, delivering n-wells and selectors on a line at vdd, native segments off.
+     - driver bench at ff_hot (23.4 nW a driver), pump_block at ff_hot (VCE 58.5%), rows function and pce at ff_hot (pending).
+   * - C3
+     - Natives in the substrate, against every NMOS in deep n-well.
+     - high
+     - Every NMOS of the core and the drivers sits in a p-well over a deep n-well.
+     - DRC and LVS of the drawn core (pass), with every NMOS body on a p-well net of the extracted netlist.
+   * - C4
+     - PCE 20% at tt from top-plate and driver charge.
+     - medium
+     - Not met. The flying nodes carry an estimated 0.30 to 0.44 pF, and two drivers take 47 to 59 nW.
+     - pce row at every corner (pending).
+   * - C5
+     - Cold-start forward bias of pB1 and of a steering clamp.
+     - medium
+     - Steering clamps with their bodies on their own sources. The delivering n-wells follow the higher of their nodes. Still 1.27 to 1.34·Vin at a cold start in pump_block.
+     - body_bias row at 200 and 250 mV (pending).
+   * - C6
+     - Stage-3 boost clamps forward-biased in every cycle.
+     - medium
+     - Clamp bodies on the lower of g4a and g4b through a selector pair.
+     - body_bias row, and a forward-bias figure of the steady bench at 100 mV (not built, pending).
+   * - C7
+     - Gate-level controller late at ff_hot.
+     - medium
+     - A simulator step, not a hold race: STA shows every hold path met, and a long gear step let a dfrtp pass its input on the falling edge. Every run uses trtol=1.
+     - lift_clocks row at every corner (pending), ctrl_gates at three corners (6.25 clocks).
+   * - C8
+     - A hand-kept copy of stage 2 in a record bench.
+     - low
+     - Not mended.
+     - Listed in ``signoff/pending``.
+   * - S1
+     - Vin search in the slow setting drags the pin down at ff_hot.
+     - high
+     - The controller switches the drivers to the fast setting asynchronously at release. The first strobe comes 3 to 4 µs later.
+     - cal_code rows at ff_hot with the pin printed at each strobe.
+   * - S2
+     - A low or sagged pin reads as slow silicon.
+     - high
+     - Replicas compared with half the pin from a divider that is on only during calibration.
+     - strength_sense bench at 105, 200 and 250 mV at three corners, strength rows (pending).
+   * - S3
+     - A dead rail leaves the weakest driver.
+     - high
+     - Always-on follower enabled through a PMOS on a line pumped below ground when the rail is dead. phi swings 76% of the pin at ss_cold, short of the 80% wanted.
+     - dead_rail_vce and dead_rail_body_bias rows at every corner (pending).
+   * - S4
+     - A slow n-well at vss forward-biases the driver by Vin.
+     - medium
+     - The slow n-well sits on vin, with the slow drive taken from a gate coupled below ground. This departs from the plan's level near vin/2 and is listed for review.
+     - driver bench fwd_ratio (0.53 at ss_cold), body_bias row.
+   * - S5
+     - Four decisions do not fit in 8 clocks.
+     - medium
+     - The strength decisions run on two comparators of their own, with their own divider node, beside the first Vin decision.
+     - cal_clocks at every corner, ctrl bench (6 to 7 clocks).

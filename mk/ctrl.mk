@@ -44,7 +44,7 @@ ctrl-cosim-check: $(CTRL_OUT)/lift_ctrl.vvp benches/ctrl_cosim.spice benches/ctr
 	  sed 's|$$ROOT|$(CURDIR)|g' benches/$$deck > $(CTRL_OUT)/cosim/$$deck || exit 1; \
 	done
 	cd $(CTRL_OUT)/cosim && ngspice -b ctrl_cosim_check.sp > ctrl_cosim_check.log 2>&1; \
-	  status=$$?; grep -E '^(code|clocks)_[0-9]+ = ' ctrl_cosim_check.log; \
+	  status=$$?; grep -E '^(code|strength|clocks)_[0-9]+ = ' ctrl_cosim_check.log; \
 	  [ $$status -eq 0 ] && ! grep -qiE '^error|fatal' ctrl_cosim_check.log
 
 # TRANSISTOR CHECK

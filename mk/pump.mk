@@ -1,9 +1,9 @@
 PUMP_CORNERS := tt ss_cold ff_hot
 
 PUMP_RUNS := $(foreach corner,$(PUMP_CORNERS),driver_$(corner),driver,$(corner),) \
-  $(foreach corner,$(PUMP_CORNERS),pump_block_$(corner),pump_block,$(corner),) \
-  pump_block_vin105_tt,pump_block,tt,--at+vin=0.105 \
-  pump_block_code0_vin235_tt,pump_block,tt,--at+vin=0.235+--at+seg=1.8 \
+  $(foreach corner,$(PUMP_CORNERS),pump_block_$(corner),pump_block,$(corner),--schematic) \
+  pump_block_vin105_tt,pump_block,tt,--at+vin=0.105+--schematic \
+  pump_block_code0_vin235_tt,pump_block,tt,--at+vin=0.235+--at+seg=1.8+--schematic \
   $(foreach corner,$(PUMP_CORNERS),pump_stage_$(corner),pump_stage,$(corner),) \
   $(foreach corner,$(PUMP_CORNERS),pump_fall_$(corner),pump_fall,$(corner),)
 

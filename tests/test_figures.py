@@ -187,6 +187,9 @@ def lift_waves(period=1e-6, stop=250e-6):
     pgood = np.where(time > 48e-6, 1.8, 0.0)
     nets = {"time": time, "vdd": vdd, "pin": pin, "vout": vout, "pgood": pgood,
             "code1": np.zeros_like(time), "code0": vdd.copy(),
+            "strength1": vdd.copy(), "strength0": np.zeros_like(time),
+            "clk18": np.where((time * 1e6) % 1 < 0.5, 1.8, 0.0),
+            "rst_n": np.where(time > 40.25e-6, 1.8, 0.0),
             "i(vload)": np.full_like(time, 1e-7), "i(vpin)": np.full_like(time, 1.2e-6),
             "clk1_src": np.full_like(time, 0.2), "clk2_src": np.full_like(time, 0.2),
             "i(vclk1)": np.full_like(time, -25e-9), "i(vclk2)": np.full_like(time, -25e-9),
@@ -204,7 +207,34 @@ def test_lift_figures_known_answers():
     assert result["p_rail_nw"] == pytest.approx(1.8, rel=1e-6)
     assert result["t90_us"] == pytest.approx(10 * math.log(10), rel=1e-2)
     assert result["code"] == 1
+    assert result["strength"] == 2
+    # rising clk18 edges at 41, 42, ..., 48 us
+    assert result["pgood_clocks"] == 8
     assert result["fwd_ratio"] == pytest.approx(0.1 / 0.2, rel=1e-6)
+
+
+def test_lift_strength_bits_in_order():
+    waves = lift_waves()
+    waves.vectors["strength1"], waves.vectors["strength0"] = waves["strength0"], waves["strength1"]
+    result, _ = figures.lift_figures(waves, NETLIST)
+    assert result["strength"] == 1
+
+
+def test_lift_dead_rail_reads_no_codes():
+    waves = lift_waves()
+    for name in ("vdd", "pgood", "code0", "strength1", "rst_n", "clk18"):
+        waves.vectors[name] = np.zeros_like(waves.time)
+    waves.vectors["i(vdd)"] = np.zeros_like(waves.time)
+    result, where = figures.lift_figures(waves, NETLIST)
+    assert "code" not in result and "strength" not in result and "pgood_clocks" not in result
+    assert result["vce_pct"] == pytest.approx(80.0, rel=1e-3)
+
+
+def test_lift_missing_strength_line_fails():
+    waves = lift_waves()
+    del waves.vectors["strength0"]
+    with pytest.raises(MeasureError):
+        figures.lift_figures(waves, NETLIST)
 
 
 def test_lift_output_below_pin_has_no_settling_time():
@@ -247,12 +277,14 @@ def cal_waves(release=3e-6, pgood_at=10.05e-6, strobes=(5.5e-6, 7.5e-6)):
         strobe[(time >= moment) & (time < moment + 0.5e-6)] = 1.8
     return figures.Waves({"time": time, "vdd": vdd, "clk18": clock, "rst_n": np.where(time > release, 1.8, 0.0),
                           "pgood": np.where(time > pgood_at, 1.8, 0.0), "strobe": strobe,
-                          "code1": vdd.copy(), "code0": np.zeros_like(time), "pin": 0.142 - 1e3 * time})
+                          "code1": vdd.copy(), "code0": np.zeros_like(time), "pin": 0.142 - 1e3 * time,
+                          "strength1": np.zeros_like(time), "strength0": vdd.copy()})
 
 
 def test_cal_figures_known_answers():
     result, _ = figures.cal_figures(cal_waves())
     assert result["code"] == 2
+    assert result["strength"] == 1
     # rising clk18 edges at 4, 5, ..., 10 us
     assert result["clocks"] == 7
     assert result["strobes"] == 2
@@ -281,3 +313,34 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     assert figures.main(["figures", "cal"]) == 0
     out = capsys.readouterr().out
     assert "code = 2" in out and "clocks = 7" in out
+
+
+def test_core_figures_known_answers():
+    waves = lift_waves()
+    result, where = figures.core_figures(waves, NETLIST)
+    assert result["vce_pct"] == pytest.approx(80.0, rel=1e-3)
+    assert result["fwd_ratio"] == pytest.approx(0.1 / 0.2, rel=1e-6)
+    assert where["fwd_at"] == "xdut.xi.xn n1"
+
+
+def test_core_missing_output_fails():
+    waves = lift_waves()
+    del waves.vectors["vout"]
+    with pytest.raises(MeasureError):
+        figures.core_figures(waves, NETLIST)
+
+
+def test_deck_text_reads_cells_and_project_levels(tmp_path, monkeypatch):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "run" / "cells.spice").write_text(".subckt inner a\n.ends\n")
+    (tmp_path / "spice" / "outer.spice").write_text(".subckt outer a\n.ends\n")
+    (tmp_path / "run" / "run.sp").write_text(
+        "title\n.include /opt/kit/models.spice\n.include cells.spice\n.include spice/outer.spice\n"
+        ".include build/probes/save.spice\n.end\n")
+    monkeypatch.chdir(tmp_path)
+    text = figures.deck_text(tmp_path / "run")
+    assert ".subckt inner" in text and ".subckt outer" in text
+    (tmp_path / "spice" / "outer.spice").unlink()
+    with pytest.raises(OSError):
+        figures.deck_text(tmp_path / "run")

@@ -235,14 +235,21 @@ def forward_bias(waves, devices):
 
 # BENCH FIGURES
 
+# The well junctions of the core sit in its wrapper, beside the drawn devices.
+PUMP_CELLS = ("pump", "pump_core", "phase_driver")
+
 def deck_text(folder):
     """The deck as run, with the cells that the sign-off command supplied."""
     folder = Path(folder)
     text = (folder / "run.sp").read_text()
+    # The kit's model files are absolute paths and are left out. A relative include is the
+    # run folder's own copy of a cell, or else a level of the project read from its root.
     for match in re.finditer(r"^\.include\s+\"?([^\s\"]+)\"?", text, re.M | re.I):
-        path = Path(match[1]) if Path(match[1]).is_absolute() else folder / match[1]
-        if path.suffix == ".spice" and path.parent == folder:
-            text += "\n" + path.read_text()
+        name = Path(match[1])
+        if name.suffix != ".spice" or name.is_absolute() or name.parts[0] == "build":
+            continue
+        path = folder / name if (folder / name).exists() else name
+        text += "\n" + path.read_text()
     return text
 
 
@@ -272,11 +279,10 @@ def lift_figures(waves, text, window=(200e-6, 250e-6)):
     p_out, p_pin, p_clk, p_rail = power_figures(waves, start, stop, ("vdd", "i(vdd)"))
     if p_pin <= 0 or p_out < 0:
         raise MeasureError(f"pin power {p_pin:g} W and output power {p_out:g} W make no efficiency")
-    pgood_rise = crossings(t, waves["pgood"], vdd / 2)
+    pgood_rise = crossings(t, waves["pgood"], vdd / 2) if vdd > 0.5 else np.array([])
     calibrated = len(pgood_rise) > 0 and pgood_rise[0] <= start
-    junction, well = forward_bias(waves, flat_devices(text, ("pump_core", "phase_driver")))
+    junction, well = forward_bias(waves, flat_devices(text, PUMP_CELLS))
     in_window = (t >= start) & (t <= stop)
-    code = 2 * int(waves["code1"][-1] > vdd / 2) + int(waves["code0"][-1] > vdd / 2)
     where = {"fwd_at": junction[1], "well_fwd_at": well[1]}
     figures = {
         "vce_pct": 100 * vout / (4 * vpin),
@@ -284,7 +290,6 @@ def lift_figures(waves, text, window=(200e-6, 250e-6)):
         "fwd_ratio": junction[0] / vpin,
         "well_fwd_ratio": well[0] / vpin,
         "p_rail_nw": 1e9 * p_rail,
-        "code": code,
         "vout_v": vout,
         "vpin_v": vpin,
         "vpin_min_v": float(np.min(waves["pin"][in_window])),
@@ -292,8 +297,11 @@ def lift_figures(waves, text, window=(200e-6, 250e-6)):
         "p_out_nw": 1e9 * p_out,
     }
     # The rail draw and PCE count the rail after pgood, so a run that never calibrated has neither.
+    # With the rail held at 0 V nothing calibrates, and the code lines carry no level to read.
     if calibrated:
+        figures.update(loaded_codes(waves, vdd / 2))
         figures["pgood_us"] = 1e6 * float(pgood_rise[0])
+        figures["pgood_clocks"] = release_clocks(waves, vdd / 2)[0]
     else:
         for name in ("pce_pct", "p_rail_nw", "p_in_nw"):
             del figures[name]
@@ -309,22 +317,50 @@ def lift_figures(waves, text, window=(200e-6, 250e-6)):
     return figures, where
 
 
+def loaded_codes(waves, level):
+    """Width code and strength code as the lines read at the end of the run."""
+    def read(high, low):
+        return 2 * int(waves[high][-1] > level) + int(waves[low][-1] > level)
+    return {"code": read("code1", "code0"), "strength": read("strength1", "strength0")}
+
+
+def release_clocks(waves, level):
+    """Rising clk18 edges from the release of rst_n to the rise of pgood, with both moments."""
+    t = waves.time
+    release = crossings(t, waves["rst_n"], level)
+    if len(release) == 0:
+        raise MeasureError("rst_n was never released")
+    pgood = crossings(t, waves["pgood"], level)
+    pgood = pgood[pgood > release[0]]
+    if len(pgood) == 0:
+        raise MeasureError("pgood never rose after reset release")
+    return edges_between(t, waves["clk18"], level, release[0], pgood[0]), release[0], pgood[0]
+
+
+def core_figures(waves, text, window=(200e-6, 250e-6)):
+    start, stop = window
+    t = waves.time
+    vpin = average(t, waves["pin"], start, stop)
+    vout = average(t, waves["vout"], start, stop)
+    junction, well = forward_bias(waves, flat_devices(text, PUMP_CELLS))
+    return {
+        "vce_pct": 100 * vout / (4 * vpin),
+        "vout_v": vout,
+        "vpin_v": vpin,
+        "fwd_ratio": junction[0] / vpin,
+        "well_fwd_ratio": well[0] / vpin,
+    }, {"fwd_at": junction[1], "well_fwd_at": well[1]}
+
+
 def cal_figures(waves, release_level=None):
     t = waves.time
     vdd = float(np.max(waves["vdd"]))
     level = release_level or vdd / 2
-    release = crossings(t, waves["rst_n"], level)
-    pgood = crossings(t, waves["pgood"], level)
-    if len(release) == 0:
-        raise MeasureError("rst_n was never released")
-    pgood = pgood[pgood > release[0]]
-    if len(pgood) == 0:
-        raise MeasureError("pgood never rose after reset release")
-    clocks = edges_between(t, waves["clk18"], level, release[0], pgood[0])
-    code = 2 * int(waves["code1"][-1] > level) + int(waves["code0"][-1] > level)
-    figures = {"code": code, "clocks": clocks}
+    clocks, released, powered = release_clocks(waves, level)
+    figures = loaded_codes(waves, level)
+    figures["clocks"] = clocks
     strobes = crossings(t, waves["strobe"], level)
-    strobes = strobes[(strobes > release[0]) & (strobes < pgood[0])]
+    strobes = strobes[(strobes > released) & (strobes < powered)]
     for index, moment in enumerate(strobes, 1):
         figures[f"vpin_strobe{index}_mv"] = 1e3 * float(np.interp(moment, t, waves["pin"]))
     figures["strobes"] = len(strobes)
@@ -360,27 +396,31 @@ def included_text(deck, cells=()):
 def save_lines(deck, cells, top_nets, currents):
     """.save lines for the nets of every pump and driver junction, and the bench's own nets."""
     nets = set(top_nets)
-    for _name, kind, flat in flat_devices(included_text(deck, cells), ("pump_core", "phase_driver")):
+    for _name, kind, flat in flat_devices(included_text(deck, cells), PUMP_CELLS):
         nets.update(flat if kind == "diode" else (flat[0], flat[2], flat[3]))
     nets.discard("0")
     words = [f"v({net})" for net in sorted(nets)] + [f"i({source})" for source in currents]
     return [".save " + " ".join(words[index:index + 8]) for index in range(0, len(words), 8)]
 
 
-LIFT_NETS = ("pin", "vout", "vdd", "clk1_src", "clk2_src", "clk18", "rst_n", "pgood", "code1", "code0")
+LIFT_NETS = ("pin", "vout", "vdd", "clk1_src", "clk2_src", "clk18", "rst_n", "pgood", "code1", "code0",
+             "strength1", "strength0")
 LIFT_CURRENTS = ("vpin", "vload", "vclk1", "vclk2", "vdd")
+CORE_NETS = ("pin", "vout", "vdd")
+CORE_CURRENTS = ("vpin", "vload")
 
 
 def main(argv):
-    if len(argv) >= 3 and argv[1] == "probes":
+    if len(argv) >= 3 and argv[1] in ("probes", "core-probes"):
+        nets, currents = (LIFT_NETS, LIFT_CURRENTS) if argv[1] == "probes" else (CORE_NETS, CORE_CURRENTS)
         try:
-            print("\n".join(save_lines(argv[2], argv[3:], LIFT_NETS, LIFT_CURRENTS)))
+            print("\n".join(save_lines(argv[2], argv[3:], nets, currents)))
         except (MeasureError, OSError) as error:
             print(f"error: probes: {error}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) != 2 or argv[1] not in ("lift", "cal", "steady"):
-        print("usage: python3 -m tools.figures lift|cal|steady", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("lift", "cal", "steady", "core"):
+        print("usage: python3 -m tools.figures lift|cal|steady|core", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -390,6 +430,8 @@ def main(argv):
             figures, where = lift_figures(waves, deck_text(folder))
         elif bench == "cal":
             figures, where = cal_figures(waves)
+        elif bench == "core":
+            figures, where = core_figures(waves, deck_text(folder))
         else:
             figures, where = steady_figures(waves, (100e-6, 150e-6))
     except (MeasureError, OSError) as error:

@@ -16,26 +16,23 @@ kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 
 
 ## Results
 
-The first cut pumps, settles and calibrates at the typical corner, and misses most rows at the slow and fast corners. Every figure below is from the schematic (estimated wire loads, bottom-plate parasitics and well junctions). None is from an extracted layout or from the model, since neither exists yet. The whole-circuit figures come from `signoff run signoff/lift.toml` (bench lift, cold start from a Voc step, 250 us), the others from the bench named.
+The design reads device strength at wake (a strength code beside the width code) and sets its drivers and the pump's delivering wells from it, so that one sizing serves slow, cold and fast, hot silicon. Every NMOS of the pump core and the drivers sits in a p-well over a deep n-well. The pump core is drawn in Magic from the kit's generators by `layout/pump_core.tcl`, and passes Magic's full DRC, the kit's KLayout deck and LVS (`signoff run signoff/lift_core.toml --only drc,lvs`).
+
+![pump_core layout](doc/pump_core_layout.png)
+
+The blocks were joined into the whole circuit, with the extracted core, at the end of the corner step, and no whole-circuit bench had finished on it then. The rows of the specification therefore stand in `signoff/pending`, and the table below gives the block figures that exist, all from the schematic, with the bench named. doc/notes.md has the commands.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| VCE at 200 mV, 100 nA (function, at least 60%) | 82.4% | 0.004% | 55.3% | lift |
-| VCE at 200 mV, 10 nA (at least 60%) | 91.7% | 0.03% | 56.8% | lift |
-| PCE at 200 mV, 100 nA (at least 25%) | 20.0% | 0% | no figure (pgood late) | lift |
-| t90 after the Vin step (at most 100 us) | 82.2 us | no rise | 13.1 us (to a low final value) | lift |
-| body-source forward bias / Vin, 200 mV (at most 1) | 1.07 | 1.07 | 0.80 | lift |
-| body-source forward bias / Vin, 250 mV (at most 1) | 1.04 | 1.21 | 0.79 | lift |
-| 1.8 V rail draw after calibration (at most 10 nW, tt) | 0.95 nW | | | lift |
-| calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0) | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 3, 2, 1 | cal |
-| clocks from reset release to pgood (at most 8) | 6 | 6 | 6 | cal |
-| comparator offset, mean ± 3 sigma, 30 samples (within ±15 mV) | −5.6 to +4.8 mV | | | offset |
+| pump VCE at 200 mV, 100 nA (at least 60%) | 86.3% | 92.0% | 58.5% | pump_block, phases from pin-level pulses behind 1 kOhm |
+| pump t90 after the Vin step (at most 100 us) | 101.5 us | 117 us | 165 us | pump_block |
+| strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | strength_sense |
+| driver loss, clock, crowbar and leakage, one driver (plan 17 nW) | 29.6 nW | 20.7 nW | 23.4 nW | driver |
+| clocks from release to pgood (at most 8) | 6.25 | 6.25 | 6.25 | ctrl_gates, kit-cell netlist |
+| calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0), tt | 3, 2, 1, 0 | | | cal, controller RTL in d_cosim, first-cut pump |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
-| PCE at 100 mV, 10 nA (stretch, at least 10%) | 3.8% | | | steady |
-| VCE at 100 mV, 10 nA (stretch, at least 70%) | 65.0% | | | steady |
-| forward bias / final Vin after a 250 to 100 mV fall (project row, at most 1) | 1.49 | 0.84 | 1.57 | pump_fall |
 
-What is not met, and why, is in `signoff/pending`. In short, the corner spread of the LVT devices (F2 of the design review) is not handled yet. At ss_cold the drivers cannot swing the bottom plates, and at ff_hot their leakage pulls the harvester pin down by up to 50 mV. The model, the controller's OpenROAD flow and the pump core layout are not built yet. doc/notes.md holds the block notes, the device data and the records made outside CI.
+What is not met or not measured, and why, is in `signoff/pending`. The model, the controller's OpenROAD flow and the model fault are not built yet.
 
 ## Ports
 
@@ -57,7 +54,8 @@ The IP needs a harvester that holds at least 200 pF at its output. The benches m
 
 | Folder | Content |
 |---|---|
-| spice/ | one subcircuit a file: pump_core, phase_driver, comparator, ladder, sense_rc, and the levels lift_analog and lift |
+| spice/ | one subcircuit a file: pump_core (as drawn), pump (the core with its well junctions), phase_driver, strength_sense, comparator, ladder, sense_rc, and the levels lift_analog and lift |
+| layout/ | the Magic script that draws pump_core |
 | rtl/ | lift_ctrl, the calibration controller |
 | synth/ | Yosys script and the writer of the controller's SPICE netlist of kit cells |
 | benches/ | ngspice decks of the sign-off benches and of the block records |
@@ -68,12 +66,12 @@ The IP needs a harvester that holds at least 200 pF at its output. The benches m
 
 ## Use
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with NumPy, the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges the benches against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, Magic, Yosys (with read_slang), Icarus Verilog, Python 3 with NumPy, the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges the benches against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make lift     # builds the controller netlist and runs the lift bench at typical
+make lift     # builds the controller netlist and the core layout, and runs the lift bench at typical
 make check    # unit tests, controller testbench, and signoff run on every configuration in signoff/
 ```
 

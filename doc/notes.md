@@ -23,7 +23,82 @@ The other corners and rows are in the README table and in `signoff/pending`. The
 - **A run that never calibrated gave no figures.** The lift figures stopped at the missing pgood, so the VCE of that run was lost too. Now only PCE and the rail draw, which are defined after pgood, are left out.
 - **Forward bias grew with wider native switches.** With 8 um natives the drain of pB1 rises 206 mV above its DBB n-well during the cold start (1.07·Vin at tt), where the 2 um natives gave 0.997. A 5 x 5 um n-well coupling cap in place of 7 x 7 um gave 1.09, so the coupling was kept. The row stays pending.
 
-## Pump core
+## Corner step: strength code, new drivers and pump core, drawn core
+
+The design now reads device strength at wake and sets the drivers and the pump's delivering wells from it. Each block below was designed and measured on its own bench, on the schematic. The joined circuit (every block, the gate-level controller and the extracted pump core) was assembled at the end of this step, and no whole-circuit bench had finished on it when the step closed. Every row that depends on it stands in `signoff/pending`.
+
+### Strength sense and controller
+
+strength_sense holds two 10/0.35 pfet_01v8_lvt replicas of the driver PMOS (Vsg = Vin and Vsg = 0, source and n-well on the pin), each charging about 1 pF for one clk18 period, and a 1 MOhm res_high_po divider that gives half the pin. Two copies of the comparator compare each replica with that half. The controller takes both decisions with the first Vin strobe, so code, strength and pgood load together 6 to 7 clocks after release.
+
+| Corner | Vin (mV) | on replica / half | half / off replica | s |
+|---|---|---|---|---|
+| tt | 105 / 200 / 250 | 0.36 / 1.56 / 1.99 | 20.6 / 26 / 27.9 | 0 / 1 / 1 |
+| ss_cold | 105 / 200 / 250 | 0.02 / 0.05 / 0.13 | 48 to 59 | 0 |
+| ff_hot | 105 / 200 / 250 | 2.0 | 0.56 / 0.61 / 0.64 | 2 |
+
+Command: `signoff sim signoff/lift.toml strength_sense --corner C --at vin=V` (schematic). At tt and 105 mV the sense reads slow, which is what the replica is (about 2 nA/um against a threshold near 5). In the cal bench at tt with the pump loading the pin, the on-replica margin fell to 1.18 at 185 mV. No mismatch sample of the sense was run.
+
+| Run | Result |
+|---|---|
+| `make ctrl-bench` (RTL, 145 calibrations: 4 Vin, 4 replica answers, release swept ±2 ns) | failures 0, unknown outputs 0, pgood 6.00 to 7.00 clocks after release |
+| `make ctrl-test-gates` (Yosys netlist) | pass |
+| `make ctrl-gates` (kit-cell netlist in ngspice) | codes and strength right at tt, ss_cold, ff_hot, 6.25 clocks; rail with the clock stopped 1.32 / 0.83 / 6.33 nW |
+| OpenSTA on the netlist | worst hold slack +0.27 ns (ff_100C_1v95), no setup violation |
+
+The controller has 11 flops and 62 cells. Its step counter runs in Gray order, and unused steps, a strength answer of 3 and done with a nonzero step decode to reset.
+
+### Phase driver
+
+The driver keeps its 320/0.35 um pull-up and native pull-down, and adds setting-dependent parts: a slow-only 120 um PMOS whose gate is coupled below ground, a bootstrapped native follower for slow and dead-rail rises, a pull-down gate level-shifted below ground in the fast setting, and an n-well at vin (slow and typical) or three quarters of vdd (fast).
+
+| Figure | tt, typical | ss_cold, slow | ff_hot, fast | ss_cold, dead rail | ff_hot, dead rail |
+|---|---|---|---|---|---|
+| phi rise / fall (ns) | 67 / 47 | 174 / 45 | 81 / 74 | 387 / 146 | 75 / 44 |
+| phi high (mV of 200) | 197 | 198 | 198 | 152 | 184 |
+| clock + crowbar + leakage (nW) | 29.6 | 20.7 | 23.4 | 12.4 | 167 |
+| fwd_ratio | 0.62 | 0.53 | 0.50 | 0.81 | 0.68 |
+
+Command: `signoff sim signoff/lift.toml driver --corner C -j 1 --at str=N` (schematic, one driver into three 10 pF plates, 200 mV). The two drivers exceed the plan's 35 nW at every corner, and the dead rail at ss_cold swings 76% of the pin against the 80% wanted.
+
+### Pump core
+
+The core keeps the plan's switch table with these changes: a 1/4 um native always-on charging switch and an 8 um native segment (off at fast) beside each LVT charging switch, a slow-only 48 um delivering PMOS gated by 2·Vin (GBB) beside each DBB delivering switch, delivering-side segment enables that are static, a native start path from vin to n1, n2 and vout, and PMOS n-wells held at the higher of their stage's delivering nodes and a line that is vdd in the fast setting. Every NMOS sits in a p-well over a deep n-well.
+
+| Case (pump_block, 200 mV, code 1) | VCE | t90 (us) | fwd_ratio, cold start |
+|---|---|---|---|
+| tt, typical, 100 nA | 86.3% | 101.5 | 1.27 (pB1) |
+| ss_cold, slow, 100 nA | 92.0% | 117 | 1.34 (pA2) |
+| ff_hot, fast, 100 nA | 58.5% | 165 | 0.90 |
+| ss_cold, dead rail, 10 nA | 36.1% | still rising at 180 | 0.84 |
+
+Command: `signoff sim signoff/lift.toml pump_block --corner C -j 1 --at str=N` (schematic, phases from pin-level pulses behind 1 kOhm in place of the drivers, so the PCE of that bench leaves the driver losses out). The flying nodes carry an estimated 0.30 to 0.44 pF each, above the 0.25 pF of the plan, because the delivering PMOS gates now sit on them.
+
+The core is split for layout. spice/pump_core.spice holds only kit devices, every MOSFET with one finger and every 2.5 pF unit as two 25 x 25 um MIMs (the generator stops at 30 um), and its well nets are ports. spice/pump.spice wraps it with the well junction diodes that extraction does not give.
+
+### Layout
+
+`layout/pump_core.tcl` draws the core in Magic from the kit's generators (`make layout`). The devices stand in one row, grouped by deep n-well (one per stage and one for the boost clamps) with one p-well per body net, and the PMOS with their own n-wells beside them. Sources and drains leave upwards and gates and bodies downwards on metal1, to one metal2 track a net above and below the row, and a metal3 link joins the two tracks of a net. The MIM array sits above: three stage rows in A B B A A B B A order of 2.5 pF units, between an output row below and one above. A plates connect below their row and B plates above it, and the buses leave in a staircase so that no spine crosses another bus on its own layer.
+
+![pump_core layout](pump_core_layout.png)
+
+The picture is drawn by `make doc/pump_core_layout.png` from the GDS that `make layout` writes. `signoff run signoff/lift_core.toml --only drc,lvs` passes Magic's full DRC, the kit's KLayout deck and LVS on this layout (area 0.199 mm²). The planted fault tests/faults/bottom_plate_via_missing.patch removes the via that joins the phi1 bottom-plate strap to its track.
+
+### Design failures
+
+- **Late pgood at ff_hot (C7).** It was no hold race. STA of the first cut's netlist at ff_100C_1v95 showed every hold path met (worst +0.27 ns). In a whole-circuit deck at ff_hot two rising-edge flops changed on falling gclk edges, because a long implicit step let the kit's dfrtp pass its input through on the falling edge. A 0.2 ns maximum step or trtol=1 gave the right sequence, so every run now uses `method=gear trtol=1`.
+- **Slow n-well at 365 mV.** The first half-level path was an HVT PMOS at Vsg of about 0.1 V, which lost to the vdd switch's leakage. The slow n-well now sits on vin, and the slow PMOS gets its drive from a gate coupled below ground instead.
+- **ff_hot edges of 200 ns.** With the n-well on vdd a PMOS passes 7.8 nA/um. A fast n-well at three quarters of vdd from a diode stack gave 81 ns with the 320 um PMOS alone.
+- **Driver dead-rail follower starved.** Its enable PMOS saw only about 330 mV of Vsg from a one-stage negative pump. Not mended (pending).
+- **Pump stage 3 never delivered at ss_cold.** The slow GBB drive is only about Vin while the stages are level. The slow PMOS went from 8 to 48 um (VCE 36% to 92%).
+- **tt VCE of 59% with a 1/4 native alone.** a1 sat 85 mV below vin. The 8 um native segment is now on at typical too, at the cost of 44% reverse share through nA1.
+- **543 nW from vdd at ff_hot.** The pull-down of the fast-well line leaked 210 nA. It is now 0.42/4 um (4.4 nW).
+- **ff_hot VCE of 46 to 50%.** The well selectors leaked about 120 nA each at Vsg = 0. Their bodies moved to the delivering n-well, which is high at fast (58.5%).
+- **Gate wire of a long native broke met1.3b.** A 4 um gate's contact is over 3 um wide, so the layout now leaves it with a narrow wire.
+- **Capacitor spines too near the MIM.** capm.11 needs 1.34 um from unrelated metal3, so the spines moved 1.5 um out.
+- **Links crossing the right spines.** The metal3 links between channels were placed before the array and shorted its right-side spines. They are now placed beyond everything.
+
+## First cut: pump core
 
 pump_core is the three-stage cross-coupled pump of the plan, with 10 pF flying caps (four 2.5 pF cap_mim_m3_1 units each) and the 20 pF output cap (eight units). Stage k has flying nodes a_k and b_k between the DC nodes vin, n1, n2 and vout. The a caps are driven by phi1 and the b caps by phi2. Each switch position has an always-on unit, a one-unit segment (seg_dis0) and a two-unit segment (seg_dis1). A segment gate is fed through a PMOS pass gated by its seg_dis line and clamped off by an NMOS, so 0 V on seg_dis (also a dead rail) enables it, and no gate floats.
 
@@ -56,7 +131,7 @@ The top-plate parasitic of a flying node was estimated from the device sizes at 
 
 The well junctions (a pw2dn for each p-well to its deep n-well, a ps2dn for each deep n-well and a pd2nw for each DBB n-well to the substrate) use local diode models with the kit's junction and corner parameters but without the kit's series resistance. The kit's value comes out near 9 pOhm with areas in um^2, and ngspice then reads spurious microamps at the operating point and stops with "timestep too small" as soon as a well conducts. Their capacitance matches the kit's subcircuits (53 fF for 100 um^2 and 40 um of pw2dn).
 
-## Phase driver
+## First cut: phase driver
 
 Each phase driver is one CMOS inverter on vin: a pfet_01v8_lvt of 600/0.35 um and a native nfet_05v0_nvt of 16/0.9 um. It takes the opposite clock phase, so phi1's driver inverts clk2 and phi2's inverts clk1, and no weak first stage is needed. The 10 kOhm clock source charges the 600 um gate faster than any on-chip PMOS at Vsg = Vin could.
 
