@@ -20,7 +20,7 @@ The design reads device strength at wake (a strength code beside the width code)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The blocks were joined into the whole circuit, with the extracted core, at the end of the corner step, and no whole-circuit bench had finished on it then. The rows of the specification therefore stand in `signoff/pending`, and the table below gives the block figures that exist, all from the schematic, with the bench named. doc/notes.md has the commands.
+The blocks were joined into the whole circuit, with the extracted core, at the end of the corner step. There it calibrates (cal bench, codes 3, 2, 1 at 105, 142 and 185 mV on every corner where the run finished), but the lift bench stops at reset release on ss_cold with a time step too small at phi1, and its tt runs take longer than the 30 minutes a run may have. The rows of the specification therefore stand in `signoff/pending`, and the table below gives the block figures that exist, all from the schematic, with the bench named. doc/notes.md has the commands.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|

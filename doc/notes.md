@@ -84,8 +84,23 @@ The core is split for layout. spice/pump_core.spice holds only kit devices, ever
 
 The picture is drawn by `make doc/pump_core_layout.png` from the GDS that `make layout` writes. `signoff run signoff/lift_core.toml --only drc,lvs` passes Magic's full DRC, the kit's KLayout deck and LVS on this layout (area 0.199 mm²). The planted fault tests/faults/bottom_plate_via_missing.patch removes the via that joins the phi1 bottom-plate strap to its track.
 
+### Joined circuit
+
+A rehearsal of CI (`.ci/run` in a clean clone, stopped after the cal, offset and first lift runs) gave these on the joined circuit, with the extracted core:
+
+| Run | Result |
+|---|---|
+| cal, tt | codes 3, 2, 1 at 105, 142, 185 mV, strength 0, 0, 1, 6.75 clocks (the deck's own count); 235 mV had not finished |
+| cal, ss_cold | codes 3, 2, 1 at 105, 142, 185 mV, strength 0 |
+| cal, ff_hot | codes 3, 2 at 105, 142 mV, strength 2; 185 mV had not finished |
+| lift, ss_cold, 200 and 250 mV | stopped at 40.7 us, 0.45 us after reset release, with "timestep too small" at phi1 |
+| lift, tt and ff_hot | still running after 10 CPU-minutes each, with eight runs sharing the machine |
+
+The abort follows the change of the strength lines from slow to fast at release, when the slow PMOS's coupled gate and the follower are parked. Its cause was not found.
+
 ### Design failures
 
+- **Whole circuit stops at reset release on ss_cold.** See the table above. Not mended.
 - **Late pgood at ff_hot (C7).** It was no hold race. STA of the first cut's netlist at ff_100C_1v95 showed every hold path met (worst +0.27 ns). In a whole-circuit deck at ff_hot two rising-edge flops changed on falling gclk edges, because a long implicit step let the kit's dfrtp pass its input through on the falling edge. A 0.2 ns maximum step or trtol=1 gave the right sequence, so every run now uses `method=gear trtol=1`.
 - **Slow n-well at 365 mV.** The first half-level path was an HVT PMOS at Vsg of about 0.1 V, which lost to the vdd switch's leakage. The slow n-well now sits on vin, and the slow PMOS gets its drive from a gate coupled below ground instead.
 - **ff_hot edges of 200 ns.** With the n-well on vdd a PMOS passes 7.8 nA/um. A fast n-well at three quarters of vdd from a diode stack gave 81 ns with the 320 um PMOS alone.
