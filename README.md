@@ -20,10 +20,12 @@ The design reads device strength at wake (a strength code beside the width code)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The blocks were joined into the whole circuit, with the extracted core, at the end of the corner step. There it calibrates (cal bench, codes 3, 2, 1 at 105, 142 and 185 mV on every corner where the run finished), but the lift bench stops at reset release on ss_cold with a time step too small at phi1, and its tt runs take longer than the 30 minutes a run may have. The rows of the specification therefore stand in `signoff/pending`, and the table below gives the block figures that exist, all from the schematic, with the bench named. doc/notes.md has the commands.
+The blocks were joined into the whole circuit, with the extracted core, at the end of the corner step. There it calibrates (cal bench, codes 3, 2, 1 at 105, 142 and 185 mV on every corner where the run finished), but the lift bench stops at reset release on ss_cold with a time step too small at phi1, and its tt runs take longer than the 30 minutes a run may have. The rows of the specification therefore stand in `signoff/pending`, and the table below gives the figures that exist, from the schematic unless marked extracted, with the bench named. doc/notes.md has the commands.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
+| core VCE at 200 mV, 10 nA, extracted core with the schematic drivers (at least 60%) | 74.2% | 44.9% | 46.9% | core (extracted) |
+| core forward bias / Vin, cold start (at most 1) | 1.17 | 1.40 | 1.01 | core (extracted) |
 | pump VCE at 200 mV, 100 nA (at least 60%) | 86.3% | 92.0% | 58.5% | pump_block, phases from pin-level pulses behind 1 kOhm |
 | pump t90 after the Vin step (at most 100 us) | 101.5 us | 117 us | 165 us | pump_block |
 | strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | strength_sense |

@@ -96,6 +96,8 @@ A rehearsal of CI (`.ci/run` in a clean clone, stopped after the cal, offset and
 | lift, ss_cold, 200 and 250 mV | stopped at 40.7 us, 0.45 us after reset release, with "timestep too small" at phi1 |
 | lift, tt and ff_hot | still running after 10 CPU-minutes each, with eight runs sharing the machine |
 
+The core bench (`signoff sim signoff/lift_core.toml core -j 3 --corner tt,ss_cold,ff_hot`, extracted core with the schematic drivers, 200 mV, 10 nA, static lines set for each corner's strength) gave VCE 74.2% at tt, 44.9% at ss_cold and 46.9% at ff_hot, with cold-start forward bias of 1.17, 1.40 and 1.01 times Vin. The block bench on the schematic with stand-in drivers had given 94 to 96% at 10 nA, so the real drivers and the extracted parasitics together cost the slow and fast corners most of their margin. This has not been split further.
+
 The abort follows the change of the strength lines from slow to fast at release, when the slow PMOS's coupled gate and the follower are parked. Its cause was not found.
 
 ### Design failures
