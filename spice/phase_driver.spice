@@ -3,7 +3,7 @@
 
 * PULL-UP
 Xup phi clk up_source nwell sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64 ad=46 as=48 pd=384 ps=390 $ tt rise against clock power and off leakage, and the whole fast pull-up
-Xup_en vin vdd up_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.2 ps=10.4 $ opens the main PMOS with the rail dead, where it would leak 23 nA/um at ff_hot
+Xup_en vin vdd up_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.2 ps=10.4 $ cuts the main PMOS off with the rail dead, where it would leak 23 nA/um at ff_hot
 
 * SLOW PULL-UP
 * The slow segment gate is coupled from the clock and clamped with its top near 0 V, so the
@@ -13,12 +13,12 @@ Xup_en vin vdd up_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.6 
 Xup_slow phi slow_gate slow_up_source nwell sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17 as=18 pd=144 ps=148 $ 20 to 49 nA/um at ss_cold with the shifted gate
 Xup_slow_en vin str_slow slow_up_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.2 ps=10.4 $ slow only, since the shifted gate would leak 529 nA/um at ff_hot
 Xslow_couple slow_gate slow_drive sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, several times the segment gate
-Xslow_drive_pass clk str_slow slow_drive vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-Xslow_drive_park vin str_slow_n slow_drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+Xslow_drive_pass clk str_slow slow_drive vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ passes the clock to the coupling cap, carries only its charge
+Xslow_drive_park vin str_slow_n slow_drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ minimum, parks the cap plate on vin outside the slow setting
 Xslow_drive_hold slow_drive vdd vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ DC path with the rail dead
 Xslow_clamp slow_gate slow_gate slow_clamp slow_gate sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ short, at L = 4 um the top sat 64 mV above ground
-Xslow_clamp_en slow_clamp str_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-Xslow_park vin str_slow_n slow_gate slow_gate sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+Xslow_clamp_en slow_clamp str_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ minimum, the clamp carries only the cap leakage
+Xslow_park vin str_slow_n slow_gate slow_gate sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ minimum, holds the slow gate on vin outside the slow setting
 Xslow_hold slow_gate vdd vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ DC path with the rail dead
 
 * FOLLOWER
@@ -50,10 +50,10 @@ Xdn_typ_en typ_source str_fast_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 
 Xdn_slow phi down_gate slow_source vss sky130_fd_pr__nfet_05v0_nvt w=11 l=0.9 nf=11 ad=1.6 as=2.4 pd=14.4 ps=18.6 $ 18 um in all at ss_cold
 Xdn_slow_en slow_source str_slow vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.2 ps=10.4 $ a few mV of drop at 4.8 uA
 Xdn_fast phi down_gate fast_down_source vss sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 nf=20 ad=2.9 as=4.4 pd=26 ps=34 $ with the unit, a 73 ns fall at ff_hot with the gate top near 0 V
-Xdn_fast_en fast_down_source str_fast vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.2 ps=10.4
+Xdn_fast_en fast_down_source str_fast vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.2 ps=10.4 $ series enable, its drop stays a few mV at the fall current
 Xdown_couple down_gate clk sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF against about 120 fF of gates
 Xdown_clamp down_gate down_gate down_clamp down_gate sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ long, little clock charge at ff_hot
-Xdown_clamp_en down_clamp str_fast vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+Xdown_clamp_en down_clamp str_fast vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ minimum, the clamp carries only the cap leakage
 Xdown_pass clk str_fast_n down_gate down_gate sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ gate on the clock at slow and typical
 Xdown_hold down_gate vdd clk vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ DC path with the rail dead
 
@@ -61,9 +61,9 @@ Xdown_hold down_gate vdd clk vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=
 Xwell_vin nwell str_fast_n vin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ slow and typical, passes vin at Vgs = vdd - vin
 Xwell_mid nwell str_fast_n stack1 stack1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast, about 1.25 V of reverse bias, half the vdd-well width for the same rise at ff_hot
 Xstack1 vdd stack1 stack1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ four equal diodes in subthreshold, tapped at 3/4 of vdd
-Xstack2 stack1 well_mid well_mid stack1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-Xstack3 well_mid stack3 stack3 well_mid sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-Xstack4 stack3 vss vss stack3 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+Xstack2 stack1 well_mid well_mid stack1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long HVT diode, sets the fast n-well level with little current
+Xstack3 well_mid stack3 stack3 well_mid sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long HVT diode, sets the fast n-well level with little current
+Xstack4 stack3 vss vss stack3 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long HVT diode, sets the fast n-well level with little current
 Xwell_dead nwell vdd vin nwell sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ vin with the rail dead, body on the n-well for the fast setting
 Xwell_decouple nwell vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the phi kick through the drain junctions
 
