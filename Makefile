@@ -13,7 +13,7 @@ build: ctrl probes layout
 
 PUMP_CELLS := spice/pump.spice spice/pump_core.spice spice/phase_driver.spice
 
-probes: build/probes/lift_save.spice build/probes/core_save.spice
+probes: build/probes/lift_save.spice build/probes/core_save.spice build/probes/fall_save.spice
 
 # The lift and core benches save only the nets of pump and driver junctions, found from the netlists.
 build/probes/lift_save.spice: benches/lift.sp spice/lift.spice spice/lift_analog.spice $(PUMP_CELLS) tools/figures.py
@@ -26,6 +26,11 @@ build/probes/core_save.spice: benches/core.sp $(PUMP_CELLS) tools/figures.py
 	$(PYTHON) -m tools.figures core-probes benches/core.sp $(PUMP_CELLS) > $@.tmp
 	mv $@.tmp $@
 
+build/probes/fall_save.spice: benches/pump_fall.sp $(PUMP_CELLS) tools/figures.py
+	mkdir -p build/probes
+	$(PYTHON) -m tools.figures fall-probes benches/pump_fall.sp $(PUMP_CELLS) > $@.tmp
+	mv $@.tmp $@
+
 # MAIN JOB
 lift: deps build
 	signoff sim signoff/lift.toml lift --corner $(CORNER) --at vin=0.2 --at iload=1e-7
@@ -36,10 +41,21 @@ unit: deps
 
 check: deps build unit ctrl-test signoff
 
+# Both configurations run at once, each offered every core, so that the core's checks fill the
+# gaps between the long whole-circuit runs of lift.toml. Each log is printed whole when its run
+# ends, and either verdict failing fails the target.
+SIGNOFF_JOBS ?= $(shell nproc)
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/signoff-logs; pids=; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	  pid=$${entry%%:*}; config=$${entry#*:}; name=$$(basename $$config .toml); \
+	  wait $$pid || status=1; \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -46,7 +46,7 @@ cobsl strength0 0 10f
 cobsp pgood 0 10f
 
 .include build/probes/lift_save.spice
-.tran 2n 250u 0 10n
+.tran 2n 250u 0 20n
 
 .control
 run

@@ -16,12 +16,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Cold start at 200 and 250 mV with code 3. A body tied to the opposite flying node peaks at k·Vphi + I/(2f(C+Ct)), 1.07 to 1.25·Vin.
      - high
      - DBB wells are coupled from the opposite flying node by 100 fF (kb measured 0.17 to 0.54) and reset once a cycle to their DC terminal. nA1/nB1 take the lower of vin and their flying node, pA3/pB3 the higher of vout and theirs.
-     - ``lift`` fwd_ratio at three corners, 200 and 250 mV (row body_bias, met at tt, missed at ss_cold). ``benches/pump_stage.sp`` (``make pump-records``) misses the 5 mV agreement with the formula, because the refill drop through the switch is not in it.
+     - ``lift`` fwd_ratio at three corners, 200 and 250 mV (row body_bias, met at tt, missed at ss_cold). The one-stage record that compared a stage with the formula was a hand-kept copy of the first cut's stage 2 and is removed (C8).
    * - F2
      - ff_hot, 200 mV. The pfet_01v8_lvt threshold moves 0.3 V across corners, so Vin-driven PMOS devices that conduct at ss_cold leak several µA at ff_hot.
      - high
      - Device data per corner in the design notes. The corner remedies (super cut-off driver gates, corner trim at wake) are not built in this first cut, and the records confirm the finding: no full phi swing at ss_cold, about 0.8 µW of leakage and crowbar in each driver at ff_hot.
-     - ``benches/devices.sp`` (``make devices-records``), ``benches/driver.sp`` and ``benches/pump_block.sp`` at three corners (``make pump-records``), and the pce, vce and function rows at ss_cold and ff_hot (missed, pending).
+     - ``benches/devices.sp`` (``make devices-records``), ``benches/driver.sp`` at three corners (``make pump-records``), the former pump_block bench (phases from behavioural sources, removed), and the pce, vce and function rows at ss_cold and ff_hot (missed, pending).
    * - F3
      - Calibration at 142, 185 and 235 mV. Kickback on the high-impedance tap reads as "tap above vin".
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - GBB switches never turn off fully, 26 nW of reverse current with DBB-sized units.
      - low
      - The GBB units are sized apart from the DBB units.
-     - Reverse against forward charge per cycle through nA1 and pA3 in ``benches/pump_block.sp``: 23.9% (mostly through the native switch) and 13.0% at tt and 200 mV. The 105 mV case has no figure, because the pump does not start there.
+     - Reverse against forward charge per cycle through nA1 and pA3 in the former pump_block bench (removed, its phases were behavioural sources): 23.9% (mostly through the native switch) and 13.0% at tt and 200 mV. The 105 mV case has no figure, because the pump does not start there.
    * - F11
      - The MIM model has no bottom-plate parasitic, so schematic PCE leaves out about 20 nW.
      - low
@@ -76,7 +76,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Harvester falls from 250 to 100 mV with a 1 µs time constant. Capacitively coupled p-wells lag their falling DC terminal by up to 2·Vin.
      - high
      - Each DBB p-well is reset once a cycle to its DC terminal, so it follows a falling DC terminal within 40 mV by 5 µs after the fall.
-     - ``benches/pump_fall.sp`` (``make pump-records``). The switch p-wells reach 0.53·Vin at tt and 1.12·Vin at ff_hot, and the stage-3 boost clamps reach 1.49·Vin at tt. Still open. The case is the row fall_body_bias of the project's own configuration, which is pending.
+     - Row fall_body_bias of the project's own configuration (pump_fall, pump and both drivers, the lines of a wake at 250 mV). The stage-3 boost node g4a stands 1.36·Vin forward after the fall at tt (schematic drivers, extracted core). Still open, pending.
    * - R2
      - The budget uses Ct = 0.3 pF where the plan estimates 0.4 to 0.8 pF. At 0.8 pF, PCE is 23% at tt.
      - medium
@@ -91,12 +91,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Nothing starts at ss_cold: phi swings 68 of 200 mV, n1 52 mV, n2 5 mV, vout 0.
      - high
      - Strength code read at wake. Slow setting: drivers with a follower and a gate coupled below ground, delivering PMOS with 2·Vin of gate drive, native start path from vin to n1, n2 and vout.
-     - pump_block at ss_cold (VCE 92.0%, schematic, stand-in drivers), rows function, vce and settle at ss_cold (pending, not measured on the joined circuit).
+     - Rows function, vce and settle at ss_cold on the joined circuit: at 200 mV the pump does not start (VCE 4.8% at 100 nA), at 250 mV it reaches 89.7% (pending).
    * - C2
      - Driver and switch leakage at ff_hot, about 0.8 µW a driver, pin at 148 mV.
      - high
      - Fast setting: driver n-well at three quarters of vdd, pull-down gate shifted below ground, delivering n-wells and selectors on a line at vdd, native segments off.
-     - driver bench at ff_hot (23.4 nW a driver), pump_block at ff_hot (VCE 58.5%), rows function and pce at ff_hot (pending).
+     - driver bench at ff_hot (23.4 nW a driver), rows function and pce at ff_hot on the joined circuit (pending).
    * - C3
      - Natives in the substrate, against every NMOS in deep n-well.
      - high
@@ -105,13 +105,13 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - C4
      - PCE 20% at tt from top-plate and driver charge.
      - medium
-     - Not met. The flying nodes carry an estimated 0.30 to 0.44 pF, and two drivers take 47 to 59 nW.
-     - pce row at every corner (pending).
+     - Not met. The flying nodes carry an estimated 0.30 to 0.44 pF. On the joined circuit at tt each driver draws 957 nA from the pin, mostly through its native pull-down at Vgs = 0 while phi is high, and PCE is 10.5%.
+     - pce row at every corner (pending, three attempts in the design notes).
    * - C5
      - Cold-start forward bias of pB1 and of a steering clamp.
      - medium
-     - Steering clamps with their bodies on their own sources. The delivering n-wells follow the higher of their nodes. Still 1.27 to 1.34·Vin at a cold start in pump_block.
-     - body_bias row at 200 and 250 mV (pending).
+     - Steering clamps with their bodies on their own sources. The delivering n-wells follow the higher of their nodes. On the joined circuit the worst junction is the vfast diffusion of the delivering-well switches as the wells rise to the fast setting at release: 3.03, 3.51 and 2.02·Vin at tt, ss_cold and ff_hot.
+     - body_bias row at 200 and 250 mV (pending, three attempts in the design notes).
    * - C6
      - Stage-3 boost clamps forward-biased in every cycle.
      - medium
@@ -121,12 +121,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Gate-level controller late at ff_hot.
      - medium
      - A simulator step, not a hold race: STA shows every hold path met, and a long gear step let a dfrtp pass its input on the falling edge. Every run uses trtol=1.
-     - lift_clocks row at every corner (pending), ctrl_gates at three corners (6.25 clocks).
+     - lift_clocks row at every corner (met, 7 clocks), ctrl_gates at three corners (6.25 clocks).
    * - C8
      - A hand-kept copy of stage 2 in a record bench.
      - low
-     - Not mended.
-     - Listed in ``signoff/pending``.
+     - The copy (pump_stage) is removed, with pump_block, whose phases came from behavioural sources. pump_fall now instantiates the pump and both drivers and takes its forward bias with the same code as the lift and core benches.
+     - Row fall_body_bias (pump_fall at three corners, pending), unit tests of the fall figures.
    * - S1
      - Vin search in the slow setting drags the pin down at ff_hot.
      - high
@@ -136,12 +136,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A low or sagged pin reads as slow silicon.
      - high
      - Replicas compared with half the pin from a divider that is on only during calibration.
-     - strength_sense bench at 105, 200 and 250 mV at three corners, strength rows (pending).
+     - strength_sense bench at 105, 200 and 250 mV at three corners, strength rows of the lift bench (met: 1, 0, 2).
    * - S3
      - A dead rail leaves the weakest driver.
      - high
      - Always-on follower enabled through a PMOS on a line pumped below ground when the rail is dead. phi swings 76% of the pin at ss_cold, short of the 80% wanted.
-     - dead_rail_vce and dead_rail_body_bias rows at every corner (pending).
+     - dead_rail_vce and dead_rail_body_bias rows at every corner (pending: VCE 34.6% at tt and 1.0% at ss_cold).
    * - S4
      - A slow n-well at vss forward-biases the driver by Vin.
      - medium

@@ -1,4 +1,4 @@
-.subckt pump_core vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n vdd pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 pwg4 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss
+.subckt pump_core vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 pwg4 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss
 * FLYING CAPACITORS
 Xca1_1a a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
 Xca1_1b a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
@@ -273,11 +273,10 @@ Xsmxp3_voutb3 mxp3 b3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0
 * DELIVERING N-WELLS
 * Each stage's PMOS n-well is the higher of mxp, the maximum of its delivering
 * nodes, and vfast. mxp has a selector of its own, apart from the deep n-well that
-* the stage 3 boost clamps load every cycle. vfast is vdd
-* vfast is vdd at fast, which cuts the ff_hot off current 490 times, and near vss
-* otherwise.
-Xwf_up vfast str_fast_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls vfast to vdd at fast
-Xwf_dn vss str_fast vfast vfast sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls vfast down otherwise, long against the leak at fast
+* the stage 3 boost clamps load every cycle. vfast is wired to the controller's
+* str_fast line outside the core: vdd at fast, which cuts the ff_hot off current 490
+* times, and driven to vss otherwise, so the vfast diffusion of Xwx*_f never
+* forward-biases into its n-well once the quiet setting after release ends.
 Xwx1_d nwp1 str_fast wm1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the well to mxp except at fast
 Xwx1_e wm1 str_fast mxp1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked to cut the vdd leak at fast
 Xwx1_f nwp1 mxp1 vfast nwp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes vfast at fast

@@ -344,3 +344,45 @@ def test_deck_text_reads_cells_and_project_levels(tmp_path, monkeypatch):
     (tmp_path / "spice" / "outer.spice").unlink()
     with pytest.raises(OSError):
         figures.deck_text(tmp_path / "run")
+
+
+def fall_waves():
+    time = np.linspace(0, 90e-6, 90001)
+    pin = np.where(time < 40e-6, 0.25, 0.1)
+    vout = np.where(time < 40e-6, 0.8, 0.3)
+    # the NMOS well stands 0.05 V above n1 before the fall and 0.08 V after it
+    n1 = np.full_like(time, 0.2)
+    pw = np.where(time < 40e-6, 0.25, 0.28)
+    nets = {"time": time, "pin": pin, "vout": vout, "n1": n1, "n2": np.full_like(time, 0.4), "pw": pw,
+            "dn": np.full_like(time, 0.9), "xdut.xi.nw": np.full_like(time, 0.45)}
+    return figures.Waves(nets)
+
+
+def test_fall_figures_known_answers():
+    result, where = figures.fall_figures(fall_waves(), NETLIST)
+    assert result["vin_before_mv"] == pytest.approx(250, rel=1e-3)
+    assert result["vin_after_mv"] == pytest.approx(100, rel=1e-3)
+    assert result["vout_after_mv"] == pytest.approx(300, rel=1e-3)
+    # only the bias after the fall counts, as a share of the final pin
+    assert result["fwd_fall_ratio"] == pytest.approx(0.08 / 0.1, rel=1e-3)
+    assert where["fwd_at"] == "xdut.xi.xn n1"
+
+
+def test_fall_bias_before_the_fall_is_left_out():
+    waves = fall_waves()
+    waves.vectors["pw"] = np.where(waves.time < 40e-6, 0.5, 0.21)
+    result, _ = figures.fall_figures(waves, NETLIST)
+    assert result["fwd_fall_ratio"] == pytest.approx(0.01 / 0.1, rel=1e-3)
+
+
+def test_fall_run_ending_before_the_fall_fails():
+    waves = fall_waves()
+    with pytest.raises(MeasureError):
+        figures.fall_figures(waves, NETLIST, fall=95e-6, before=(30e-6, 35e-6), after=(80e-6, 85e-6))
+
+
+def test_fall_missing_pin_fails():
+    waves = fall_waves()
+    del waves.vectors["pin"]
+    with pytest.raises(MeasureError):
+        figures.fall_figures(waves, NETLIST)

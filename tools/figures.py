@@ -352,6 +352,29 @@ def core_figures(waves, text, window=(200e-6, 250e-6)):
     }, {"fwd_at": junction[1], "well_fwd_at": well[1]}
 
 
+def fall_figures(waves, text, fall=40e-6, before=(35e-6, 40e-6), after=(84e-6, 89e-6)):
+    """Pin and output before and after the harvester falls, and the forward bias from the fall on."""
+    t = waves.time
+    vin_before = average(t, waves["pin"], *before)
+    vin_after = average(t, waves["pin"], *after)
+    if vin_after <= 0:
+        raise MeasureError(f"the pin ends at {vin_after:g} V, so no share of it can be taken")
+    kept = t >= fall
+    if np.count_nonzero(kept) < 2:
+        raise MeasureError(f"the run ends before the fall at {fall:g} s")
+    names = set(waves.vectors)
+    junction, well = forward_bias(Waves({name: waves.vectors[name][kept] for name in names}),
+                                  flat_devices(text, PUMP_CELLS))
+    return {
+        "vin_before_mv": 1e3 * vin_before,
+        "vout_before_mv": 1e3 * average(t, waves["vout"], *before),
+        "vin_after_mv": 1e3 * vin_after,
+        "vout_after_mv": 1e3 * average(t, waves["vout"], *after),
+        "fwd_fall_ratio": junction[0] / vin_after,
+        "well_fwd_fall_ratio": well[0] / vin_after,
+    }, {"fwd_at": junction[1], "well_fwd_at": well[1]}
+
+
 def cal_figures(waves, release_level=None):
     t = waves.time
     vdd = float(np.max(waves["vdd"]))
@@ -411,7 +434,7 @@ CORE_CURRENTS = ("vpin", "vload")
 
 
 def main(argv):
-    if len(argv) >= 3 and argv[1] in ("probes", "core-probes"):
+    if len(argv) >= 3 and argv[1] in ("probes", "core-probes", "fall-probes"):
         nets, currents = (LIFT_NETS, LIFT_CURRENTS) if argv[1] == "probes" else (CORE_NETS, CORE_CURRENTS)
         try:
             print("\n".join(save_lines(argv[2], argv[3:], nets, currents)))
@@ -419,8 +442,8 @@ def main(argv):
             print(f"error: probes: {error}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) != 2 or argv[1] not in ("lift", "cal", "steady", "core"):
-        print("usage: python3 -m tools.figures lift|cal|steady|core", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("lift", "cal", "steady", "core", "pump_fall"):
+        print("usage: python3 -m tools.figures lift|cal|steady|core|pump_fall", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -432,6 +455,8 @@ def main(argv):
             figures, where = cal_figures(waves)
         elif bench == "core":
             figures, where = core_figures(waves, deck_text(folder))
+        elif bench == "pump_fall":
+            figures, where = fall_figures(waves, deck_text(folder))
         else:
             figures, where = steady_figures(waves, (100e-6, 150e-6))
     except (MeasureError, OSError) as error:

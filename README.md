@@ -1,6 +1,6 @@
 # kudu-lift
 
-kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 for a battery-free RF-harvesting tag. It lifts a 100 to 250 mV harvester output toward four times Vin into a 20 pF on-chip load, with no external capacitor. The switches use gate bias boosting and dynamic body biasing taken from the pump's own nodes, and every NMOS sits in deep n-well. At reset release a small controller compares Vin with a resistor ladder in two steps and sets the switch width code (one to four units, the widest for the lowest Vin).
+kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 for a battery-free RF-harvesting tag. It lifts a 100 to 250 mV harvester output toward four times Vin into a 20 pF on-chip load, with no external capacitor. The switches use gate bias boosting and dynamic body biasing taken from the pump's own nodes, and every NMOS of the pump core and the phase drivers sits in a p-well over a deep n-well. At reset release a small controller compares Vin with a resistor ladder in two steps and sets the switch width code (one to four units, the widest for the lowest Vin).
 
 ```
  harvester ─ vin ─┬──────────── phase_driver ×2 (supply vin) ─ phi1, phi2 ─┐
@@ -20,19 +20,26 @@ The design reads device strength at wake (a strength code beside the width code)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The blocks were joined into the whole circuit, with the extracted core, at the end of the corner step. There it calibrates (cal bench, codes 3, 2, 1 at 105, 142 and 185 mV on every corner where the run finished), but the lift bench stops at reset release on ss_cold with a time step too small at phi1, and its tt runs take longer than the 30 minutes a run may have. The rows of the specification therefore stand in `signoff/pending`, and the table below gives the figures that exist, from the schematic unless marked extracted, with the bench named. doc/notes.md has the commands.
+The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV, 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot), but it misses most of the specification's pump rows: at tt VCE is 59.2% at 100 nA and PCE 10.5%, because the drivers' native pull-down leaks about 0.6 uA while phi is high; at ss_cold stage 2 does not start at 200 mV (it reaches 89.7% at 250 mV); at ff_hot the fast setting carries too little at 100 nA. doc/notes.md (Corner step, Joined circuit at three corners) has the commands, the power split and the attempts.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| core VCE at 200 mV, 10 nA, extracted core with the schematic drivers (at least 60%) | 74.2% | 44.9% | 46.9% | core (extracted) |
-| core forward bias / Vin, cold start (at most 1) | 1.17 | 1.40 | 1.01 | core (extracted) |
-| pump VCE at 200 mV, 100 nA (at least 60%) | 86.3% | 92.0% | 58.5% | pump_block, phases from pin-level pulses behind 1 kOhm |
-| pump t90 after the Vin step (at most 100 us) | 101.5 us | 117 us | 165 us | pump_block |
-| strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | strength_sense |
-| driver loss, clock, crowbar and leakage, one driver (plan 17 nW) | 29.6 nW | 20.7 nW | 23.4 nW | driver |
-| clocks from release to pgood (at most 8) | 6.25 | 6.25 | 6.25 | ctrl_gates, kit-cell netlist |
-| calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0), tt | 3, 2, 1, 0 | | | cal, controller RTL in d_cosim, first-cut pump |
+| VCE at 200 mV, 100 nA (at least 60%) | 59.2% | 4.8% | 16.5% | lift, extracted core |
+| VCE at 200 mV, 10 nA (at least 60%) | 79.2% | 18.4% | 62.6% | lift, extracted core |
+| PCE at 200 mV, 100 nA (at least 25%) | 10.5% | 0.74% | 3.1% | lift, extracted core |
+| t90 after the Vin step (at most 100 us) | 23.1 us | none | none | lift, extracted core |
+| forward bias / Vin at 200 and 250 mV (at most 1) | 3.03, 2.21 | 3.51, 2.87 | 2.02, 1.63 | lift, extracted core |
+| rail draw after calibration (at most 10 nW, tt) | 1.85 nW | 1.50 nW | 18.4 nW | lift, extracted core |
+| calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0) | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 | cal, controller RTL in d_cosim, extracted core |
+| clocks from release to pgood (at most 8) | 7 | 7 | 7 | cal and lift |
+| strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | lift |
+| dead rail VCE at 200 mV, 10 nA (at least 60%) | 34.6% | 1.0% | in CI | lift with the rail at 0 V |
+| forward bias after a fall from 250 to 100 mV (at most 1) | 1.36 | in CI | in CI | pump_fall, extracted core |
+| core VCE at 200 mV, 10 nA (at least 60%) | 74.2% (before the vfast change) | 47.5% | 47.4% | core, extracted core with the schematic drivers |
+| VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 61.2%, 1.96% | | | steady |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
+
+Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. The lift figures come from `signoff sim signoff/lift.toml lift --corner tt,ss_cold,ff_hot`, the others from the bench named, each as listed in doc/notes.md.
 
 What is not met or not measured, and why, is in `signoff/pending`. The model, the controller's OpenROAD flow and the model fault are not built yet.
 

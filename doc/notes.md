@@ -72,7 +72,7 @@ The core keeps the plan's switch table with these changes: a 1/4 um native alway
 | ff_hot, fast, 100 nA | 58.5% | 165 | 0.90 |
 | ss_cold, dead rail, 10 nA | 36.1% | still rising at 180 | 0.84 |
 
-Command: `signoff sim signoff/lift.toml pump_block --corner C -j 1 --at str=N` (schematic, phases from pin-level pulses behind 1 kOhm in place of the drivers, so the PCE of that bench leaves the driver losses out). The flying nodes carry an estimated 0.30 to 0.44 pF each, above the 0.25 pF of the plan, because the delivering PMOS gates now sit on them.
+Command (bench since removed): `signoff sim signoff/lift.toml pump_block --corner C -j 1 --at str=N` (schematic, phases from pin-level pulses behind 1 kOhm in place of the drivers, so the PCE of that bench leaves the driver losses out). The flying nodes carry an estimated 0.30 to 0.44 pF each, above the 0.25 pF of the plan, because the delivering PMOS gates now sit on them.
 
 The core is split for layout. spice/pump_core.spice holds only kit devices, every MOSFET with one finger and every 2.5 pF unit as two 25 x 25 um MIMs (the generator stops at 30 um), and its well nets are ports. spice/pump.spice wraps it with the well junction diodes that extraction does not give.
 
@@ -84,25 +84,57 @@ The core is split for layout. spice/pump_core.spice holds only kit devices, ever
 
 The picture is drawn by `make doc/pump_core_layout.png` from the GDS that `make layout` writes. `signoff run signoff/lift_core.toml --only drc,lvs` passes Magic's full DRC, the kit's KLayout deck and LVS on this layout (area 0.199 mm²). The planted fault tests/faults/bottom_plate_via_missing.patch removes the via that joins the phi1 bottom-plate strap to its track.
 
-### Joined circuit
+### Joined circuit at three corners
 
-A rehearsal of CI (`.ci/run` in a clean clone, stopped after the cal, offset and first lift runs) gave these on the joined circuit, with the extracted core:
+The joined circuit (both drivers, the strength sense, the gate-level controller on the kit's cells, the calibration blocks and the extracted pump core) now runs to the end at every corner. The lift figures below come from `signoff sim signoff/lift.toml lift --corner tt,ss_cold,ff_hot -j 8` (blocks on the schematic, pump core extracted, vfast ramp of 1 MOhm), the cal figures from `signoff sim signoff/lift.toml cal --corner tt,ss_cold,ff_hot --samples 0`, and the fall figure from `signoff sim signoff/lift.toml pump_fall --corner tt`.
 
-| Run | Result |
-|---|---|
-| cal, tt | codes 3, 2, 1 at 105, 142, 185 mV, strength 0, 0, 1, 6.75 clocks (the deck's own count); 235 mV had not finished |
-| cal, ss_cold | codes 3, 2, 1 at 105, 142, 185 mV, strength 0 |
-| cal, ff_hot | codes 3, 2 at 105, 142 mV, strength 2; 185 mV had not finished |
-| lift, ss_cold, 200 and 250 mV | stopped at 40.7 us, 0.45 us after reset release, with "timestep too small" at phi1 |
-| lift, tt and ff_hot | still running after 10 CPU-minutes each, with eight runs sharing the machine |
+| Figure (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCE, 200 mV, 100 nA (60%) | 59.2% | 4.8% | 16.5% |
+| VCE, 200 mV, 10 nA (60%) | 79.2% | 18.4% | 62.6% |
+| VCE, 250 mV, 100 nA | 79.6% | 89.7% | 69.6% |
+| PCE, 200 mV, 100 nA (25%) | 10.5% | 0.74% | 3.1% |
+| input power / output power, 200 mV, 100 nA | 424 / 44 nW | 316 / 2.3 nW | 380 / 12 nW |
+| t90, 200 mV, 100 nA (100 us) | 23.1 us | none, vout below the pin | none, vout below the pin |
+| forward bias / Vin, 200 and 250 mV (1.0) | 3.03, 2.21 | 3.51, 2.87 | 2.02, 1.63 |
+| rail after pgood, 200 mV, 100 nA (10 nW at tt) | 1.85 nW | 1.50 nW | 18.4 nW |
+| strength read, code at 200 mV | 1, 1 | 0, 1 | 2, 1 |
+| clocks from release to pgood (8) | 7 | 7 | 7 |
+| dead rail VCE, 200 mV, 10 nA (60%) | 34.6% | 1.0% | see below |
+| dead rail forward bias / Vin (1.0) | 1.017 | 1.004 | see below |
+| cal codes at 105, 142, 185, 235 mV | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 |
+| cal clocks | 7 | 7 | 7 |
+| forward bias after the fall, 250 to 100 mV (1.0) | 1.36 (g4a) | not run | not run |
 
-The core bench (`signoff sim signoff/lift_core.toml core -j 3 --corner tt,ss_cold,ff_hot`, extracted core with the schematic drivers, 200 mV, 10 nA, static lines set for each corner's strength) gave VCE 74.2% at tt, 44.9% at ss_cold and 46.9% at ff_hot, with cold-start forward bias of 1.17, 1.40 and 1.01 times Vin. The block bench on the schematic with stand-in drivers had given 94 to 96% at 10 nA, so the real drivers and the extracted parasitics together cost the slow and fast corners most of their margin. This has not been split further.
+At ss_cold the pump starts at 250 mV and not at 200 mV: at 200 mV a1 swings from 0.19 to 0.36 V, but n1 sits at 0.27 V and n2 at 0.07 V, below n1, so stage 2 never charges and the load holds vout at 37 mV. At ff_hot and 100 nA the fast setting (native segments off, every delivering segment on, wells at vdd) carries too little current. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 61.2% and PCE 1.96% at tt (`signoff sim signoff/lift.toml steady --corner tt`).
 
-The abort follows the change of the strength lines from slow to fast at release, when the slow PMOS's coupled gate and the follower are parked. Its cause was not found.
+**Where the power goes at tt.** A copy of the lift deck with a zero-volt source in each supply branch of lift_analog (200 mV, 10 nA, 120 to 150 us) gave 957 nA from the pin into each driver, 6.7 nA into the pump's vin, and almost nothing from the clock sources and the rail. Each driver draws about 5 uA while phi rises, and then about 0.6 uA for as long as phi is high. In the typical setting the pull-down gate is tied to the clock, so while phi is high the native pull-down (7 um) sits at Vgs = 0, where a native passes about 85 nA/um at tt.
+
+**Run time.** With a maximum step of 20 ns in place of 10 ns a tt lift run took 8.2 minutes in place of 10.7, and gave VCE 59.740% against 59.738% and PCE 10.589% against 10.593%. The lift bench now uses 20 ns.
+
+### Attempts on the missed rows
+
+Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the joined circuit unless it says otherwise.
+
+| Row | Attempt | Figure | Why it fell short |
+|---|---|---|---|
+| pce, function_tt | 1. Native charging segments enabled at slow only (their enables on str_slow and str_slow_n) | VCE 50.9%, PCE 10.3%, 372 nW in | The pin current fell by 50 nW only, and the LVT charging units alone leave a1 below vin at tt |
+| pce, function_tt | 2. Attempt 1, and the driver pull-down gate shifted below ground in the typical setting too, with the fast segment enabled | VCE 17.2%, PCE 8.4%, 153 nW in | The input power fell by 270 nW, which locates the loss, but with its gate top near 0 V the native pull-down falls in 295 ns (driver bench), so the phases overlap |
+| pce, function_tt | 3. Driver bench only: attempt 2 with the slow segment also on at typical (38 um of native pull-down) | fall 208 ns, 18.4 nW driver loss against 29.7 | Still too slow for a 500 ns phase; the gate needs a level below ground when off and near Vin when on, which a coupled gate clamped at one end cannot give |
+| body_bias | 1. vfast wired straight to str_fast (the pull-down PMOS that had left vfast at vdd after the quiet setting removed) | 5.34 at tt, 4.90 at ff_hot | The source junctions of Xwx*_f charged the delivering wells in nanoseconds at release, 1.0 V forward; at ss_cold the run stopped there |
+| body_bias | 2. vfast through 1 MOhm from str_fast | 3.51 at ss_cold, 3.03 at tt, 2.02 at ff_hot | The ramp ended the abort at ss_cold, but Xwx*_f, gated from mxp, conducts only once vfast is a threshold above mxp, and until then its diffusion stands that far above the well (0.65 V at 40.4 to 41.0 us at ss_cold) |
+| body_bias | 3. Attempt 2, with the well ties Xwx*_d and Xwx*_e gated from vfast in place of str_fast (ss_cold) | 3.50 | The worst point is on the rise of vfast, not its fall, so the order of the ties does not matter |
+
+The analysis of these rows: at tt the loss lies in the native pull-down of the drivers while phi is high, and a gate that is below ground when off and near Vin when on (a two-level gate drive from a pumped node) is the next step; the delivering-well switch needs a gate that goes low as vfast starts to rise, with the dead-rail case held apart, so that no diffusion leads its well by more than Vin.
+
+**Aborts at release.** The lift run at ss_cold stopped 0.14 to 0.46 us after reset release with "timestep too small" (at phi1 or str_fast_n). It followed the step of str_fast from 0 to vdd at release, when the delivering wells were charged through forward-biased junctions, and it did not move with gmin, abstol, reltol, chgtol or itl4. The ramp resistor on vfast ended it at ss_cold, with the configuration's `method=gear trtol=1` unchanged. The first ramp resistor was a res_xhigh_po, whose voltage coefficient overflowed ("out of range for ^") in the operating point of the dead-rail run at ff_hot. Eight 51 kOhm res_high_po units (410 kOhm) gave a ramp too fast: the ss_cold run stopped again at 43.8 us. The ramp is now twenty such units (1 MOhm), the value with which every ss_cold run had finished.
 
 ### Design failures
 
-- **Whole circuit stops at reset release on ss_cold.** See the table above. Not mended.
+- **Whole circuit stops at reset release on ss_cold.** The fast-well line stepped the delivering wells through their junctions. Mended with a ramp resistor on vfast (see Aborts at release).
+- **vfast left at vdd after the quiet setting.** Its pull-down was a PMOS, which stops a threshold above ground and discharged slowly, so Xwx*_f stood 4.8 Vin forward at tt. vfast now follows the controller's str_fast line, which drives both ways.
+- **Driver native pull-down at Vgs = 0 at typical.** About 0.6 uA a driver while phi is high. Not mended (attempts above).
+- **pump_fall still held the first cut's core.** It now instantiates the pump and both drivers with the lines of a wake at 250 mV, and takes its forward bias from the same code as the lift bench.
 - **Late pgood at ff_hot (C7).** It was no hold race. STA of the first cut's netlist at ff_100C_1v95 showed every hold path met (worst +0.27 ns). In a whole-circuit deck at ff_hot two rising-edge flops changed on falling gclk edges, because a long implicit step let the kit's dfrtp pass its input through on the falling edge. A 0.2 ns maximum step or trtol=1 gave the right sequence, so every run now uses `method=gear trtol=1`.
 - **Slow n-well at 365 mV.** The first half-level path was an HVT PMOS at Vsg of about 0.1 V, which lost to the vdd switch's leakage. The slow n-well now sits on vin, and the slow PMOS gets its drive from a gate coupled below ground instead.
 - **ff_hot edges of 200 ns.** With the n-well on vdd a PMOS passes 7.8 nA/um. A fast n-well at three quarters of vdd from a diode stack gave 81 ns with the 320 um PMOS alone.
@@ -231,6 +263,8 @@ pump_core with both drivers, wired as at the top level, from a Voc step at t = 0
 | pA3 reverse share (%) | 13.0 | 0.8 | 71.1 | 0 | 7.5 |
 
 Commands (schematic):
+
+The pump_block and pump_stage benches named in this section were removed in the corner step: pump_block's phases were behavioural sources standing in for the drivers, and pump_stage was a hand-kept copy of the first cut's stage 2 (C8). Their figures stay here as records of those runs.
 
 - `signoff sim signoff/lift.toml pump_block --corner CORNER -j 1 --out build/records/run/pump_block_CORNER`
 - `signoff sim signoff/lift.toml pump_block --corner tt -j 1 --at vin=0.105 --out build/records/run/pump_block_vin105_tt`
