@@ -33,7 +33,7 @@ The whole circuit (blocks on the schematic, the controller as a netlist of kit c
 | calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0) | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 | cal, controller RTL in d_cosim, extracted core |
 | clocks from release to pgood (at most 8) | 7 | 7 | 7 | cal and lift |
 | strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | lift |
-| dead rail VCE at 200 mV, 10 nA (at least 60%) | 34.6% | 1.0% | in CI | lift with the rail at 0 V |
+| dead rail VCE at 200 mV, 10 nA (at least 60%) | 34.6% | 1.0% | 31.8% | lift with the rail at 0 V |
 | forward bias after a fall from 250 to 100 mV (at most 1) | 1.36 | in CI | in CI | pump_fall, extracted core |
 | core VCE at 200 mV, 10 nA (at least 60%) | 74.2% (before the vfast change) | 47.5% | 47.4% | core, extracted core with the schematic drivers |
 | VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 61.2%, 1.96% | | | steady |

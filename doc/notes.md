@@ -86,7 +86,7 @@ The picture is drawn by `make doc/pump_core_layout.png` from the GDS that `make 
 
 ### Joined circuit at three corners
 
-The joined circuit (both drivers, the strength sense, the gate-level controller on the kit's cells, the calibration blocks and the extracted pump core) now runs to the end at every corner. The lift figures below come from `signoff sim signoff/lift.toml lift --corner tt,ss_cold,ff_hot -j 8` (blocks on the schematic, pump core extracted, vfast ramp of 1 MOhm), the cal figures from `signoff sim signoff/lift.toml cal --corner tt,ss_cold,ff_hot --samples 0`, and the fall figure from `signoff sim signoff/lift.toml pump_fall --corner tt`.
+The joined circuit (both drivers, the strength sense, the gate-level controller on the kit's cells, the calibration blocks and the extracted pump core) now runs to the end at every corner. The lift figures below come from `signoff sim signoff/lift.toml lift --corner tt,ss_cold,ff_hot -j 8` (blocks on the schematic, pump core extracted, vfast ramp of 1 MOhm in res_xhigh_po; the dead-rail figures at ff_hot come from the same command at ff_hot with the res_high_po ramp, and the ss_cold run at 200 mV and 100 nA with it gave VCE 4.79% and forward bias 3.55), the cal figures from `signoff sim signoff/lift.toml cal --corner tt,ss_cold,ff_hot --samples 0`, and the fall figure from `signoff sim signoff/lift.toml pump_fall --corner tt`.
 
 | Figure (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -100,8 +100,8 @@ The joined circuit (both drivers, the strength sense, the gate-level controller 
 | rail after pgood, 200 mV, 100 nA (10 nW at tt) | 1.85 nW | 1.50 nW | 18.4 nW |
 | strength read, code at 200 mV | 1, 1 | 0, 1 | 2, 1 |
 | clocks from release to pgood (8) | 7 | 7 | 7 |
-| dead rail VCE, 200 mV, 10 nA (60%) | 34.6% | 1.0% | see below |
-| dead rail forward bias / Vin (1.0) | 1.017 | 1.004 | see below |
+| dead rail VCE, 200 mV, 10 nA (60%) | 34.6% | 1.0% | 31.8% |
+| dead rail forward bias / Vin (1.0) | 1.017 | 1.004 | 1.106 |
 | cal codes at 105, 142, 185, 235 mV | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 |
 | cal clocks | 7 | 7 | 7 |
 | forward bias after the fall, 250 to 100 mV (1.0) | 1.36 (g4a) | not run | not run |
