@@ -35,7 +35,7 @@ The whole circuit (blocks on the schematic, the controller as a netlist of kit c
 | strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | lift |
 | dead rail VCE at 200 mV, 10 nA (at least 60%) | 34.6% | 1.0% | 31.8% | lift with the rail at 0 V |
 | forward bias after a fall from 250 to 100 mV (at most 1) | 1.36 | in CI | in CI | pump_fall, extracted core |
-| core VCE at 200 mV, 10 nA (at least 60%) | 74.2% (before the vfast change) | 47.5% | 47.4% | core, extracted core with the schematic drivers |
+| core VCE at 200 mV, 10 nA (at least 60%) | 74.6% | 47.5% | 47.4% | core, extracted core with the schematic drivers (`signoff run signoff/lift_core.toml`) |
 | VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 61.2%, 1.96% | | | steady |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
 

@@ -134,6 +134,7 @@ The analysis of these rows: at tt the loss lies in the native pull-down of the d
 - **Whole circuit stops at reset release on ss_cold.** The fast-well line stepped the delivering wells through their junctions. Mended with a ramp resistor on vfast (see Aborts at release).
 - **vfast left at vdd after the quiet setting.** Its pull-down was a PMOS, which stops a threshold above ground and discharged slowly, so Xwx*_f stood 4.8 Vin forward at tt. vfast now follows the controller's str_fast line, which drives both ways.
 - **Driver native pull-down at Vgs = 0 at typical.** About 0.6 uA a driver while phi is high. Not mended (attempts above).
+- **CI failed on a planted fault that no longer applied.** The comparator-swap patch had the top level's old context, from before the strength comparators were added beside the comparator, so `patch` refused it and the faults check failed. The patch now carries the current context. With the patch mended, a whole `.ci/run` on a clean clone passed in 19 minutes on 8 cores (both configurations running at once, each ending SIGNOFF OPEN).
 - **pump_fall still held the first cut's core.** It now instantiates the pump and both drivers with the lines of a wake at 250 mV, and takes its forward bias from the same code as the lift bench.
 - **Late pgood at ff_hot (C7).** It was no hold race. STA of the first cut's netlist at ff_100C_1v95 showed every hold path met (worst +0.27 ns). In a whole-circuit deck at ff_hot two rising-edge flops changed on falling gclk edges, because a long implicit step let the kit's dfrtp pass its input through on the falling edge. A 0.2 ns maximum step or trtol=1 gave the right sequence, so every run now uses `method=gear trtol=1`.
 - **Slow n-well at 365 mV.** The first half-level path was an HVT PMOS at Vsg of about 0.1 V, which lost to the vdd switch's leakage. The slow n-well now sits on vin, and the slow PMOS gets its drive from a gate coupled below ground instead.
