@@ -273,10 +273,11 @@ Xsmxp3_voutb3 mxp3 b3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0
 * DELIVERING N-WELLS
 * Each stage's PMOS n-well is the higher of mxp, the maximum of its delivering
 * nodes, and vfast. mxp has a selector of its own, apart from the deep n-well that
-* the stage 3 boost clamps load every cycle. vfast is wired to the controller's
-* str_fast line outside the core: vdd at fast, which cuts the ff_hot off current 490
-* times, and driven to vss otherwise, so the vfast diffusion of Xwx*_f never
-* forward-biases into its n-well once the quiet setting after release ends.
+* the stage 3 boost clamps load every cycle. vfast follows the controller's str_fast
+* line through a 1 MOhm ramp outside the core: vdd at fast, which cuts the ff_hot off
+* current 490 times, and vss otherwise. On the rise to the fast setting Xwx*_f, gated
+* from mxp, conducts only once vfast is a threshold above mxp, and until then its vfast
+* diffusion stands up to that far forward of the well (2.0 to 3.6 Vin, row body_bias).
 Xwx1_d nwp1 str_fast wm1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the well to mxp except at fast
 Xwx1_e wm1 str_fast mxp1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked to cut the vdd leak at fast
 Xwx1_f nwp1 mxp1 vfast nwp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes vfast at fast
