@@ -19,20 +19,9 @@ vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
 rclk2 clk2_src clk2 10k
 
 * RAIL AND STATIC LINES
-* No controller runs here, so the lines take the setting that the strength sense loads on
-* each corner's silicon (slow at 0 C, fast at 70 C, typical between). Code 1 is the width
-* code that calibration loads at 200 mV.
+* No controller runs here. Code 1 is the width code that calibration loads at 200 mV.
 vdd vdd 0 {vdd}
-bslow slow_src 0 v = {vdd} * (temper < 10 ? 1 : 0)
-bfast fast_src 0 v = {vdd} * (temper > 50 ? 1 : 0)
-btyp typ_src 0 v = {vdd} - v(slow_src) - v(fast_src)
-bslow_n slow_n_src 0 v = {vdd} - v(slow_src)
-bfast_n fast_n_src 0 v = {vdd} - v(fast_src)
-rslow slow_src str_slow 1k
-rslow_n slow_n_src str_slow_n 1k
-rtyp typ_src str_typ 1k
-rfast fast_src str_fast 1k
-rfast_n fast_n_src str_fast_n 1k
+.include benches/static_lines.spice
 vseg1 seg1_src 0 {vdd}
 rseg1 seg1_src seg_dis1 1k
 rseg0 0 seg_dis0 1k
@@ -52,11 +41,6 @@ cw_phi1 phi1 0 30f
 cw_phi2 phi2 0 30f
 cw_seg1 seg_dis1 0 15f
 cw_seg0 seg_dis0 0 15f
-cw_slow str_slow 0 15f
-cw_slow_n str_slow_n 0 15f
-cw_typ str_typ 0 15f
-cw_fast str_fast 0 15f
-cw_fast_n str_fast_n 0 15f
 
 .include build/probes/core_save.spice
 .tran 2n 250u 0 10n

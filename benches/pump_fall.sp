@@ -25,21 +25,10 @@ rclk1 clk1_src clk1 10k
 rclk2 clk2_src clk2 10k
 
 * RAIL AND STATIC LINES
-* The lines hold what a wake at 250 mV loads: width code 0 (both segments off) and the
-* strength that the sense reads on each corner's silicon. No controller runs here, so the
-* strength follows the corner's temperature (slow at 0 C, fast at 70 C, typical between),
-* as in the core bench.
+* The lines hold what a wake at 250 mV loads, with no controller in the bench: width code 0
+* (both segments off) and the strength that the sense reads.
 vdd vdd 0 {vdd}
-bslow slow_src 0 v = {vdd} * (temper < 10 ? 1 : 0)
-bfast fast_src 0 v = {vdd} * (temper > 50 ? 1 : 0)
-btyp typ_src 0 v = {vdd} - v(slow_src) - v(fast_src)
-bslow_n slow_n_src 0 v = {vdd} - v(slow_src)
-bfast_n fast_n_src 0 v = {vdd} - v(fast_src)
-rslow slow_src str_slow 1k
-rslow_n slow_n_src str_slow_n 1k
-rtyp typ_src str_typ 1k
-rfast fast_src str_fast 1k
-rfast_n fast_n_src str_fast_n 1k
+.include benches/static_lines.spice
 vseg seg_src 0 {vdd}
 rseg1 seg_src seg_dis1 1k
 rseg0 seg_src seg_dis0 1k
@@ -59,11 +48,6 @@ cw_phi1 phi1 0 30f
 cw_phi2 phi2 0 30f
 cw_seg1 seg_dis1 0 15f
 cw_seg0 seg_dis0 0 15f
-cw_slow str_slow 0 15f
-cw_slow_n str_slow_n 0 15f
-cw_typ str_typ 0 15f
-cw_fast str_fast 0 15f
-cw_fast_n str_fast_n 0 15f
 
 * PRESET NEAR THE SETTLED STATE
 .ic v(pin)={vin} v(vout)={3.4*vin} v(xpump.n1)={1.8*vin} v(xpump.n2)={2.6*vin}
