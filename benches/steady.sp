@@ -42,11 +42,12 @@ cobsp pgood 0 10f
 * PRESET NEAR THE SETTLED STATE
 .ic v(pin)={vin} v(vout)={3.8*vin} v(xlift.xanalog.xpump.n1)={1.95*vin} v(xlift.xanalog.xpump.n2)={2.9*vin}
 
+.include build/probes/lift_save.spice
 .tran 2n 150u 0 10n
 
 .control
 run
 set filetype=binary
-write steady.raw time v(pin) v(vout) v(vdd) i(vpin) i(vload) i(vdd) v(clk1_src) v(clk2_src) i(vclk1) i(vclk2) v(pgood) v(code1) v(code0) v(strength1) v(strength0)
+write steady.raw
 .endc
 .end

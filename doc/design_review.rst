@@ -105,8 +105,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - C4
      - PCE 20% at tt from top-plate and driver charge.
      - medium
-     - Not met. The flying nodes carry an estimated 0.30 to 0.44 pF. On the joined circuit at tt each driver draws 957 nA from the pin, mostly through its native pull-down at Vgs = 0 while phi is high, and PCE is 10.5%.
-     - pce row at every corner (pending, three attempts in the design notes).
+     - Not met. The flying nodes carry 0.38 to 0.57 pF on the extracted core. The delivering PMOS islands now sit beside their stages and each net's tracks are linked inside its own span, which took the worst node from 0.58 to 0.54 pF at tt. On the joined circuit at tt each driver draws 957 nA from the pin, mostly through its native pull-down at Vgs = 0 while phi is high, and PCE is 10.5%.
+     - pce row at every corner (pending, three attempts in the design notes), and the top_plate bench with its row top_plate_ct (pending: 0.17 to 0.22 pF a node on the schematic, 0.38 to 0.57 pF extracted).
    * - C5
      - Cold-start forward bias of pB1 and of a steering clamp.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Stage-3 boost clamps forward-biased in every cycle.
      - medium
      - Clamp bodies on the lower of g4a and g4b through a selector pair.
-     - body_bias row, and a forward-bias figure of the steady bench at 100 mV (not built, pending).
+     - body_bias row, and fwd_ratio of the steady bench at 100 mV and 10 nA in steady state (0.67·Vin at tt, at a driver's dead-rail clamp, so every boost clamp is lower).
    * - C7
      - Gate-level controller late at ff_hot.
      - medium

@@ -30,10 +30,12 @@ proc on_grid {value} {
     return [expr {round($value / $grid) * $grid}]
 }
 
+set metal3_rects {}
 proc rect {layer x1 y1 x2 y2} {
     set x1 [on_grid $x1]; set y1 [on_grid $y1]; set x2 [on_grid $x2]; set y2 [on_grid $y2]
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+    if {$layer eq "metal3"} { lappend ::metal3_rects [list $x1 $y1 $x2 $y2] }
 }
 
 # A via with metal pads wider than the cut's own surround, for the one-direction enclosure rules
@@ -244,6 +246,16 @@ proc gap_of {device} {
     return [expr {[string match *nvt* [dict get $device cell]] ? $native_gap : $device_gap / 2.0}]
 }
 
+proc place_island {body} {
+    global cursor islands island_gap row_height
+    set zone $cursor
+    set cursor [expr {$cursor + $island_gap}]
+    place_group [dict get $islands $body] gap_of
+    set cursor [expr {$cursor + $island_gap}]
+    rect nwell $zone -1.0 $cursor [expr {$row_height + 1.0}]
+    set cursor [expr {$cursor + 1.4}]
+}
+
 # WELLS
 set dnw_bottom [expr {-$dnw_margin - 1.0}]
 set dnw_top [expr {$row_height + $dnw_margin}]
@@ -308,25 +320,28 @@ foreach dnw [lsort [dict keys $regions]] {
     rect viali [expr {$tap_x - 0.085}] [expr {$outer_y1 + 0.8}] [expr {$tap_x + 0.085}] [expr {$outer_y2 - 0.8}]
     rect metal1 [expr {$tap_x - 0.115}] [expr {$outer_y1 + 0.6}] [expr {$tap_x + 0.115}] [expr {$outer_y2 - 0.6}]
     lappend placed [list down $dnw [expr {$tap_x - 0.115}] [expr {$tap_x + 0.115}] [expr {$outer_y1 + 0.8}]]
-    set cursor [expr {$cursor + $dnw_to_dnw}]
+
+    # the stage's delivering PMOS island follows its deep n-well, to keep the flying tracks short
+    set island_body nwp[string index $dnw end]
+    if {[dict exists $islands $island_body]} {
+        set cursor [expr {$cursor + $nwell_to_dnw}]
+        place_island $island_body
+        set cursor [expr {$cursor + $nwell_to_dnw - 1.4}]
+        set islands [dict remove $islands $island_body]
+    } else {
+        set cursor [expr {$cursor + $dnw_to_dnw}]
+    }
 }
 
 # PMOS islands outside the deep n-wells
 set cursor [expr {$cursor - $dnw_to_dnw + $nwell_to_dnw}]
-foreach body [lsort [dict keys $islands]] {
-    set zone $cursor
-    set cursor [expr {$cursor + $island_gap}]
-    place_group [dict get $islands $body] gap_of
-    set cursor [expr {$cursor + $island_gap}]
-    rect nwell $zone -1.0 $cursor [expr {$row_height + 1.0}]
-    set cursor [expr {$cursor + 1.4}]
-}
+foreach body [lsort [dict keys $islands]] { place_island $body }
 set row_end $cursor
 
 # CHANNELS
 # Each net has one metal2 track above the devices for sources and drains, and one below for
 # gates and bodies. Terminals drop to their own track on metal1, and the two tracks of a net
-# are joined by a metal3 link beside the row.
+# are joined by a metal3 link across the row.
 set up_base [expr {$dnw_top + 1.43 + 1.5}]
 set low_base [expr {$dnw_bottom - 1.43 - 1.5}]
 set up_nets {}
@@ -626,17 +641,44 @@ foreach device $small {
 }
 
 # links between the two tracks of a net
+# Each link stands inside its net's own span, at the first place clear of every metal3 shape
+# drawn so far, so that no track runs to a shared link field.
+proc metal3_clear {x1 y1 x2 y2} {
+    foreach shape $::metal3_rects {
+        lassign $shape sx1 sy1 sx2 sy2
+        if {$x1 < $sx2 && $sx1 < $x2 && $y1 < $sy2 && $sy1 < $y2} { return 0 }
+    }
+    return 1
+}
+
 set link_x [expr {max($row_end, $x_step) + 2.0}]
 foreach net $up_nets {
     if {[lsearch -exact $low_nets $net] < 0} { continue }
     set top [track_y $net]
     set bottom [low_track_y $net]
-    rect metal3 [expr {$link_x - 0.2}] [expr {$bottom - 0.2}] [expr {$link_x + 0.2}] [expr {$top + 0.2}]
-    via via2 $link_x $top
-    via via2 $link_x $bottom
-    extend $net up $link_x
-    extend $net low $link_x
-    set link_x [expr {$link_x + 1.2}]
+    lassign [dict get $spans "up $net"] up_low up_high
+    lassign [dict get $spans "low $net"] low_low low_high
+    set from [expr {max($up_low, $low_low)}]
+    set to [expr {min($up_high, $low_high)}]
+    if {$to < $from} { set from [expr {($up_low + $low_high) / 2.0}]; set to $from }
+    set x [on_grid [expr {($from + $to) / 2.0}]]
+    set found 0
+    for {set step 0} {$step < 4000} {incr step} {
+        set trial [on_grid [expr {$x + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.1}]]
+        if {[metal3_clear [expr {$trial - 0.8}] [expr {$bottom - 0.8}] [expr {$trial + 0.8}] [expr {$top + 0.8}]]} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        set trial $link_x
+        set link_x [expr {$link_x + 1.2}]
+    }
+    rect metal3 [expr {$trial - 0.2}] [expr {$bottom - 0.2}] [expr {$trial + 0.2}] [expr {$top + 0.2}]
+    via via2 $trial $top
+    via via2 $trial $bottom
+    extend $net up $trial
+    extend $net low $trial
 }
 
 

@@ -268,6 +268,32 @@ def test_lift_missing_pump_vector_fails():
         figures.lift_figures(waves, NETLIST)
 
 
+def test_steady_figures_known_answers():
+    waves = lift_waves(stop=150e-6)
+    result, where = figures.steady_figures(waves, NETLIST, (100e-6, 150e-6))
+    assert result["vce_pct"] == pytest.approx(80.0, rel=1e-3)
+    assert result["fwd_ratio"] == pytest.approx(0.1 / 0.2, rel=1e-6)
+    assert where["fwd_at"] == "xdut.xi.xn n1"
+
+
+def test_steady_bias_before_the_window_is_left_out():
+    waves = lift_waves(stop=150e-6)
+    early = waves.time < 90e-6
+    waves.vectors["pw"] = np.where(early, 0.5, waves["pw"])
+    result, _ = figures.steady_figures(waves, NETLIST, (100e-6, 150e-6))
+    assert result["fwd_ratio"] == pytest.approx(0.1 / 0.2, rel=1e-6)
+    waves.vectors["pw"] = np.where(waves.time > 120e-6, 0.5, waves["pw"])
+    result, _ = figures.steady_figures(waves, NETLIST, (100e-6, 150e-6))
+    assert result["fwd_ratio"] == pytest.approx(0.3 / 0.2, rel=1e-6)
+
+
+def test_steady_missing_pump_vector_fails():
+    waves = lift_waves(stop=150e-6)
+    del waves.vectors["n2"]
+    with pytest.raises(MeasureError):
+        figures.steady_figures(waves, NETLIST, (100e-6, 150e-6))
+
+
 def cal_waves(release=3e-6, pgood_at=10.05e-6, strobes=(5.5e-6, 7.5e-6)):
     time = np.linspace(0, 15e-6, 150001)
     vdd = np.full_like(time, 1.8)

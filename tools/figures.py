@@ -390,7 +390,8 @@ def cal_figures(waves, release_level=None):
     return figures, {}
 
 
-def steady_figures(waves, window):
+def steady_figures(waves, text, window):
+    """Efficiency and the forward bias of the settled pump over the window, after the preset has died away."""
     start, stop = window
     t = waves.time
     vpin = average(t, waves["pin"], start, stop)
@@ -398,12 +399,17 @@ def steady_figures(waves, window):
     p_out, p_pin, p_clk, p_rail = power_figures(waves, start, stop, ("vdd", "i(vdd)"))
     if p_pin <= 0 or p_out < 0:
         raise MeasureError(f"pin power {p_pin:g} W and output power {p_out:g} W make no efficiency")
+    kept = (t >= start) & (t <= stop)
+    junction, well = forward_bias(Waves({name: values[kept] for name, values in waves.vectors.items()}),
+                                  flat_devices(text, PUMP_CELLS))
     return {
         "vce_pct": 100 * vout / (4 * vpin),
         "pce_pct": 100 * p_out / (p_pin + p_clk + p_rail),
         "vout_v": vout,
         "p_rail_nw": 1e9 * p_rail,
-    }, {}
+        "fwd_ratio": junction[0] / vpin,
+        "well_fwd_ratio": well[0] / vpin,
+    }, {"fwd_at": junction[1], "well_fwd_at": well[1]}
 
 
 def included_text(deck, cells=()):
@@ -458,7 +464,7 @@ def main(argv):
         elif bench == "pump_fall":
             figures, where = fall_figures(waves, deck_text(folder))
         else:
-            figures, where = steady_figures(waves, (100e-6, 150e-6))
+            figures, where = steady_figures(waves, deck_text(folder), (100e-6, 150e-6))
     except (MeasureError, OSError) as error:
         print(f"error: {bench} figures: {error}")
         return 1

@@ -78,11 +78,25 @@ The core is split for layout. spice/pump_core.spice holds only kit devices, ever
 
 ### Layout
 
-`layout/pump_core.tcl` draws the core in Magic from the kit's generators (`make layout`). The devices stand in one row, grouped by deep n-well (one per stage and one for the boost clamps) with one p-well per body net, and the PMOS with their own n-wells beside them. Sources and drains leave upwards and gates and bodies downwards on metal1, to one metal2 track a net above and below the row, and a metal3 link joins the two tracks of a net. The MIM array sits above: three stage rows in A B B A A B B A order of 2.5 pF units, between an output row below and one above. A plates connect below their row and B plates above it, and the buses leave in a staircase so that no spine crosses another bus on its own layer.
+`layout/pump_core.tcl` draws the core in Magic from the kit's generators (`make layout`). The devices stand in one row, grouped by deep n-well (one per stage and one for the boost clamps) with one p-well per body net, and each stage's delivering PMOS island (nwp1 to nwp3) follows its own deep n-well. Sources and drains leave upwards and gates and bodies downwards on metal1, to one metal2 track a net above and below the row, and a metal3 link inside the net's own span joins its two tracks, at the first place clear of every other metal3 shape. The MIM array sits above: three stage rows in A B B A A B B A order of 2.5 pF units, between an output row below and one above. A plates connect below their row and B plates above it, and the buses leave in a staircase so that no spine crosses another bus on its own layer.
 
 ![pump_core layout](pump_core_layout.png)
 
-The picture is drawn by `make doc/pump_core_layout.png` from the GDS that `make layout` writes. `signoff run signoff/lift_core.toml --only drc,lvs` passes Magic's full DRC, the kit's KLayout deck and LVS on this layout (area 0.199 mm²). The planted fault tests/faults/bottom_plate_via_missing.patch removes the via that joins the phi1 bottom-plate strap to its track.
+The picture is drawn by `make doc/pump_core_layout.png` from the GDS that `make layout` writes. `signoff run signoff/lift_core.toml --only drc,lvs` passes Magic's full DRC, the kit's KLayout deck and LVS on this layout (area 0.176 mm²). The planted fault tests/faults/bottom_plate_via_missing.patch removes the via that joins the phi1 bottom-plate strap to its track.
+
+### Top-plate parasitic
+
+The bench top_plate drives one set of bottom plates with a 10 MHz small signal, holds the other set still, and reads the plate factor k = C/(C + Ct) of each flying node from the operating point with both plates low (code 1, 200 mV). Eight MIM units on their own give C at the same corner, and Ct = C·(1 − k)/k. The row top_plate_ct holds the largest Ct to the plan's 0.25 pF.
+
+| Ct (fF) | a1 | a2 | a3 | b1 | b2 | b3 |
+|---|---|---|---|---|---|---|
+| schematic, tt (devices, wells, coupling caps) | 171 | 222 | 188 | 171 | 222 | 188 |
+| extracted, tt, first layout | 517 | 580 | 541 | 514 | 531 | 535 |
+| extracted, tt | 387 | 541 | 493 | 418 | 485 | 471 |
+| extracted, ss_cold | 397 | 555 | 505 | 428 | 500 | 483 |
+| extracted, ff_hot | 379 | 573 | 535 | 410 | 515 | 516 |
+
+Commands: `signoff sim signoff/lift.toml top_plate --corner C -j 1`, and `--schematic` for the first row. The devices alone come to 0.17 to 0.22 pF, so the plan's 0.25 pF leaves almost nothing for wiring. The extracted netlist puts 250 to 390 fF of wiring on each flying node besides the 0.47 pF that lies in parallel with its own capacitor (the MIM's fringe to the bottom plate). Of that wiring, 45 to 90 fF goes to the substrate, 25 to 40 fF to the node's delivering n-well and 20 to 40 fF each to its DC nodes (vin, n1, n2, vout) and its own p-wells. The first layout placed the three delivering PMOS islands after all the deep n-wells and joined every net's tracks in one link field beyond the row, so each flying node ran about 1.1 mm of metal2 at a 0.6 um pitch. With each island beside its stage and each link inside its net's span, the metal2 tracks fell from 39.8 to 15.4 mm in all, and the worst Ct from 580 to 541 fF at tt. The rest is set by the topology, because a flying node reaches three stages (the previous stage's GBB gate, its own switches and the next stage's delivering GBB gate), and by the spines from the capacitor array, which land at the array's edges. The row stays in `signoff/pending`.
 
 ### Joined circuit at three corners
 
@@ -106,7 +120,7 @@ The joined circuit (both drivers, the strength sense, the gate-level controller 
 | cal clocks | 7 | 7 | 7 |
 | forward bias after the fall, 250 to 100 mV (1.0) | 1.36 (g4a) | not run | not run |
 
-At ss_cold the pump starts at 250 mV and not at 200 mV: at 200 mV a1 swings from 0.19 to 0.36 V, but n1 sits at 0.27 V and n2 at 0.07 V, below n1, so stage 2 never charges and the load holds vout at 37 mV. At ff_hot and 100 nA the fast setting (native segments off, every delivering segment on, wells at vdd) carries too little current. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 61.2% and PCE 1.96% at tt (`signoff sim signoff/lift.toml steady --corner tt`).
+At ss_cold the pump starts at 250 mV and not at 200 mV: at 200 mV a1 swings from 0.19 to 0.36 V, but n1 sits at 0.27 V and n2 at 0.07 V, below n1, so stage 2 never charges and the load holds vout at 37 mV. At ff_hot and 100 nA the fast setting (native segments off, every delivering segment on, wells at vdd) carries too little current. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 61.2% and PCE 1.96% at tt (`signoff sim signoff/lift.toml steady --corner tt`). Run again with the forward bias added (100 to 150 us, after the preset has died away), it gave VCE 61.0%, PCE 1.96%, a largest junction forward bias of 0.67·Vin (the dead-rail clamp of driver 2) and a largest well forward bias of 0.075·Vin, so the stage-3 boost clamps of C6 stay under 0.67·Vin in steady state at 100 mV.
 
 **Where the power goes at tt.** A copy of the lift deck with a zero-volt source in each supply branch of lift_analog (200 mV, 10 nA, 120 to 150 us) gave 957 nA from the pin into each driver, 6.7 nA into the pump's vin, and almost nothing from the clock sources and the rail. Each driver draws about 5 uA while phi rises, and then about 0.6 uA for as long as phi is high. In the typical setting the pull-down gate is tied to the clock, so while phi is high the native pull-down (7 um) sits at Vgs = 0, where a native passes about 85 nA/um at tt.
 
