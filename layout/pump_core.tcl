@@ -295,6 +295,8 @@ foreach dnw [lsort [dict keys $regions]] {
         rect pwell $island -0.3 $cursor [expr {$row_height + 0.3}]
     }
     if {[llength $pmos_here]} {
+        # a zone straight after the ring needs the n-well spacing from it
+        if {[dict size $wells_here] == 0} { set cursor [expr {$cursor + 0.1}] }
         set zone $cursor
         set cursor [expr {$cursor + $island_gap}]
         place_group $pmos_here gap_of

@@ -1,5 +1,5 @@
 .subckt pump vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n vss
-xcore vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 pwg4 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss pump_core
+xcore vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss pump_core
 
 * FAST-WELL RAMP
 * vfast follows str_fast through about 1 MOhm, so that the three delivering n-wells
@@ -47,7 +47,6 @@ Ddpw_pwa3 pwa3 dnw3 dj_pw2dn area=250 pj=210
 Ddpw_pwb3 pwb3 dnw3 dj_pw2dn area=250 pj=210
 Ddpw_n2 n2 dnw3 dj_pw2dn area=48.4 pj=43.72
 Ddpw_pws3 pws3 dnw3 dj_pw2dn area=30 pj=28
-Ddpw_pwg4 pwg4 dnw4 dj_pw2dn area=40 pj=34
 Ddpw_dnw3 dnw3 dnw4 dj_pw2dn area=30 pj=29
 Dddnw_dnw1 vss dnw1 dj_ps2dn area=1330 pj=146
 Dddnw_dnw2 vss dnw2 dj_ps2dn area=1330 pj=146

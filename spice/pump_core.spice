@@ -1,4 +1,4 @@
-.subckt pump_core vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 pwg4 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss
+.subckt pump_core vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss
 * FLYING CAPACITORS
 Xca1_1a a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
 Xca1_1b a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
@@ -224,13 +224,13 @@ Xbc_nb3 pwb3 g4b n2 pwb3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=
 
 * STAGE 3 NMOS GATE BOOST
 * No pump node lies 2 Vin above n2, so g4a and g4b are coupled from the phases and
-* clamped to dnw3. The clamps sit on the lower of g4a and g4b to stay reverse-biased.
+* clamped to dnw3. The clamps sit in the p-well of n2, which lies below both boost nodes at
+* every Vin, because a selector of the lower boost node has only the boost swing of gate drive
+* and left its well 0.13 V above that node.
 Xcg4a g4a phi1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF boost
 Xcg4b g4b phi2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF boost
-Xlg4a g4a g4b dnw3 pwg4 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled clamp to dnw3
-Xlg4b g4b g4a dnw3 pwg4 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled clamp to dnw3
-Xmg4a pwg4 g4b g4a pwg4 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower boost node
-Xmg4b pwg4 g4a g4b pwg4 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower boost node
+Xlg4a g4a g4b dnw3 n2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled clamp to dnw3, body on n2 below both boost nodes
+Xlg4b g4b g4a dnw3 n2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled clamp to dnw3, body on n2 below both boost nodes
 Xdg4a g4a g4a dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ start diode for the boost node
 Xdg4b g4b g4b dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ start diode for the boost node
 

@@ -138,6 +138,7 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | body_bias | 1. vfast wired straight to str_fast (the pull-down PMOS that had left vfast at vdd after the quiet setting removed) | 5.34 at tt, 4.90 at ff_hot | The source junctions of Xwx*_f charged the delivering wells in nanoseconds at release, 1.0 V forward; at ss_cold the run stopped there |
 | body_bias | 2. vfast through 1 MOhm from str_fast | 3.51 at ss_cold, 3.03 at tt, 2.02 at ff_hot | The ramp ended the abort at ss_cold, but Xwx*_f, gated from mxp, conducts only once vfast is a threshold above mxp, and until then its diffusion stands that far above the well (0.65 V at 40.4 to 41.0 us at ss_cold) |
 | body_bias | 3. Attempt 2, with the well ties Xwx*_d and Xwx*_e gated from vfast in place of str_fast (ss_cold) | 3.50 | The worst point is on the rise of vfast, not its fall, so the order of the ties does not matter |
+| fall_body_bias | 1. Stage-3 boost clamps Xlg4a and Xlg4b moved into the p-well of n2, and the selectors Xmg4a and Xmg4b of the lower boost node removed (pump_fall at each corner) | 0.84 at tt (met), 1.15 at ss_cold, 1.15 at ff_hot | At ss_cold the p-well pws1 of the stage-1 start path lags the falling pin by 0.11 V, because its selector is 0.42 um wide. At ff_hot the driver's dead-rail clamp stands 0.11 V forward against its well in every cycle, before the fall as after it, which is 0.47·Vin at 240 mV and 1.15·Vin at 98 mV |
 
 The analysis of these rows: at tt the loss lies in the native pull-down of the drivers while phi is high, and a gate that is below ground when off and near Vin when on (a two-level gate drive from a pumped node) is the next step; the delivering-well switch needs a gate that goes low as vfast starts to rise, with the dead-rail case held apart, so that no diffusion leads its well by more than Vin.
 
@@ -145,6 +146,8 @@ The analysis of these rows: at tt the loss lies in the native pull-down of the d
 
 ### Design failures
 
+- **Flying tracks a millimetre long.** The first layout placed the delivering PMOS islands after every deep n-well and joined each net's two tracks in one link field beyond the row, so every flying node ran about 1.1 mm of metal2 at a 0.6 um pitch (0.52 to 0.58 pF of top-plate parasitic at tt). Each island now follows its stage and each link stands inside its net's span. With nothing else changed, the lift run at tt (200 mV, 100 nA) went from VCE 59.2% and PCE 10.5% to 64.3% and 12.3%, and t90 from 23.1 to 25.1 us (`signoff sim signoff/lift.toml lift --corner tt -j 1 --at vin=0.2 --at iload=1e-7`), and ff_hot from 16.5% to 20.0%.
+- **Boost-clamp well above its node.** After the fall from 250 to 100 mV the p-well pwg4 of the stage-3 boost clamps stood 0.13 V above the lower boost node (1.35·Vin at tt). Its selectors had only the boost swing of gate drive, about 0.18 V at 240 mV, and lost to the well's coupling to dnw3 and dnw4, in steady state as well. The clamps now sit in the p-well of n2, which is below both boost nodes at every Vin (fall figure 0.84 at tt).
 - **Whole circuit stops at reset release on ss_cold.** The fast-well line stepped the delivering wells through their junctions. Mended with a ramp resistor on vfast (see Aborts at release).
 - **vfast left at vdd after the quiet setting.** Its pull-down was a PMOS, which stops a threshold above ground and discharged slowly, so Xwx*_f stood 4.8 Vin forward at tt. vfast now follows the controller's str_fast line, which drives both ways.
 - **Driver native pull-down at Vgs = 0 at typical.** About 0.6 uA a driver while phi is high. Not mended (attempts above).
