@@ -27,7 +27,7 @@ vphi2 phi2 0 dc 0 ac 0
 rload vout 0 80meg
 
 * DUT
-xpump vin_ip vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n 0 pump
+xpump vin_ip vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n 0 pump
 
 * REFERENCE CAPACITOR
 * One flying capacitor's eight MIMs on their own give C at this corner.

@@ -6,7 +6,7 @@
 * Each driver inverts the opposite clock phase and bootstraps on its own.
 xdriver1 clk2 phi1 vin clk1 str_slow str_slow_n str_typ str_fast str_fast_n vdd vss phase_driver
 xdriver2 clk1 phi2 vin clk2 str_slow str_slow_n str_typ str_fast str_fast_n vdd vss phase_driver
-xpump vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n vss pump
+xpump vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n vss pump
 
 * CALIBRATION
 xladder vref ladder_en tap_sel2 tap_sel1 tap_sel0 tap vdd vss ladder

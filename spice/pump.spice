@@ -1,5 +1,5 @@
-.subckt pump vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n vss
-xcore vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss pump_core
+.subckt pump vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n vss
+xcore vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss pump_core
 
 * FAST-WELL RAMP
 * vfast follows str_fast through about 1 MOhm, so that the three delivering n-wells

@@ -1,4 +1,4 @@
-.subckt pump_core vin vout phi1 phi2 seg_dis0 seg_dis1 str_slow_n str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss
+.subckt pump_core vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss
 * FLYING CAPACITORS
 Xca1_1a a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
 Xca1_1b a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
@@ -97,13 +97,13 @@ Xsn_nb1_s1 gnb1_s1 seg_dis1 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf
 Xpa1_u a1 b1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
 Xpa1_s0 a1 b1 h1_s0 nwp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
 Xpa1_s1 a1 b1 h1_s1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpea1_slow a1 str_slow_n pga1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow and with a dead rail, source at the high flying node
-Xpa1_slow pga1 phi2 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold
+Xpea1_slow a1 str_typ pga1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
+Xpa1_slow pga1 phi2 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
 Xpb1_u b1 a1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
 Xpb1_s0 b1 a1 h1_s0 nwp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
 Xpb1_s1 b1 a1 h1_s1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpeb1_slow b1 str_slow_n pgb1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow and with a dead rail, source at the high flying node
-Xpb1_slow pgb1 phi1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold
+Xpeb1_slow b1 str_typ pgb1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
+Xpb1_slow pgb1 phi1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
 Xpe1_s0 h1_s0 seg_dis0 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ static segment enable, shared by a and b
 Xpe1_s1 h1_s1 seg_dis1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ static segment enable, shared by a and b
 Xpf1_s0 h1_s0 str_fast_n n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ every segment at fast, where the well bias leaves 7.8 nA/um
@@ -139,13 +139,13 @@ Xsn_nb2_s1 gnb2_s1 seg_dis1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
 Xpa2_u a2 b2 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
 Xpa2_s0 a2 b2 h2_s0 nwp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
 Xpa2_s1 a2 b2 h2_s1 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpea2_slow a2 str_slow_n pga2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow and with a dead rail, source at the high flying node
-Xpa2_slow pga2 b1 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold
+Xpea2_slow a2 str_typ pga2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
+Xpa2_slow pga2 b1 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
 Xpb2_u b2 a2 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
 Xpb2_s0 b2 a2 h2_s0 nwp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
 Xpb2_s1 b2 a2 h2_s1 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpeb2_slow b2 str_slow_n pgb2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow and with a dead rail, source at the high flying node
-Xpb2_slow pgb2 a1 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold
+Xpeb2_slow b2 str_typ pgb2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
+Xpb2_slow pgb2 a1 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
 Xpe2_s0 h2_s0 seg_dis0 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ static segment enable, shared by a and b
 Xpe2_s1 h2_s1 seg_dis1 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ static segment enable, shared by a and b
 Xpf2_s0 h2_s0 str_fast_n n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ every segment at fast, where the well bias leaves 7.8 nA/um
@@ -181,13 +181,13 @@ Xsn_nb3_s1 gnb3_s1 seg_dis1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
 Xpa3_u a3 b3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
 Xpa3_s0 a3 b3 h3_s0 nwp3 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
 Xpa3_s1 a3 b3 h3_s1 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpea3_slow a3 str_slow_n pga3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow and with a dead rail, source at the high flying node
-Xpa3_slow pga3 b2 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold
+Xpea3_slow a3 str_typ pga3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
+Xpa3_slow pga3 b2 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
 Xpb3_u b3 a3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
 Xpb3_s0 b3 a3 h3_s0 nwp3 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
 Xpb3_s1 b3 a3 h3_s1 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpeb3_slow b3 str_slow_n pgb3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow and with a dead rail, source at the high flying node
-Xpb3_slow pgb3 a2 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold
+Xpeb3_slow b3 str_typ pgb3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
+Xpb3_slow pgb3 a2 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
 Xpe3_s0 h3_s0 seg_dis0 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ static segment enable, shared by a and b
 Xpe3_s1 h3_s1 seg_dis1 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ static segment enable, shared by a and b
 Xpf3_s0 h3_s0 str_fast_n vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ every segment at fast, where the well bias leaves 7.8 nA/um
