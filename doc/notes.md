@@ -139,6 +139,7 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | body_bias | 2. vfast through 1 MOhm from str_fast | 3.51 at ss_cold, 3.03 at tt, 2.02 at ff_hot | The ramp ended the abort at ss_cold, but Xwx*_f, gated from mxp, conducts only once vfast is a threshold above mxp, and until then its diffusion stands that far above the well (0.65 V at 40.4 to 41.0 us at ss_cold) |
 | body_bias | 3. Attempt 2, with the well ties Xwx*_d and Xwx*_e gated from vfast in place of str_fast (ss_cold) | 3.50 | The worst point is on the rise of vfast, not its fall, so the order of the ties does not matter |
 | function, pce, settle at ff_hot | 1. Delivering GBB PMOS enabled at fast as well as at slow, their enables on str_typ, which is low at slow, at fast and with a dead rail (the core no longer takes str_slow_n) | VCE 64.0% (met), PCE 12.1%, t90 165 us, fwd_ratio 2.46 | vout still rises at 250 us (0.28 V at 60 us, 0.47 V at 200 us, about 26 nA net into 20 pF). In reset (slow setting, code 3) the drivers pull the pin to 118 mV at ff_hot, so the pump starts only after release, and in the fast setting the GBB devices stand off at Vsg = Vin, where the device table gives about 7.8 nA/um with the well at vdd (an estimate of 370 nA back through each 48 um device) |
+| dead_rail_vce | 1. The six delivering GBB enables as LVT NMOS on str_typ_n, so that the GBB devices are off with a dead rail as at typical (lift, tt, 200 mV, 10 nA, rail at 0 V) | 38.3% against 36.8% without the change | The GBB devices' reverse current is not what holds the dead rail back. In both runs n1 stays below the pin for most of the run and the delivering n-well nwp1 sits at 67 to 131 mV, under its own sources, because with the rail dead it charges only through the two stacked 1/1 um ties Xwx1_d and Xwx1_e at Vsg of about Vin. The change was not kept |
 | fall_body_bias | 1. Stage-3 boost clamps Xlg4a and Xlg4b moved into the p-well of n2, and the selectors Xmg4a and Xmg4b of the lower boost node removed (pump_fall at each corner) | 0.84 at tt (met), 1.15 at ss_cold, 1.15 at ff_hot | At ss_cold the p-well pws1 of the stage-1 start path lags the falling pin by 0.11 V, because its selector is 0.42 um wide. At ff_hot the driver's dead-rail clamp stands 0.11 V forward against its well in every cycle, before the fall as after it, which is 0.47·Vin at 240 mV and 1.15·Vin at 98 mV |
 
 The analysis of these rows: at tt the loss lies in the native pull-down of the drivers while phi is high, and a gate that is below ground when off and near Vin when on (a two-level gate drive from a pumped node) is the next step; the delivering-well switch needs a gate that goes low as vfast starts to rise, with the dead-rail case held apart, so that no diffusion leads its well by more than Vin.
