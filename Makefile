@@ -64,18 +64,21 @@ signoff: build
 # A run is NAME,BENCH,CORNER,OVERRIDES, with + for a space in the overrides. The runs go one
 # after another in a single recipe, so make -j never starts a second simulation, and every
 # run is made before a failure is reported. A missed row is not a failed record: the sign-off
-# command exits 1 for it, so only the run log decides.
+# command exits 1 for it, so only the run log decides. A second argument names another
+# configuration, signoff/lift.toml by default.
 define run_records
 	@mkdir -p build/records/run
 	@failed=; for run in $(1); do \
 	  status=0; name=$${run%%,*}; rest=$${run#*,}; bench=$${rest%%,*}; rest=$${rest#*,}; \
 	  corner=$${rest%%,*}; overrides=$$(echo $${rest#*,} | tr + ' '); \
 	  echo "== $$name"; rm -rf build/records/run/$$name; \
-	  signoff sim signoff/lift.toml $$bench --corner $$corner -j 1 $$overrides \
+	  signoff sim $(or $(2),signoff/lift.toml) $$bench --corner $$corner -j 1 $$overrides \
 	    --out build/records/run/$$name > build/records/$$name.txt 2>&1; \
 	  log=$$(find build/records/run/$$name/spec/$$bench -name run.log | head -n 1); \
-	  [ -n "$$log" ] && grep -E '^[a-z][a-z0-9_]* = |^fwd_[a-z_]*worst:' $$log >> build/records/$$name.txt || status=1; \
 	  if [ -z "$$log" ] || grep -qE '^Error|error:|Timestep too small|aborted' $$log; then status=1; fi; \
+	  post=$$(dirname "$$log")/post.log; [ -f "$$post" ] || post=; \
+	  [ -n "$$post" ] && grep -q '^error:' $$post && status=1; \
+	  [ -n "$$log" ] && grep -hE '^[a-z][a-z0-9_]* = |^fwd_[a-z_]*worst:|^# [a-z_]*:' $$log $$post >> build/records/$$name.txt || status=1; \
 	  cat build/records/$$name.txt; \
 	  if [ $$status -ne 0 ]; then echo "$$name failed, see $$log"; failed="$$failed $$name"; fi; \
 	done; \

@@ -34,7 +34,8 @@ xload load_in load_ref 0 load_sink
 * DUT
 xdriver1 clk2 phi1 vin_ip clk1 str_slow str_slow_n str_typ str_fast str_fast_n vdd 0 phase_driver
 xdriver2 clk1 phi2 vin_ip clk2 str_slow str_slow_n str_typ str_fast str_fast_n vdd 0 phase_driver
-xpump vin_ip vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n 0 pump
+vpump vin_ip pump_vin 0
+xpump pump_vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n 0 pump
 
 * ESTIMATED WIRE LOADS
 cw_phi1 phi1 0 30f

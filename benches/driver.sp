@@ -3,7 +3,8 @@ kudu-lift phase driver into three bottom plates
 .param vin=0.2
 .param ct=0.4p
 .param str=1
-.param rail={str == 3 ? 0 : vdd}
+.param live={vdd}
+.param rail={str == 3 ? 0 : live}
 
 * HARVESTER
 voc voc 0 {vin}

@@ -343,17 +343,28 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
 
 def test_core_figures_known_answers():
     waves = lift_waves()
+    waves.vectors["i(vpump)"] = np.full_like(waves.time, 0.4e-6)
     result, where = figures.core_figures(waves, NETLIST)
     assert result["vce_pct"] == pytest.approx(80.0, rel=1e-3)
+    # 240 nW from the pin, 80 nW of it into the pump
+    assert result["p_pump_nw"] == pytest.approx(80.0, rel=1e-3)
+    assert result["p_drivers_nw"] == pytest.approx(160.0, rel=1e-3)
+    assert result["pce_pct"] == pytest.approx(100 * 64 / (240 + 10 + 1.8), rel=1e-3)
     assert result["fwd_ratio"] == pytest.approx(0.1 / 0.2, rel=1e-6)
     assert where["fwd_at"] == "xdut.xi.xn n1"
 
 
 def test_core_missing_output_fails():
     waves = lift_waves()
+    waves.vectors["i(vpump)"] = np.full_like(waves.time, 0.4e-6)
     del waves.vectors["vout"]
     with pytest.raises(MeasureError):
         figures.core_figures(waves, NETLIST)
+
+
+def test_core_missing_pump_current_fails():
+    with pytest.raises(MeasureError):
+        figures.core_figures(lift_waves(), NETLIST)
 
 
 def test_deck_text_reads_cells_and_project_levels(tmp_path, monkeypatch):

@@ -343,12 +343,23 @@ def core_figures(waves, text, window=(200e-6, 250e-6)):
     vpin = average(t, waves["pin"], start, stop)
     vout = average(t, waves["vout"], start, stop)
     junction, well = forward_bias(waves, flat_devices(text, PUMP_CELLS))
+    p_out, p_pin, p_clk, p_rail = power_figures(waves, start, stop, ("vdd", "i(vdd)"))
+    # The pump's own input is the pin current that does not enter the drivers.
+    p_pump = average(t, waves["pin"] * waves["i(vpump)"], start, stop)
+    p_in = p_pin + p_clk + p_rail
     return {
         "vce_pct": 100 * vout / (4 * vpin),
         "vout_v": vout,
         "vpin_v": vpin,
         "fwd_ratio": junction[0] / vpin,
         "well_fwd_ratio": well[0] / vpin,
+        "p_out_nw": 1e9 * p_out,
+        "p_pin_nw": 1e9 * p_pin,
+        "p_pump_nw": 1e9 * p_pump,
+        "p_drivers_nw": 1e9 * (p_pin - p_pump),
+        "p_clk_nw": 1e9 * p_clk,
+        "p_rail_nw": 1e9 * p_rail,
+        "pce_pct": 100 * p_out / p_in if p_in > 0 else 0.0,
     }, {"fwd_at": junction[1], "well_fwd_at": well[1]}
 
 
@@ -435,13 +446,16 @@ def save_lines(deck, cells, top_nets, currents):
 LIFT_NETS = ("pin", "vout", "vdd", "clk1_src", "clk2_src", "clk18", "rst_n", "pgood", "code1", "code0",
              "strength1", "strength0")
 LIFT_CURRENTS = ("vpin", "vload", "vclk1", "vclk2", "vdd")
-CORE_NETS = ("pin", "vout", "vdd")
-CORE_CURRENTS = ("vpin", "vload")
+CORE_NETS = ("pin", "vout", "vdd", "clk1_src", "clk2_src")
+CORE_CURRENTS = ("vpin", "vpump", "vload", "vclk1", "vclk2", "vdd")
+FALL_NETS = ("pin", "vout", "vdd")
+FALL_CURRENTS = ("vpin", "vload")
 
 
 def main(argv):
     if len(argv) >= 3 and argv[1] in ("probes", "core-probes", "fall-probes"):
-        nets, currents = (LIFT_NETS, LIFT_CURRENTS) if argv[1] == "probes" else (CORE_NETS, CORE_CURRENTS)
+        nets, currents = {"probes": (LIFT_NETS, LIFT_CURRENTS), "core-probes": (CORE_NETS, CORE_CURRENTS),
+                          "fall-probes": (FALL_NETS, FALL_CURRENTS)}[argv[1]]
         try:
             print("\n".join(save_lines(argv[2], argv[3:], nets, currents)))
         except (MeasureError, OSError) as error:

@@ -34,8 +34,8 @@ The whole circuit (blocks on the schematic, the controller as a netlist of kit c
 | clocks from release to pgood (at most 8) | 7 | 7 | 7 | cal and lift |
 | strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | lift |
 | dead rail VCE at 200 mV, 10 nA (at least 60%) | 34.6% | 1.0% | 31.8% | lift with the rail at 0 V |
-| forward bias after a fall from 250 to 100 mV (at most 1) | 1.36 | in CI | in CI | pump_fall, extracted core |
-| core VCE at 200 mV, 10 nA (at least 60%) | 74.6% | 47.5% | 47.4% | core, extracted core with the schematic drivers (`signoff run signoff/lift_core.toml`) |
+| forward bias after a fall from 250 to 100 mV (at most 1) | 0.84 | 1.15 | 1.14 | pump_fall, extracted core |
+| core VCE at 200 mV, 10 nA (at least 60%) | 78.1% | 57.6% | 75.8% | core, extracted core with the schematic drivers (`signoff run signoff/lift_core.toml`) |
 | VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 61.2%, 1.96% | | | steady |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
 
@@ -70,6 +70,7 @@ The IP needs a harvester that holds at least 200 pF at its output. The benches m
 | benches/ | ngspice decks of the sign-off benches and of the block records |
 | tools/ | the figures of the whole-circuit benches, read from ngspice's raw files |
 | signoff/ | the sign-off configuration, the project's copy of the locked limits, and the pending list |
+| records/ | configurations of the records outside CI, with the crossing corners |
 | doc/ | design notes (doc/notes.md) and the review table (doc/design_review.rst) |
 | tests/ | unit tests of the figures, the controller testbench, planted faults |
 
@@ -84,4 +85,4 @@ make lift     # builds the controller netlist and the core layout, and runs the 
 make check    # unit tests, controller testbench, and signoff run on every configuration in signoff/
 ```
 
-`make records` runs the block records that are kept outside CI, and writes them to build/records/.
+`make records` runs the block records that are kept outside CI, the crossings among them (`make crossings`), and writes them to build/records/.

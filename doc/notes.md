@@ -100,7 +100,7 @@ Commands: `signoff sim signoff/lift.toml top_plate --corner C -j 1`, and `--sche
 
 ### Joined circuit at three corners
 
-The joined circuit (both drivers, the strength sense, the gate-level controller on the kit's cells, the calibration blocks and the extracted pump core) now runs to the end at every corner. The lift figures below come from `signoff sim signoff/lift.toml lift --corner tt,ss_cold,ff_hot -j 8` (blocks on the schematic, pump core extracted, vfast ramp of 1 MOhm in res_xhigh_po; the dead-rail figures at ff_hot come from the same command at ff_hot with the res_high_po ramp, and the ss_cold run at 200 mV and 100 nA with it gave VCE 4.79% and forward bias 3.55), the cal figures from `signoff sim signoff/lift.toml cal --corner tt,ss_cold,ff_hot --samples 0`, and the fall figure from `signoff sim signoff/lift.toml pump_fall --corner tt`.
+The joined circuit (both drivers, the strength sense, the gate-level controller on the kit's cells, the calibration blocks and the extracted pump core) now runs to the end at every corner. The lift figures below come from `signoff sim signoff/lift.toml lift --corner tt,ss_cold,ff_hot -j 8` (blocks on the schematic, pump core extracted, vfast ramp of 1 MOhm in res_xhigh_po; the dead-rail figures at ff_hot come from the same command at ff_hot with the res_high_po ramp, and the ss_cold run at 200 mV and 100 nA with it gave VCE 4.79% and forward bias 3.55), the cal figures from `signoff sim signoff/lift.toml cal --corner tt,ss_cold,ff_hot --samples 0`, and the fall figures from `signoff sim signoff/lift.toml pump_fall --corner C` (`make fall-records`).
 
 | Figure (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -118,7 +118,7 @@ The joined circuit (both drivers, the strength sense, the gate-level controller 
 | dead rail forward bias / Vin (1.0) | 1.017 | 1.004 | 1.106 |
 | cal codes at 105, 142, 185, 235 mV | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 |
 | cal clocks | 7 | 7 | 7 |
-| forward bias after the fall, 250 to 100 mV (1.0) | 1.36 (g4a) | not run | not run |
+| forward bias after the fall, 250 to 100 mV (1.0) | 0.84 (a driver's dead_pump) | 1.15 (a start-path device at vin) | 1.14 (a driver's dead_pump) |
 
 At ss_cold the pump starts at 250 mV and not at 200 mV: at 200 mV a1 swings from 0.19 to 0.36 V, but n1 sits at 0.27 V and n2 at 0.07 V, below n1, so stage 2 never charges and the load holds vout at 37 mV. At ff_hot and 100 nA the fast setting (native segments off, every delivering segment on, wells at vdd) carries too little current. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 61.2% and PCE 1.96% at tt (`signoff sim signoff/lift.toml steady --corner tt`). Run again with the forward bias added (100 to 150 us, after the preset has died away), it gave VCE 61.0%, PCE 1.96%, a largest junction forward bias of 0.67·Vin (the dead-rail clamp of driver 2) and a largest well forward bias of 0.075·Vin, so the stage-3 boost clamps of C6 stay under 0.67·Vin in steady state at 100 mV.
 
@@ -166,6 +166,54 @@ The analysis of these rows: at tt the loss lies in the native pull-down of the d
 - **Gate wire of a long native broke met1.3b.** A 4 um gate's contact is over 3 um wide, so the layout now leaves it with a narrow wire.
 - **Capacitor spines too near the MIM.** capm.11 needs 1.34 um from unrelated metal3, so the spines moved 1.5 um out.
 - **Links crossing the right spines.** The metal3 links between channels were placed before the array and shorted its right-side spines. They are now placed beyond everything.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow. A crossing is a locked corner with its temperature or rail moved by `--at`, or one of the two corners of records/crossing_corners.toml for passives against transistors. records/crossings.toml (the models configuration) and records/crossings_core.toml (the drawn core's configuration) include the locked configuration and those two corners, and nothing in records/ is run by CI. Slow and cold at the low rail is the locked ss_cold corner itself, so it was not run again.
+
+| Crossing | Process | Rail (V) | Temperature (C) | res, cap | Corner and overrides |
+|---|---|---|---|---|---|
+| fast, hot, low rail | ff | 1.62 | 70 | low | ff_hot, `--at vdd=1.62` |
+| slow, hot | ss | 1.62 | 70 | high | ss_cold, `--at temp=70` |
+| fast, cold | ff | 1.98 | 0 | low | ff_hot, `--at temp=0` |
+| fast, passives high | ff | 1.98 | 70 | high | ff_rc_high |
+| slow, passives low | ss | 1.62 | 0 | low | ss_rc_low |
+
+`make crossings` makes every run below, one after another, and keeps the printed figures in build/records/NAME.txt. Each run is `signoff sim records/crossings.toml BENCH --corner CORNER -j 1 [overrides] --out build/records/run/NAME`, with records/crossings_core.toml for the core bench. The strength sense runs at 105, 200 and 250 mV. The driver and core benches run at 200 mV in the setting that the sense reads there (`--at str=N`), because the static lines otherwise pick the setting from the temperature of the locked corners. The core is extracted with the schematic drivers, and every other block is on the schematic.
+
+| Figure | ff, 1.62 V | ss, 70 C | ff, 0 C | ff, res/cap high | ss, res/cap low |
+|---|---|---|---|---|---|
+| strength read at 105 / 200 / 250 mV | 2 / 2 / 2 | 0 / 1 / 1 | 0 / 1 / 1 | 2 / 2 / 2 | 0 / 0 / 0 |
+| on replica / half, 200 mV (1 is the decision) | 2.00 | 1.22 | 2.00 | 2.01 | 0.060 |
+| half / off replica, 200 mV (1 is the decision) | 0.61 | 26.8 | 12.4 | 0.69 | 45.1 |
+| driver setting | fast | typical | typical | fast | slow |
+| phi low / high (mV) | 2.3 / 198.5 | -0.4 / 195.5 | 0.9 / 198.2 | 0.3 / 197.8 | -0.8 / 197.8 |
+| phi rise / fall (ns) | 36 / 76 | 89 / 52 | 30 / 38 | 82 / 75 | 180 / 45 |
+| driver clock + crowbar + leakage (nW) | 37.7 | 42.2 | 38.9 | 24.5 | 20.7 |
+| driver fwd_ratio | 0.50 | 0.64 | 0.60 | 0.54 | 0.54 |
+| comparator decisions, 142 then 185 mV | 1 0, 0 1 | 1 0, 0 1 | 1 0, 0 1 | 1 0, 0 1 | 1 0, 0 1 |
+| comparator delay (ns) | 5.6 to 6.1 | 7.3 to 7.9 | 3.0 to 3.2 | 3.1 to 3.2 | 8.2 to 8.9 |
+| common kick on inp and inm (mV) | 30 to 37 | 26 to 32 | 52 to 60 | 53 to 60 | 22 to 28 |
+| taps (mV) | 124.79 / 159.73 / 209.65 | 124.81 / 159.76 / 209.69 | 124.83 / 159.79 / 209.72 | 124.87 / 159.83 / 209.78 | 124.77 / 159.71 / 209.61 |
+| tap Thevenin R, 160 mV (kOhm) | 33.9 | 44.2 | 32.5 | 44.5 | 32.3 |
+| vref current, en low (pA) | 42 | 5.2 | 0.77 | 42 | 0.33 |
+| controller codes at 105, 142, 185, 235 mV | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 |
+| controller clocks to pgood | 6.25 (7.25 at 235 mV, see below) | 6.25 | 6.25 | 6.25 | 6.25 |
+| controller rail, clock stopped (nW) | 3.01 | 0.89 | 2.37 | 6.33 | 0.83 |
+| core VCE, 200 mV, 10 nA (60%) | 75.4% | 60.0% | 85.8% | 72.5% | 65.5% |
+| core cold-start forward bias / Vin | 1.02 | 1.20 | 1.14 | 1.00 | 1.47 |
+| core pin power, 10 nA (nW) | 400 | 398 | 376 | 347 | 285 |
+
+The same core bench at the locked corners gives VCE 78.1% at tt, 57.6% at ss_cold and 75.8% at ff_hot (`make core-records`). No block misses its row at a crossing, although the core's cold-start forward bias stands above Vin at every crossing, as at the locked corners. The comparator, ladder and controller work at every crossing: the decisions and codes are right, the taps stay within 0.4 mV of their values, and the comparator delay stays under 9 ns. The controller's strength answers come from the bench's replica model, so they do not test the sense.
+
+### Margins at the crossings
+
+- **Core VCE at ss and 70 C, 60.0% in the typical setting.** The row is met by 0.02 points. The sense reads typical there, with the on replica at 1.22 of its decision level against 1.56 at tt. The slow setting (`--at str=0`) gives 82.8%, with 726 nW drawn by the drivers against 386 nW. The read is one that the core works with, but only just, so the on replica's decision sits close to the weakest silicon that the typical setting serves.
+- **Core at ff with res and cap high.** The fast setting gives 72.5%. The typical setting (`--at str=1`) would give 60.3% there, with the pin sagging to 160 mV and 1.27 uW drawn by the drivers, so the fast read is the right one.
+- **Core forward bias.** The cold-start forward bias of the core lies between 1.00 and 1.47·Vin at every crossing, as at the locked corners (1.21 at tt, 1.46 at ss_cold, 1.01 at ff_hot). The largest is at ss with res and cap low, on a device at a3, as at ss_cold.
+- **Slow driver at 105 mV.** At ss and 70 C and at ff and 0 C the sense reads slow at 105 mV, although it reads typical at 200 mV. The slow driver at 105 mV swings 84 mV (ss, 70 C) and 92 mV (ff, 0 C) of a 102 mV pin, 82% and 90%, and loses 49 and 43 nW a driver, 36 and 32 nW of it off leakage. The core was not run at 105 mV.
+- **Marginal read at ff, 0 C and 105 mV.** The on replica reads 0.974 of its decision level, so a mismatch sample can read typical there. No mismatch sample of the sense was run, and the driver was not run in the typical setting at 105 mV.
+- **Late pgood at ff and 1.62 V.** In the fourth calibration (235 mV) of ctrl_gates, ladder_en rose one clock late and pgood came 7.25 clocks after release, against 6.25 in the other three, inside the specification's 8. A copy of the deck with a 2 ns maximum step in place of 50 ns gave 6.25 clocks in all four calibrations, so the late edge comes from the step control of the simulator (the kit's flops passing their input on a long implicit step, as in the ff_hot design failure), and not from the controller. The bench's step is unchanged.
 
 ## First cut: pump core
 
@@ -232,7 +280,7 @@ The driver's PMOS is the F2 case in full. At ff_hot its 600 um leaks 22 nA/um at
 - **The whole-circuit raw file was 537 MB.** The lift bench saved every node, the controller's cells included. It now saves only the nets of the pump and driver junctions and the bench's own nets, listed by `make probes` from the netlists (18 MB).
 
 ## Pump and driver records
-These records characterise pump_core and phase_driver as built, one bench at one corner at a time, outside CI. Every figure below is from the schematic (estimated wire loads and 0.85% bottom-plate parasitics, junction areas on every device). `make pump-records` remakes all of them and keeps the printed output of each run in `build/records/NAME_CORNER.txt`, with the run folders under `build/records/run/`. Each run is `signoff sim signoff/lift.toml BENCH --corner CORNER -j 1 --out build/records/run/NAME_CORNER`, with the overrides given in the tables.
+These records characterise pump_core and phase_driver of the first cut, one bench at one corner at a time, outside CI. Every figure below is from the schematic (estimated wire loads and 0.85% bottom-plate parasitics, junction areas on every device). `make pump-records` now runs the current driver in each corner's own setting, the core bench and pump_fall, and keeps the printed output of each run in `build/records/NAME.txt`, with the run folders under `build/records/run/`. Their figures are in the sections PCE budget per corner and Joined circuit at three corners, and the tables below stay as records of the first cut. Each run is `signoff sim signoff/lift.toml BENCH --corner CORNER -j 1 --out build/records/run/NAME_CORNER`, with the overrides given in the tables.
 
 The benches share one set of sources. The harvester is Voc behind 5 kOhm with 200 pF at the pin, the clocks are 0 to Vin pulses at 1 MHz with 10 ns edges through 10 kOhm, the width code comes through 1 kOhm, and the load is load_sink mirrored from an ideal reference current.
 
@@ -382,18 +430,60 @@ What follows from the table:
 
 ## PCE budget per corner
 
-The budget of the plan assumed 20 nW for drivers, clock sources and their leakage at 200 mV and 100 nA. The driver record and the device table give the real terms for one driver into its three plates (`make pump-records`, schematic).
+The plan's budget splits the input at 200 mV and 100 nA into six terms. We measured them per corner on the current drivers and the drawn core, each from a block bench: the driver bench in each corner's own setting (typical at tt, slow at ss_cold, fast at ff_hot), the core bench (extracted core with the schematic drivers) at 10 and 100 nA, and the lift bench's rail figures from the section Joined circuit at three corners. `make pump-records` makes the driver and core runs (build/records/driver_CORNER.txt, core_CORNER.txt and core_100na_CORNER.txt). The core bench carries a zero-volt source in the pump's vin, so it prints the pump's own input apart from the drivers' draw from the pin.
 
-| Term at 200 mV, one driver | tt | ss_cold | ff_hot |
+| Term at 200 mV, 100 nA (nW) | Plan, each corner | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| pumped charge, (N+1)·Iload·Vin | 80 | 75.9 | 76.8 | 76.3 | computed from the core bench's pin voltage |
+| bottom-plate parasitic | 20 | 46.3 | 46.6 | 46.1 | computed from the extracted phi capacitance (estimate) |
+| top-plate parasitic | 60 | 105 | 108 | 109 | computed from the top_plate bench's Ct (estimate) |
+| two drivers: clock gate charge, crowbar, off leakage | 35 | 59.3 | 41.3 | 46.8 | driver bench, two drivers |
+| switch reverse charge and GBB off current, at the pump's vin | 15 | 5.2 | no pumping | 9.4 | core bench, pump input less Iload·Vin |
+| vdd after calibration | 2 (30 at ff_hot) | 1.85 | 1.50 | 18.4 | lift bench |
+| sum of the terms | 212 | 293 | | 306 | |
+| input: pin, clocks and vdd after calibration | 212 | 418 | 331 | 393 | core bench, with the lift bench's vdd |
+| rest, input less the terms | | 125 | | 87 | |
+| output | 66 | 39.5 | 10.2 | 36.4 | core bench |
+| PCE | 31% | 9.5% | 3.1% | 9.3% | output over the input row |
+
+The driver terms in detail (one driver, 200 mV, three plates on Ct of 0.4 pF, schematic):
+
+| Driver bench figure (nW) | tt, typical | ss_cold, slow | ff_hot, fast |
 |---|---|---|---|
-| clock source (gate charge) | 13 nW | 12 nW | 18 nW |
-| crowbar | 5 nW | 0.1 nW | 169 nW |
-| off leakage | 23 nW | 1.3 nW | 637 nW |
-| load charge (plates, Ct and pumped charge) | 68 nW | 23 nW | 52 nW |
+| clock source (gate charge) | 10.9 | 12.7 | 10.4 |
+| crowbar | 4.9 | 1.5 | 3.4 |
+| off leakage | 13.8 | 6.4 | 9.6 |
+| load charge (bottom plate, wire, plates into Ct) | 66.7 | 67.1 | 63.7 |
+| power from the pin | 85.5 | 75.0 | 76.7 |
+| phi rise / fall (ns) | 68 / 47 | 175 / 45 | 81 / 74 |
 
-Two drivers account for about 218 nW at tt, out of the 319 nW that the lift bench measures there for 64 nW out (PCE 20.0%). At ff_hot the two drivers take about 1.75 uW in the driver record, which holds vin at 200 mV, and pump_block measures 1.54 uW from the pin with the pin sagging to 148 mV (PCE 2.0%). At ss_cold the budget has no meaning, because the driver PMOS (0.36 nA/um at Vsg = Vin) cannot swing the plates.
+The core bench, both drivers and the pump together (200 mV, code 1, extracted core):
 
-The device table shows why no single size serves all three corners. A Vin-driven pfet_01v8_lvt that is strong enough at ss_cold leaks at ff_hot about sixty times what it conducts at ss_cold. We take both remedies of the plan for the next step. Super cut-off gate levels for the driver PMOS, taken from a boosted pump node, cut the ff_hot leakage. A corner trim at wake, which compares a replica's off current with a ladder tap in the spare calibration clocks, enables fewer driver and switch units on fast, hot silicon and more on slow, cold silicon. The trim is separate from the width code. The first cut has neither, so it is sized for tt.
+| Core bench figure | tt, 10 nA | ss_cold, 10 nA | ff_hot, 10 nA | tt, 100 nA | ss_cold, 100 nA | ff_hot, 100 nA |
+|---|---|---|---|---|---|---|
+| VCE | 78.1% | 57.6% | 75.8% | 52.9% | 14.3% | 48.4% |
+| pump's own input (nW) | 7.3 | 17.7 | 5.9 | 24.2 | 22.2 | 28.5 |
+| drivers' draw from the pin (nW) | 342 | 281 | 327 | 369 | 282 | 324 |
+| clock sources (nW) | 22.4 | 25.4 | 21.5 | 22.4 | 25.4 | 21.4 |
+| rail (nW) | 0.0 | 0.0 | 3.3 | 0.0 | 0.0 | 3.4 |
+| output (nW) | 6.0 | 4.4 | 5.9 | 39.5 | 10.2 | 36.4 |
+
+Commands: `signoff sim signoff/lift.toml driver --corner C -j 1 --at str=N` and `signoff sim signoff/lift_core.toml core --corner C -j 1`, with `--at iload=1e-7` for 100 nA.
+
+How the computed terms were formed:
+
+- The pumped charge is 4·Iload·Vpin with the core bench's pin voltage (190 to 192 mV). At ss_cold the core does not pump at 100 nA (vout stays below the pin), so that term and the reverse-charge term mean nothing there, and no sum is given.
+- The bottom plate is (C1 + C2 + 4·C12)·V²·f at the driver swing of 198 mV, from the extracted core (349 fF and 337 fF from phi1 and phi2 to ground, 109 fF between them) and the bench's 30 fF of wire on each phase. The schematic's 0.85% estimate gives 22 nW.
+- The top plate is the sum of k·Ct·V²·f over the six flying nodes, with the extracted Ct of the top_plate bench (section Top-plate parasitic, 387 to 573 fF). The driver bench's load charge less its own bottom plate gives 111, 112 and 105 nW for the bench's Ct of 0.4 pF, close to these.
+- The reverse-charge term counts only what enters the pump's vin beyond the load current. Charge that flows back through a switch and is made up by the drivers falls in the rest.
+
+What the split shows:
+
+- At tt the plan's terms add up to 293 nW against 418 nW of input, and at ff_hot to 306 against 393 nW. Inside the pump at tt the two drivers draw 369 nW from the pin at 100 nA and 342 nW at 10 nA, against 171 nW for two in the driver bench, whose plates carry about the same top-plate charge. The excess of 170 to 200 nW (170 nW at ff_hot) hardly changes with the load, so it is not pumped charge. No bench separates it yet. The candidates are charge passed back through the switches while the phases cross and the drivers' pull-down at Vgs = 0 in the pump, where the lift deck's branch currents (section Joined circuit at three corners) gave about 0.6 uA a driver while phi is high.
+- The bottom plate of the drawn core is more than twice the plan's 20 nW, mostly from the phase buses to ground and to each other.
+- The drivers' own losses exceed the plan's 35 nW at every corner (59, 41 and 47 nW). At tt the off leakage is the largest part (28 nW for two).
+- vdd after calibration is inside the plan at every corner.
+- At ss_cold the core delivers little at 100 nA (VCE 14.3%), so the PCE there is set by the missing pumping and not by the losses.
 
 ## Comparator, ladder and sense RC
 
