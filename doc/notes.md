@@ -141,13 +141,23 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | function, pce, settle at ff_hot | 1. Delivering GBB PMOS enabled at fast as well as at slow, their enables on str_typ, which is low at slow, at fast and with a dead rail (the core no longer takes str_slow_n) | VCE 64.0% (met), PCE 12.1%, t90 165 us, fwd_ratio 2.46 | vout still rises at 250 us (0.28 V at 60 us, 0.47 V at 200 us, about 26 nA net into 20 pF). In reset (slow setting, code 3) the drivers pull the pin to 118 mV at ff_hot, so the pump starts only after release, and in the fast setting the GBB devices stand off at Vsg = Vin, where the device table gives about 7.8 nA/um with the well at vdd (an estimate of 370 nA back through each 48 um device) |
 | dead_rail_vce | 1. The six delivering GBB enables as LVT NMOS on str_typ_n, so that the GBB devices are off with a dead rail as at typical (lift, tt, 200 mV, 10 nA, rail at 0 V) | 38.3% against 36.8% without the change | The GBB devices' reverse current is not what holds the dead rail back. In both runs n1 stays below the pin for most of the run and the delivering n-well nwp1 sits at 67 to 131 mV, under its own sources, because with the rail dead it charges only through the two stacked 1/1 um ties Xwx1_d and Xwx1_e at Vsg of about Vin. The change was not kept |
 | fall_body_bias | 1. Stage-3 boost clamps Xlg4a and Xlg4b moved into the p-well of n2, and the selectors Xmg4a and Xmg4b of the lower boost node removed (pump_fall at each corner) | 0.84 at tt (met), 1.15 at ss_cold, 1.15 at ff_hot | At ss_cold the p-well pws1 of the stage-1 start path lags the falling pin by 0.11 V, because its selector is 0.42 um wide. At ff_hot the driver's dead-rail clamp stands 0.11 V forward against its well in every cycle, before the fall as after it, which is 0.47·Vin at 240 mV and 1.15·Vin at 98 mV |
+| function, ss_cold | 1. A native from each stage-2 and stage-3 flying node to the next DC node, gated from the previous stage's same-phase node (a1, b1 for stage 2, a2, b2 for stage 3), behind an LVT enable on str_fast_n (tree and layout before the islands moved beside their stages) | no figure: the run stopped at 47.0 us at pgood ("timestep too small" at phi1); the core bench at 10 nA gave 54.6% against 47.5% | The gate sits above both terminals in the off phase whenever the lower DC node leads (n1 above n2, and n1 below vin at the start), so the natives conduct backwards and tie each flying node to its DC node. On the schematic core at 100 nA, stage 3 alone gave 10.7% against 40.9% |
+| function, ss_cold | 2. A 0.42/1 um PMOS from each mxp to its stage's upper DC node, gated by str_fast, to return the well charge left by the quiet setting (same tree as attempt 1) | VCE 4.91%, PCE 0.77%, fwd_ratio 3.52, no t90; tt 60.9% and ff_hot 16.1% against 59.2% and 16.5% | The tie passes a few nA at Vsg of 0.4 V on ss_cold with its body above its source, and the pump had not started before release (n2 0.03 to 0.05 V, vout 9 mV at 39 us), so the wells were not what held it |
+| function, ss_cold | 3. Two start branches in stage 2 behind the slow enables: a 24/0.35 um PMOS gated by the other phase, a2's own bottom plate, in series with a 24/0.35 um PMOS gated by vout (tree with the stage-3 clamps in the p-well of n2, before the GBB enables moved to str_typ) | VCE 5.65%, PCE 0.97%, fwd_ratio 3.57, no t90, against 6.03%, 1.11% and 3.57 on the same tree without it; tt 63.8% against the 64.3% of the design notes (not rerun here) | n2 reached 0.20 to 0.22 V at 245 us against 0.07 to 0.09 V, so stage 2 now delivers, but stage 3 stays off: its GBB gate b2 rests on n1 (0.22 V), above the top of a3 less a threshold, and vout stays at 45 mV |
 
 The analysis of these rows: at tt the loss lies in the native pull-down of the drivers while phi is high, and a gate that is below ground when off and near Vin when on (a two-level gate drive from a pumped node) is the next step; the delivering-well switch needs a gate that goes low as vfast starts to rise, with the dead-rail case held apart, so that no diffusion leads its well by more than Vin.
+
+**Cold start at 200 mV on ss_cold.** The lift run at ss_cold (200 mV, 100 nA, extracted core) now gives VCE 6.04%, PCE 1.11%, fwd_ratio 3.81 and no t90, with vout at 47 mV. The node levels below come from the run before the GBB enables moved to str_typ, which gave 6.03%. The pump has not started when calibration begins. At 39 us a1 swings from 0.17 to 0.33 V and n1 sits at 0.21 V, but n2 is at 0.03 to 0.05 V and vout at 11 mV. The slow-setting GBB gate of stage 2 is b1, whose low level is vin, so the delivering PMOS sees Vsg = n1 + k·Vphi − vin, about 0.19 V here. Stage 3's GBB gate is b2, whose low level is n1, so with n2 below n1 its drive is less than k·Vphi, and at 245 us b2 rests at 0.27 V against a top of a3 of 0.26 V. GBB gives 2·Vin only once the lower DC nodes stand a Vin apart. During a cold start they are bunched, so stages 2 and 3 start on PMOS at Vsg ≤ Vin, against the plan's start rule. At 250 mV the exponential gain of that drive is enough. The quiet setting from release to pgood adds to it: vfast charges the delivering wells to about 1.4 V, and on slow silicon the mxp selectors, at Vsg of about Vin, return that charge slowly. mxp3 still stood above every stage-3 node at 48 us, nwp3 was at 0.59 to 0.65 V, and it was 0.33 V against a top of a3 of 0.26 V at 245 us. On that tree the core bench, with no calibration, gave 14.3% at 100 nA on the same core (`signoff sim signoff/lift_core.toml core --corner ss_cold -j 1 --at iload=1e-7`), against 6.0% in the lift run. On the layout before the islands moved, the same bench at 10 nA gave 86.3% on the schematic and 47.5% extracted, so the extracted wiring takes much of the start margin too.
+
+Core bench at ss_cold, 100 nA, extracted core (diagnosis runs, not attempts): 14.3% on that tree, 19.6% with attempt 3, and 22.8% with attempt 3 and a 24/0.35 um diode-connected PMOS from pga3 and pgb3 to vout. With both, n1, n2 and a3's low level all sit near 0.27 V at 245 us and vout at 0.18 V. Stage 1 itself then stops 60 mV below the top of a1 (0.34 V), because phi swings only 0.17 V of a 0.19 V pin, so the start needs the stages to separate from the first stage up, not a start device in one stage. No change is kept. The next step is a start path for stages 2 and 3 that does not rest on the DC levels, together with the phase amplitude of the slow driver at 100 nA.
 
 **Aborts at release.** The lift run at ss_cold stopped 0.14 to 0.46 us after reset release with "timestep too small" (at phi1 or str_fast_n). It followed the step of str_fast from 0 to vdd at release, when the delivering wells were charged through forward-biased junctions, and it did not move with gmin, abstol, reltol, chgtol or itl4. The ramp resistor on vfast ended it at ss_cold, with the configuration's `method=gear trtol=1` unchanged. The first ramp resistor was a res_xhigh_po, whose voltage coefficient overflowed ("out of range for ^") in the operating point of the dead-rail run at ff_hot. Eight 51 kOhm res_high_po units (410 kOhm) gave a ramp too fast: the ss_cold run stopped again at 43.8 us. The ramp is now twenty such units (1 MOhm), the value with which every ss_cold run had finished.
 
 ### Design failures
 
+- **Stages 2 and 3 do not start at 200 mV on ss_cold.** Their GBB gates (b1 and b2) rest on the DC node below, so the drive is 2·Vin only once the DC nodes stand a Vin apart, and at a cold start the delivering PMOS conduct at Vsg ≤ Vin. The quiet setting during calibration leaves the delivering wells near 0.6 V after pgood, which the mxp selectors return slowly on slow silicon. Not mended (three attempts above).
+- **Cross-stage native switches conducted backwards.** A native delivering switch gated from the previous stage's same-phase node is at Vgs = −Vin in steady state, but during the start the lower DC node leads, and the gate then sits above both terminals in the off phase. Removed.
+- **Tap check on a full-row n-well.** With four more natives in pws2 and pws3 the delivering PMOS island of nwp3 moved, and Magic's nwell.4 check flagged a corner of its full-row n-well above the 1 um well switches, far from every tap. Stepping the island's n-well down to each device's height cleared it. The islands have since moved beside their stages, and the current layout passes without the step.
 - **Flying tracks a millimetre long.** The first layout placed the delivering PMOS islands after every deep n-well and joined each net's two tracks in one link field beyond the row, so every flying node ran about 1.1 mm of metal2 at a 0.6 um pitch (0.52 to 0.58 pF of top-plate parasitic at tt). Each island now follows its stage and each link stands inside its net's span. With nothing else changed, the lift run at tt (200 mV, 100 nA) went from VCE 59.2% and PCE 10.5% to 64.3% and 12.3%, and t90 from 23.1 to 25.1 us (`signoff sim signoff/lift.toml lift --corner tt -j 1 --at vin=0.2 --at iload=1e-7`), and ff_hot from 16.5% to 20.0%.
 - **Boost-clamp well above its node.** After the fall from 250 to 100 mV the p-well pwg4 of the stage-3 boost clamps stood 0.13 V above the lower boost node (1.35·Vin at tt). Its selectors had only the boost swing of gate drive, about 0.18 V at 240 mV, and lost to the well's coupling to dnw3 and dnw4, in steady state as well. The clamps now sit in the p-well of n2, which is below both boost nodes at every Vin (fall figure 0.84 at tt).
 - **Whole circuit stops at reset release on ss_cold.** The fast-well line stepped the delivering wells through their junctions. Mended with a ramp resistor on vfast (see Aborts at release).
