@@ -45,7 +45,10 @@ cobsl strength0 0 10f
 cobsp pgood 0 10f
 
 * SETTLED PUMP AT CODE 3
-.ic v(pin)={vin-3m} v(vout)={3.6*vin} v(xanalog.xpump.n1)={1.95*vin} v(xanalog.xpump.n2)={2.85*vin}
+* cold=1 starts the pump empty with the pin at Voc, the wake that the settled preset rules out.
+.param cold=0
+.ic v(pin)={vin-3m*(1-cold)} v(vout)={3.6*vin*(1-cold)} v(xanalog.xpump.n1)={1.95*vin*(1-cold)}
++ v(xanalog.xpump.n2)={2.85*vin*(1-cold)}
 
 .tran 2n 15u 0 10n
 

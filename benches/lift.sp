@@ -6,6 +6,9 @@ kudu-lift whole circuit from a cold start
 .include benches/load_sink.spice
 
 .param rail=1
+* wake_at=T holds the rail at 0 V until T and ramps it in 10 us, starts clk18 5 us later and
+* releases rst_n 5.25 us after that, the order of a tag's wake on a dead rail (rail, pump, clock, reset).
+.param wake_at=0
 
 * HARVESTER
 voc voc 0 pwl(0 0 100n {vin})
@@ -19,17 +22,21 @@ vclk1 clk1_src 0 pulse(0 {vin} 0 10n 10n 490n 1u)
 rclk1 clk1_src clk1 10k
 vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
 rclk2 clk2_src clk2 10k
-vclk18 clk18_src 0 pulse(0 {vdd*rail} 36u 1n 1n 499n 1u)
+vclk18 clk18_src 0 pulse(0 {vdd*rail} {wake_at > 0 ? wake_at+15u : 36u} 1n 1n 499n 1u)
 rclk18 clk18_src clk18 1k
 
 * RAIL AND REFERENCE
 * rail=0 holds the rail and every line from it at 0 V, the first wake of a tag.
-vdd vdd 0 {vdd*rail}
+* Without a late wake the rail is flat, and its corners fall at and after the stop time.
+vdd vdd 0 pwl(0 {wake_at > 0 ? 0 : vdd*rail} {wake_at > 0 ? wake_at : 250u} {wake_at > 0 ? 0 : vdd*rail}
++ {wake_at > 0 ? wake_at+10u : 260u} {vdd*rail})
 vref vref_src 0 0.3
 rref vref_src vref 100
 
 * Release a quarter clock after a clk18 edge, so that the clock count of this run is fixed.
-vrst rst_src 0 pwl(0 0 40.25u 0 40.251u {vdd*rail})
+* The first corners keep their written times, because 40.25u differs from its value in an expression.
+vrst rst_src 0 pwl(0 0 40.25u 0 40.251u {wake_at > 0 ? 0 : vdd*rail}
++ {wake_at > 0 ? wake_at+20.25u : 250u} {wake_at > 0 ? 0 : vdd*rail} {wake_at > 0 ? wake_at+20.251u : 251u} {vdd*rail})
 rrst rst_src rst_n 1k
 
 * LOAD
@@ -46,7 +53,8 @@ cobsl strength0 0 10f
 cobsp pgood 0 10f
 
 .include build/probes/lift_save.spice
-.tran 2n 250u 0 20n
+* A late wake runs 200 us past the ramp, so that the pump settles on its calibrated code.
+.tran 2n {wake_at > 0 ? wake_at+200u : 250u} 0 20n
 
 .control
 run

@@ -36,12 +36,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - First wake with vdd at 0 V. Active-high enables give one unit and floating segment gates.
      - medium
      - Disable lines (0 V enables), and steering driven from pump nodes so that no gate floats with vdd at 0 V.
-     - Dead-rail record (vdd held at 0 V until vout settles, at 105 and 200 mV, ss_cold and ff_hot). Not built yet.
+     - Dead-rail records at 105 mV and 10 nA (``make dead-rail-records``, rail at 0 V throughout, three corners) and the late wake with the rail ramped after vout settles (``make late-wake-records``, lift parameter wake_at, 105 mV at three corners and 200 mV at ss_cold and ff_hot). Calibration is right in every case, and every case misses VCE.
    * - F6
      - Calibration at 142 mV with the pump starting cold pulls the pin under the 125 mV tap.
      - medium
      - Wake order rail, settled pump, clk18, rst_n. The cal bench presets the pump at code 3.
-     - ``cal`` prints the pin at each strobe. The record at 142 mV with the pump cold is not built yet.
+     - ``cal`` prints the pin at each strobe. The record at 142 mV with the pump cold (``make cal-cold-records``, cal parameter cold) loads code 2 at tt and ff_hot. At ff_hot the second strobe sees only 4.3 mV above the 125 mV tap, and the ss_cold run stops just after pgood.
    * - F7
      - rst_n released on a clk18 edge skips a comparison or enters an unused state.
      - medium

@@ -261,6 +261,27 @@ def test_lift_pgood_after_window_start_is_not_calibrated():
     assert "pce_pct" not in result
 
 
+def test_lift_late_wake_reads_the_last_span():
+    waves = lift_waves(stop=350e-6)
+    time = waves.time
+    waves.vectors["vout"] = np.where(time > 250e-6, 0.72, 0.4)
+    waves.vectors["rst_n"] = np.where(time > 170.25e-6, 1.8, 0.0)
+    waves.vectors["pgood"] = np.where(time > 177.5e-6, 1.8, 0.0)
+    result, _ = figures.lift_figures(waves, NETLIST)
+    assert result["vce_pct"] == pytest.approx(90.0, rel=1e-6)
+    assert result["code"] == 1
+    # rising clk18 edges at 171, 172, ..., 177 us
+    assert result["pgood_clocks"] == 7
+    assert "pce_pct" in result
+
+
+def test_lift_window_given_overrides_the_span():
+    waves = lift_waves(stop=350e-6)
+    waves.vectors["vout"] = np.where(waves.time > 250e-6, 0.72, 0.4)
+    result, _ = figures.lift_figures(waves, NETLIST, window=(200e-6, 250e-6))
+    assert result["vce_pct"] == pytest.approx(50.0, rel=1e-3)
+
+
 def test_lift_missing_pump_vector_fails():
     waves = lift_waves()
     del waves.vectors["pw"]

@@ -270,9 +270,10 @@ def power_figures(waves, start, stop, vdd_nodes):
     return p_out, p_pin, p_clk, p_rail
 
 
-def lift_figures(waves, text, window=(200e-6, 250e-6)):
-    start, stop = window
+def lift_figures(waves, text, window=None, span=50e-6):
+    """Figures of a whole-circuit run, with power and output taken over its last span unless a window is given."""
     t = waves.time
+    start, stop = window or (float(t[-1]) - span, float(t[-1]))
     vdd = float(np.max(waves["vdd"]))
     vpin = average(t, waves["pin"], start, stop)
     vout = average(t, waves["vout"], start, stop)

@@ -86,3 +86,4 @@ make check    # unit tests, controller testbench, and signoff run on every confi
 ```
 
 `make records` runs the block records that are kept outside CI, the crossings among them (`make crossings`), and writes them to build/records/.
+`make mismatch-records` runs the mismatch, cold-calibration and dead-rail records in the same way, in about two hours.

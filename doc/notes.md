@@ -37,7 +37,7 @@ strength_sense holds two 10/0.35 pfet_01v8_lvt replicas of the driver PMOS (Vsg 
 | ss_cold | 105 / 200 / 250 | 0.02 / 0.05 / 0.13 | 48 to 59 | 0 |
 | ff_hot | 105 / 200 / 250 | 2.0 | 0.56 / 0.61 / 0.64 | 2 |
 
-Command: `signoff sim signoff/lift.toml strength_sense --corner C --at vin=V` (schematic). At tt and 105 mV the sense reads slow, which is what the replica is (about 2 nA/um against a threshold near 5). In the cal bench at tt with the pump loading the pin, the on-replica margin fell to 1.18 at 185 mV. No mismatch sample of the sense was run.
+Command: `signoff sim signoff/lift.toml strength_sense --corner C --at vin=V` (schematic). At tt and 105 mV the sense reads slow, which is what the replica is (about 2 nA/um against a threshold near 5). In the cal bench at tt with the pump loading the pin, the on-replica margin fell to 1.18 at 185 mV. The mismatch samples of the sense are in section Mismatch, cold-calibration and dead-rail records.
 
 | Run | Result |
 |---|---|
@@ -224,6 +224,126 @@ The same core bench at the locked corners gives VCE 78.1% at tt, 57.6% at ss_col
 - **Slow driver at 105 mV.** At ss and 70 C and at ff and 0 C the sense reads slow at 105 mV, although it reads typical at 200 mV. The slow driver at 105 mV swings 84 mV (ss, 70 C) and 92 mV (ff, 0 C) of a 102 mV pin, 82% and 90%, and loses 49 and 43 nW a driver, 36 and 32 nW of it off leakage. The core was not run at 105 mV.
 - **Marginal read at ff, 0 C and 105 mV.** The on replica reads 0.974 of its decision level, so a mismatch sample can read typical there. No mismatch sample of the sense was run, and the driver was not run in the typical setting at 105 mV.
 - **Late pgood at ff and 1.62 V.** In the fourth calibration (235 mV) of ctrl_gates, ladder_en rose one clock late and pgood came 7.25 clocks after release, against 6.25 in the other three, inside the specification's 8. A copy of the deck with a 2 ns maximum step in place of 50 ns gave 6.25 clocks in all four calibrations, so the late edge comes from the step control of the simulator (the kit's flops passing their input on a long implicit step, as in the ff_hot design failure), and not from the controller. The bench's step is unchanged.
+
+## Mismatch, cold-calibration and dead-rail records
+
+These records are kept outside CI. `make mismatch-records` runs them one after another from mk/records_mismatch.mk, with two simulations at once for the sample runs and one for the others. Each run writes build/records/NAME.txt and its run folder build/records/run/NAME. Every figure below is schematic, with the pump core extracted in the lift and cal runs. The lift and cal records were run before the stage-3 boost clamps moved into the p-well of n2, on the core and layout of that time. The offset and strength records do not involve the pump.
+
+### Comparator offset at the extremes
+
+The row comparator_offset is judged at tt only. At ss_cold and ff_hot the offset is a record, from `signoff sim signoff/lift.toml offset --corner C --samples 30 -j 2 --out build/records/run/offset_C` (`make offset-records`). spec/table.md gives only mean minus and plus 3 sigma, so the sample figures were read from the offset_mv line of each sample's run.log. Sigma is the sample standard deviation, as the sign-off command takes it.
+
+| Figure, 30 fixed-seed samples | ss_cold | ff_hot | Limit or target |
+|---|---|---|---|
+| mean | -0.30 mV | -0.42 mV | target within ±3 mV |
+| sigma | 1.70 mV | 1.90 mV | |
+| 3 sigma | 5.09 mV | 5.70 mV | target 9 mV, limit 15 mV |
+| mean - 3 sigma, mean + 3 sigma | -5.39 mV, +4.79 mV | -6.11 mV, +5.28 mV | within ±15 mV |
+| worst sample | -3.45 mV (sample 24) | -4.11 mV (sample 2) | |
+| greatest sample | +2.28 mV (sample 3) | +2.99 mV (sample 3) | |
+
+Both corners meet the target. Sigma is 1.79 mV at tt, so ff_hot spreads about 6% more.
+
+### Strength sense under mismatch
+
+The decision to sample was chosen from the margins of section Strength sense and controller and from two nominal runs at tt, 200 mV and ff_hot, 250 mV (`signoff sim signoff/lift.toml strength_sense --corner C -j 1 --at vin=V`). The corners fix an answer at 200 mV only. Of those answers the on-replica decision at tt lies nearest its threshold, with a margin of 1.562 (rep_on 154.9 mV against half at 99.2 mV). The off-replica decision at ff_hot comes a close second, with 0.638 at 250 mV (1/1.568) and about 0.61 at 200 mV. At tt the on-replica margin passes 1 between 105 mV (0.36) and 200 mV, where no answer is fixed, so that crossing was not sampled.
+
+The strength_sense bench has no row, so `--samples` does nothing for it from signoff/lift.toml. records/strength_mismatch.toml includes signoff/lift.toml and adds two stretch rows at tt and 200 mV with 30 samples, on_margin at least 1 and strength exactly 1. records/strength_mismatch_fast.toml does the same at ff_hot and 250 mV for off_margin (at most 1) and strength 2, in a file of its own because `signoff sim` runs every row of a configuration at the corner it is given. Both files sit outside signoff/, since CI runs every configuration there, and `signoff validate` passes on both.
+
+Commands (`make strength-mismatch-record`):
+- `signoff sim records/strength_mismatch.toml strength_sense --corner tt --samples 30 -j 2 --at vin=0.2 --out build/records/run/strength_mismatch_tt`
+- `signoff sim records/strength_mismatch_fast.toml strength_sense --corner ff_hot --samples 30 -j 2 --at vin=0.25 --out build/records/run/strength_mismatch_ff_hot`
+
+| Figure, 30 fixed-seed samples | tt, 200 mV, on replica | ff_hot, 250 mV, off replica |
+|---|---|---|
+| margin nearest 1 | 1.315 (sample 16) | 0.746 (sample 26) |
+| margin, mean and sigma | 1.538, 0.113 | 0.640, 0.044 |
+| margin, mean ∓ 3 sigma | 1.20 | 0.77 |
+| margin, other end | 1.833 | 0.565 |
+| replica at the strobe | 130.5 to 181.9 mV, sigma 11.2 mV | 166.1 to 219.3 mV, sigma 12.8 mV |
+| half at the strobe | 98.9 to 99.5 mV | 123.4 to 124.1 mV |
+| least distance from replica to half | 31.2 mV | 42.2 mV |
+| other replica's margin, worst | off 21.8 | on 2.00 |
+| strength read | 1 in every sample | 2 in every sample |
+
+Every sample reads the right strength. The spread comes from the replicas, because half moves by only 0.13 to 0.16 mV sigma, and the least distance to half is more than five times the comparator's 3 sigma. The lowest tt sample falls in the 1.3 to 1.4 that the plan expected for the nominal margin.
+
+### Calibration with the pump cold (F6)
+
+The cal bench has a parameter cold, 0 by default. cold=1 multiplies the preset of vout, n1 and n2 by zero and sets the pin to Voc, so the pump starts empty while the controller wakes. The default run is unchanged: cal at tt and 142 mV printed the same figures with the bench before and after the change (post-processing output identical, code 2, strength 0, 7 clocks, pin 136.845 and 136.842 mV at the strobes).
+
+Command: `signoff sim signoff/lift.toml cal --corner C -j 1 --samples 0 --at vin=0.142 --at cold=1 --out build/records/run/cal_cold_C` (`make cal-cold-records`, which also runs the settled case at tt as cal_settled_tt). `--samples 0` leaves out the ten mismatch samples that the row cal_mismatch_142 adds at tt.
+
+| Figure, 142 mV | tt, settled | tt, cold | ss_cold, cold | ff_hot, cold |
+|---|---|---|---|---|
+| code (2 wanted) | 2 | 2 | none, run void | 2 |
+| strength | 0 | 0 | none, run void | 2 |
+| clocks (8) | 7 | 7 | none, run void | 7 |
+| pin at strobe 1, 160 mV tap | 136.84 mV | 137.11 mV | 141.20 mV | 125.28 mV |
+| pin at strobe 2, 125 mV tap | 136.84 mV | 137.22 mV | 141.14 mV | 129.16 mV |
+| lowest pin | 135.1 mV | 131.1 mV, at release | 140.0 mV, at release | 88.5 mV, at release |
+| vout at 14.9 us | 517 mV | 57 mV | 22 mV at the stop | 46 mV |
+
+- At tt the cold pump barely loads the pin. The second strobe sees 12.4 mV above the 125 mV tap (124.83 mV), so the sag that F6 describes does not appear at this corner.
+- At ff_hot the pin falls to 88.5 mV at release and is back at 125.3 mV by the first strobe. The second strobe sees 129.16 mV, which is 4.3 mV above the 125 mV tap (124.82 mV). The right code is loaded, but a comparator whose offset is above +4.3 mV would load code 3. At ff_hot the offset's mean + 3 sigma is +5.28 mV, so about 2.5 sigma of margin is left. We count this case as a miss, because the margin is smaller than the offset's 3 sigma at ff_hot (5.70 mV), where the design expected 13.5 mV at 142 mV.
+- At ss_cold the run stopped with "timestep too small" at node xanalog.phi1 at 10.002 us, 0.4 ns after pgood crossed half the rail, while the loaded lines switched the drivers. Both strobes had been taken (141.2 and 141.1 mV, far from either tap), and the code lines read 2 and the strength lines 0 at the stop, but a void run is no record. This case failed.
+
+### Dead-rail start at 105 mV (F5)
+
+Command: `signoff sim signoff/lift.toml lift --corner C -j 1 --at vin=0.105 --at iload=1e-8 --at rail=0 --out build/records/run/dead_rail_105_C` (`make dead-rail-records`). The location of the worst forward bias is the fwd_at line that the lift figures print.
+
+| Figure, 105 mV, 10 nA, rail at 0 V | ss_cold | ff_hot | tt |
+|---|---|---|---|
+| VCE (60%) | 0.28% | 25.4% | 5.09% |
+| vout, pin | 1.2 mV, 104.9 mV | 97.7 mV, 96.2 mV | 21.0 mV, 103.1 mV |
+| fwd_ratio (1.0, target 0.8) | 0.994 | 1.068 | 1.002 |
+| worst junction | driver 2, Xdown_hold, at its clk1 terminal | the same | the same |
+| well fwd_ratio | 0.953, driver 2 ddown_well | 1.012, the same | 0.954, the same |
+| t90 | none, vout below the pin | 39.6 us | none, vout below the pin |
+
+Every corner misses the 60% of VCE, and ff_hot and tt miss the 1.0 of forward bias. With the rail dead the pump does not start at 105 mV at ss_cold and tt, and at ff_hot vout sits only 1.5 mV above the pin.
+
+### Late wake: rail ramped after vout settles
+
+lift.sp has a parameter wake_at, 0 by default, which leaves the run as it was. With wake_at=T the rail stays at 0 V until T and ramps to vdd in 10 us, clk18 starts 5 us after the ramp, rst_n is released 5.25 us after that (a quarter clock after a clk18 edge), and the run stops at T + 200 us. The lift figures take the power window as the last 50 us of the run, which is the old 200 to 250 us for a default run. They find the release from rst_n itself, so nothing assumed 40.25 us. tests/test_figures.py has a late-wake case.
+
+The default run was checked against the bench before the change. The dead-rail case at ff_hot and 105 mV, run again on the new deck, gave the same 23129 points and no difference in any saved vector.
+
+Command: `signoff sim signoff/lift.toml lift --corner C -j 1 --at vin=0.105 --at iload=1e-8 --at rail=1 --at wake_at=150e-6 --out build/records/run/late_wake_105_C` (`make late-wake-records`). `--at rail=1` keeps the sign-off command from adding the rail=0 case of the dead-rail rows.
+
+| Figure, 105 mV, 10 nA, rail ramped from 150 us | ss_cold | ff_hot | tt |
+|---|---|---|---|
+| code (3 wanted) | 3 | 3 | 3 |
+| strength (0 at ss_cold, 2 at ff_hot) | 0 | 2 | 0, the answer of the nominal sense at 105 mV |
+| pgood, clocks from release (8) | 177.0 us, 7 | 177.0 us, 7 | 177.0 us, 7 |
+| vout before the ramp (149 us) | 1.0 mV | 97.7 mV | 18.5 mV |
+| vout just after pgood (178 us) | 46 mV | 133 mV | 89 mV |
+| vout at 350 us | 12 mV, falling | 78 mV, falling | 175 mV, rising |
+| VCE over 300 to 350 us (60%) | 3.7% | 20.0%, vout below the pin | 41.7% |
+| PCE | 0.19% | 0.91% | 1.19% |
+| rail after pgood | 6.3 nW | 16.8 nW | 1.6 nW |
+| fwd_ratio (1.0) | 5.06 | 3.52 | 4.49 |
+| worst junction | Xwx3_f, vfast 0.64 V over nwp3 at 0.11 V, 170.32 us | Xwx2_f, vfast 0.46 V over nwp2 at 0.10 V, 170.29 us | Xwx3_f, vfast 0.58 V over nwp3 at 0.13 V, 170.30 us |
+| well fwd_ratio | 2.67, ddpw_n1 at pgood | 0.95, driver 2 ddown_well | 1.87, ddpw_n1 at pgood |
+| pin between ramp and release | 103.8 mV | 70 mV | 99.1 mV |
+
+Calibration loads the right code and strength at ss_cold and ff_hot, and the code at tt, in 7 clocks. The pump does not lift after it. At ss_cold vout decays after pgood, at ff_hot it falls below the pin in the fast setting, and at tt it is still rising at 350 us (t90 290 us). Every corner misses the 60% of VCE.
+
+The forward bias peaks 40 to 70 ns after release and lasts 1.4 to 5 us. vfast rises at release, while the PMOS n-wells of the stages still sit near 0.1 V because the pump had hardly pumped on the dead rail. This is the Xwx*_f hazard of the body_bias row, made larger by the low wells. At ff_hot the drivers pull the pin down to 70 mV while the rail is up and rst_n is still low.
+
+At 200 mV the same late wake was run at ff_hot and ss_cold (`--at vin=0.2`, otherwise the same command). Calibration is right at both corners, and both miss VCE and forward bias. At ff_hot the drivers pull the pin to 121 mV between the ramp and release.
+
+| Figure, 200 mV, 10 nA, rail ramped from 150 us | ff_hot | ss_cold |
+|---|---|---|
+| code (1 wanted), strength (2 at ff_hot, 0 at ss_cold) | 1, 2 | 1, 0 |
+| pgood, clocks from release | 177.0 us, 7 | 177.0 us, 7 |
+| VCE over 300 to 350 us (60%) | 59.9%, still rising (t90 274 us) | 14.4%, vout below the pin |
+| fwd_ratio (1.0) | 1.97, Xwx1_f against vfast just after release | 2.95, Xwx3_f against vfast just after release |
+
+### Design failures
+
+- **.if in the lift deck.** A first version selected the late-wake sources with `.if (wake_at > 0)`. ngspice then lost the kit's parameters (undefined rrdl, rcrdlcon, cp1f) and stopped. The deck now selects them with conditional expressions inside braces.
+- **Release moved by a rounding.** Inside an expression 40.25u rounds to another double than the written 40.25u. With the release written as an expression the default run's time points moved by up to 5e-14 s from 40.25 us on, and its waveforms by up to 88 nV, with the same figures. The release keeps its written corners, and the late wake adds its own after them. The flat rail has its corners at and after the stop time.
 
 ## First cut: pump core
 
@@ -594,7 +714,7 @@ The records are made by `make comparator-records`, which runs `signoff sim signo
 
 ### Open
 
-- Only the tt offset is a row. The offset at ss_cold and ff_hot with mismatch was not run.
+- Only the tt offset is a row. The offsets at ss_cold and ff_hot are records, in section Mismatch, cold-calibration and dead-rail records.
 - The n-well loads of p and q and the wire loads are estimates (5 fF and 2 to 10 fF), marked in the netlists.
 - The calibration bench with the controller has not been run with these blocks here.
 
