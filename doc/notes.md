@@ -140,6 +140,9 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | body_bias | 3. Attempt 2, with the well ties Xwx*_d and Xwx*_e gated from vfast in place of str_fast (ss_cold) | 3.50 | The worst point is on the rise of vfast, not its fall, so the order of the ties does not matter |
 | function, pce, settle at ff_hot | 1. Delivering GBB PMOS enabled at fast as well as at slow, their enables on str_typ, which is low at slow, at fast and with a dead rail (the core no longer takes str_slow_n) | VCE 64.0% (met), PCE 12.1%, t90 165 us, fwd_ratio 2.46 | vout still rises at 250 us (0.28 V at 60 us, 0.47 V at 200 us, about 26 nA net into 20 pF). In reset (slow setting, code 3) the drivers pull the pin to 118 mV at ff_hot, so the pump starts only after release, and in the fast setting the GBB devices stand off at Vsg = Vin, where the device table gives about 7.8 nA/um with the well at vdd (an estimate of 370 nA back through each 48 um device) |
 | dead_rail_vce | 1. The six delivering GBB enables as LVT NMOS on str_typ_n, so that the GBB devices are off with a dead rail as at typical (lift, tt, 200 mV, 10 nA, rail at 0 V) | 38.3% against 36.8% without the change | The GBB devices' reverse current is not what holds the dead rail back. In both runs n1 stays below the pin for most of the run and the delivering n-well nwp1 sits at 67 to 131 mV, under its own sources, because with the rail dead it charges only through the two stacked 1/1 um ties Xwx1_d and Xwx1_e at Vsg of about Vin. The change was not kept |
+| dead_rail_vce | 2. The stacked well ties Xwx*_d and Xwx*_e at 4/0.5 um in place of 1/1 um, so that the delivering n-wells charge with the rail dead (lift, tt, 200 mV, 10 nA, rail at 0 V) | 36.8%, as without the change | nwp1 rose faster (0.18 V at 245 us against 0.13), but n1 still stays below the pin. phi1 swings only 6 to 157 mV, and a1 falls to 96 mV in its low phase, so the charging side does not refill a1 from vin. With the rail dead the native charging segments reach vin only through their dead-rail PMOS enables Xpe*_nat, at Vsg = Vin in stage 1. The change was not kept |
+| dead_rail_vce | 3. The dead-rail PMOS enables Xpe*_nat of the native charging segments at 48/0.35 um in place of 8/0.35 um (lift, 200 mV, 10 nA, rail at 0 V) | 40.1% at tt against 36.8%, 1.18% at ss_cold against 1.0% | The charging side gains a little at tt, but at ss_cold nothing starts, and the analysis of the function row at ss_cold applies: the GBB gates rest on the DC node below while the DC nodes are bunched, and the drivers swing about 0.8 of the pin with the rail dead. The change was not kept, because it leaves the row far short and was not run in the other settings |
+| function, ss_cold | 4. An LVT NMOS on str_fast_n from each mxp to its delivering n-well, so that the wells follow mxp firmly whenever the rail is up and the setting is not fast | VCE 7.0% against 6.0%; tt 63.7% against 64.0% | The wells were not what held the start, as attempt 2 found. The change was not kept |
 | fall_body_bias | 1. Stage-3 boost clamps Xlg4a and Xlg4b moved into the p-well of n2, and the selectors Xmg4a and Xmg4b of the lower boost node removed (pump_fall at each corner) | 0.84 at tt (met), 1.15 at ss_cold, 1.15 at ff_hot | At ss_cold the p-well pws1 of the stage-1 start path lags the falling pin by 0.11 V, because its selector is 0.42 um wide. At ff_hot the driver's dead-rail clamp stands 0.11 V forward against its well in every cycle, before the fall as after it, which is 0.47·Vin at 240 mV and 1.15·Vin at 98 mV |
 | function, ss_cold | 1. A native from each stage-2 and stage-3 flying node to the next DC node, gated from the previous stage's same-phase node (a1, b1 for stage 2, a2, b2 for stage 3), behind an LVT enable on str_fast_n (tree and layout before the islands moved beside their stages) | no figure: the run stopped at 47.0 us at pgood ("timestep too small" at phi1); the core bench at 10 nA gave 54.6% against 47.5% | The gate sits above both terminals in the off phase whenever the lower DC node leads (n1 above n2, and n1 below vin at the start), so the natives conduct backwards and tie each flying node to its DC node. On the schematic core at 100 nA, stage 3 alone gave 10.7% against 40.9% |
 | function, ss_cold | 2. A 0.42/1 um PMOS from each mxp to its stage's upper DC node, gated by str_fast, to return the well charge left by the quiet setting (same tree as attempt 1) | VCE 4.91%, PCE 0.77%, fwd_ratio 3.52, no t90; tt 60.9% and ff_hot 16.1% against 59.2% and 16.5% | The tie passes a few nA at Vsg of 0.4 V on ss_cold with its body above its source, and the pump had not started before release (n2 0.03 to 0.05 V, vout 9 mV at 39 us), so the wells were not what held it |
