@@ -20,26 +20,29 @@ The design reads device strength at wake (a strength code beside the width code)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV, 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot), but it misses most of the specification's pump rows: at tt VCE is 59.2% at 100 nA and PCE 10.5%, because the drivers' native pull-down leaks about 0.6 uA while phi is high; at ss_cold stage 2 does not start at 200 mV (it reaches 89.7% at 250 mV); at ff_hot the fast setting carries too little at 100 nA. doc/notes.md (Corner step, Joined circuit at three corners) has the commands, the power split and the attempts.
+The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 12% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.55 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.4% at 250 mV), the settling time at ff_hot, the body-bias rows and the dead-rail rows. doc/notes.md (Corner step) has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| VCE at 200 mV, 100 nA (at least 60%) | 59.2% | 4.8% | 16.5% | lift, extracted core |
-| VCE at 200 mV, 10 nA (at least 60%) | 79.2% | 18.4% | 62.6% | lift, extracted core |
-| PCE at 200 mV, 100 nA (at least 25%) | 10.5% | 0.74% | 3.1% | lift, extracted core |
-| t90 after the Vin step (at most 100 us) | 23.1 us | none | none | lift, extracted core |
-| forward bias / Vin at 200 and 250 mV (at most 1) | 3.03, 2.21 | 3.51, 2.87 | 2.02, 1.63 | lift, extracted core |
-| rail draw after calibration (at most 10 nW, tt) | 1.85 nW | 1.50 nW | 18.4 nW | lift, extracted core |
+| VCE at 200 mV, 100 nA (at least 60%) | 64.0% | 6.0% | 63.9% | lift, extracted core |
+| VCE at 200 mV, 10 nA (at least 60%) | 81.7% | 21.0% | 78.5% | lift, extracted core |
+| PCE at 200 mV, 100 nA (at least 25%) | 12.1% | 1.1% | 12.1% | lift, extracted core |
+| t90 after the Vin step (at most 100 us) | 24.9 us | none | 165.5 us | lift, extracted core |
+| forward bias / Vin at 200 and 250 mV (at most 1) | 3.38, 2.48 | 3.81, 3.13 | 2.46, 1.99 | lift, extracted core |
+| rail draw after calibration (at most 10 nW, tt) | 1.87 nW | 1.72 nW | 16.2 nW | lift, extracted core |
 | calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0) | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 | cal, controller RTL in d_cosim, extracted core |
 | clocks from release to pgood (at most 8) | 7 | 7 | 7 | cal and lift |
 | strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | lift |
-| dead rail VCE at 200 mV, 10 nA (at least 60%) | 34.6% | 1.0% | 31.8% | lift with the rail at 0 V |
+| comparator offset, mean ± 3 sigma (within ±15 mV) | −5.5, +4.8 mV | −5.4, +4.8 mV | −6.1, +5.3 mV | offset, 30 samples (ss_cold and ff_hot are records) |
+| dead rail VCE at 200 mV, 10 nA (at least 60%) | 36.8% | 1.1% | 31.9% | lift with the rail at 0 V, extracted core |
+| dead rail forward bias / Vin (at most 1) | 1.016 | 1.004 | 1.105 | lift with the rail at 0 V, extracted core |
 | forward bias after a fall from 250 to 100 mV (at most 1) | 0.84 | 1.15 | 1.14 | pump_fall, extracted core |
-| core VCE at 200 mV, 10 nA (at least 60%) | 78.1% | 57.6% | 75.8% | core, extracted core with the schematic drivers (`signoff run signoff/lift_core.toml`) |
-| VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 61.2%, 1.96% | | | steady |
+| top-plate parasitic, worst flying node (plan: 0.25 pF) | 542 fF | 556 fF | 577 fF | top_plate, extracted core |
+| core VCE at 200 mV, 10 nA (at least 60%) | 78.1% | 57.6% | 75.7% | core, extracted core with the schematic drivers |
+| VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 62.1%, 2.04% | | | steady, extracted core |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
 
-Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. The lift figures come from `signoff sim signoff/lift.toml lift --corner tt,ss_cold,ff_hot`, the others from the bench named, each as listed in doc/notes.md.
+Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. Every figure comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml), except the comparator offset at ss_cold and ff_hot, which is the record `make offset-records`.
 
 What is not met or not measured, and why, is in `signoff/pending`. The model, the controller's OpenROAD flow and the model fault are not built yet.
 

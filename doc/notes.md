@@ -126,6 +126,32 @@ At ss_cold the pump starts at 250 mV and not at 200 mV: at 200 mV a1 swings from
 
 **Run time.** With a maximum step of 20 ns in place of 10 ns a tt lift run took 8.2 minutes in place of 10.7, and gave VCE 59.740% against 59.738% and PCE 10.589% against 10.593%. The lift bench now uses 20 ns.
 
+### Second pass at three corners
+
+Three changes followed the first joined runs: the delivering PMOS islands beside their stages with each net's tracks linked inside its own span (section Top-plate parasitic), the stage-3 boost clamps in the p-well of n2, and the delivering GBB devices enabled at fast as well as at slow. The figures below come from `make signoff`, which runs `signoff run signoff/lift.toml` and `signoff run signoff/lift_core.toml` (blocks on the schematic, pump core extracted, the controller as kit cells).
+
+| Figure (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCE, 200 mV, 100 nA (60%) | 64.0% | 6.0% | 63.9% |
+| VCE, 200 mV, 10 nA (60%) | 81.7% | 21.0% | 78.5% |
+| VCE, 250 mV, 100 nA | 80.7% | 90.4% | 75.1% |
+| PCE, 200 mV, 100 nA (25%) | 12.1% | 1.1% | 12.1% |
+| input power / output power, 200 mV, 100 nA | 398 / 48 nW | 305 / 3.4 nW | 401 / 48 nW |
+| t90, 200 mV, 100 nA (100 us) | 24.9 us | none, vout below the pin | 165.5 us |
+| forward bias / Vin, 200 and 250 mV (1.0) | 3.38, 2.48 | 3.81, 3.13 | 2.46, 1.99 |
+| rail after pgood, 200 mV, 100 nA (10 nW at tt) | 1.87 nW | 1.72 nW | 16.2 nW |
+| strength read, code at 200 mV | 1, 1 | 0, 1 | 2, 1 |
+| clocks from release to pgood (8) | 7 | 7 | 7 |
+| dead rail VCE, 200 mV, 10 nA (60%) | 36.8% | 1.1% | 31.9% |
+| dead rail forward bias / Vin (1.0) | 1.016 | 1.004 | 1.105 |
+| cal codes at 105, 142, 185, 235 mV, and clocks | 3, 2, 1, 0; 7 | 3, 2, 1, 0; 7 | 3, 2, 1, 0; 7 |
+| forward bias after the fall, 250 to 100 mV (1.0) | 0.84 | 1.15 | 1.14 |
+| top-plate parasitic, worst node (0.25 pF, plan) | 542 fF | 556 fF | 577 fF |
+| core VCE, 200 mV, 10 nA, drawn core (60%) | 78.1% | 57.6% | 75.7% |
+| core cold-start forward bias / Vin | 1.21 | 1.46 | 1.01 |
+
+At tt the steady bench at 100 mV and 10 nA gives VCE 62.1%, PCE 2.04% and a forward bias of 0.67·Vin. The comparator offset at tt is −5.5 to +4.8 mV (mean ± 3 sigma of 30 samples), and every one of ten mismatch samples of the cal bench at 142 mV loads code 2. The lift rows took 22 minutes of the run on 8 cores, in two waves of lift runs.
+
 ### Attempts on the missed rows
 
 Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the joined circuit unless it says otherwise.
