@@ -126,7 +126,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A hand-kept copy of stage 2 in a record bench.
      - low
      - The copy (pump_stage) is removed, with pump_block, whose phases came from behavioural sources. pump_fall now instantiates the pump and both drivers and takes its forward bias with the same code as the lift and core benches.
-     - Row fall_body_bias (pump_fall: 0.84, 1.15 and 1.14 at tt, ss_cold and ff_hot, pending at ss_cold and ff_hot), unit tests of the fall figures.
+     - Row fall_body_bias (pump_fall: 0.84, 0.79 and 1.14 at tt, ss_cold and ff_hot, pending at ff_hot), unit tests of the fall figures.
    * - S1
      - Vin search in the slow setting drags the pin down at ff_hot.
      - high

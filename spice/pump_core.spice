@@ -199,7 +199,7 @@ Xpf3_s1 h3_s1 str_fast_n vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 
 Xst1 vin vin n1 pws1 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, 9 nA back from n1 at ff_hot
 Xst2 n1 vin n2 pws2 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel
 Xst3 n2 n1 vout pws3 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel
-Xss1_x pws1 n1 vin pws1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal
+Xss1_x pws1 n1 vin pws1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects the lower terminal, wide enough to follow a falling pin
 Xss1_y pws1 vin n1 pws1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal
 Xss2_x pws2 n2 n1 pws2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal
 Xss2_y pws2 n1 n2 pws2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal

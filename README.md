@@ -36,13 +36,13 @@ The whole circuit (blocks on the schematic, the controller as a netlist of kit c
 | comparator offset, mean ± 3 sigma (within ±15 mV) | −5.5, +4.8 mV | −5.4, +4.8 mV | −6.1, +5.3 mV | offset, 30 samples (ss_cold and ff_hot are records) |
 | dead rail VCE at 200 mV, 10 nA (at least 60%) | 36.8% | 1.1% | 31.9% | lift with the rail at 0 V, extracted core |
 | dead rail forward bias / Vin (at most 1) | 1.016 | 1.004 | 1.105 | lift with the rail at 0 V, extracted core |
-| forward bias after a fall from 250 to 100 mV (at most 1) | 0.84 | 1.15 | 1.14 | pump_fall, extracted core |
+| forward bias after a fall from 250 to 100 mV (at most 1) | 0.84 | 0.79 | 1.14 | pump_fall, extracted core |
 | top-plate parasitic, worst flying node (plan: 0.25 pF) | 542 fF | 556 fF | 577 fF | top_plate, extracted core |
 | core VCE at 200 mV, 10 nA (at least 60%) | 78.1% | 57.6% | 75.7% | core, extracted core with the schematic drivers |
 | VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 62.1%, 2.04% | | | steady, extracted core |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
 
-Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. Every figure comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml), except the comparator offset at ss_cold and ff_hot, which is the record `make offset-records`.
+Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. Every figure comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml), except the comparator offset at ss_cold and ff_hot, which is the record `make offset-records`, and the fall figure at ss_cold, which comes from pump_fall after the stage-1 start-path selector was widened (1.15 before it).
 
 What is not met or not measured, and why, is in `signoff/pending`. The model, the controller's OpenROAD flow and the model fault are not built yet.
 
