@@ -169,6 +169,8 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | dead_rail_vce | 2. The stacked well ties Xwx*_d and Xwx*_e at 4/0.5 um in place of 1/1 um, so that the delivering n-wells charge with the rail dead (lift, tt, 200 mV, 10 nA, rail at 0 V) | 36.8%, as without the change | nwp1 rose faster (0.18 V at 245 us against 0.13), but n1 still stays below the pin. phi1 swings only 6 to 157 mV, and a1 falls to 96 mV in its low phase, so the charging side does not refill a1 from vin. With the rail dead the native charging segments reach vin only through their dead-rail PMOS enables Xpe*_nat, at Vsg = Vin in stage 1. The change was not kept |
 | dead_rail_vce | 3. The dead-rail PMOS enables Xpe*_nat of the native charging segments at 48/0.35 um in place of 8/0.35 um (lift, 200 mV, 10 nA, rail at 0 V) | 40.1% at tt against 36.8%, 1.18% at ss_cold against 1.0% | The charging side gains a little at tt, but at ss_cold nothing starts, and the analysis of the function row at ss_cold applies: the GBB gates rest on the DC node below while the DC nodes are bunched, and the drivers swing about 0.8 of the pin with the rail dead. The change was not kept, because it leaves the row far short and was not run in the other settings |
 | fall_body_bias | 2. The stage-1 start-path selector Xss1_x at 2 um in place of 0.42 um, so that pws1 follows a falling pin (pump_fall at ss_cold and ff_hot) | 0.79 at ss_cold (met, against 1.15), 1.14 at ff_hot | At ff_hot the worst junction is the driver's dead-rail clamp, which stands 0.11 V forward against its p-well dead_gate in every cycle, before the fall as after it. dead_gate is rectified from dead_pump by a diode-connected native, so it sits a native threshold above dead_pump's minimum. Moving the clamp's p-well lower would forward-bias the rectifier with the rail dead, when dead_gate is pumped below ground, so the driver's dead-rail path needs its own rework |
+| top_plate_ct | 1. Delivering PMOS islands beside their stages and each net's tracks linked inside its own span (section Top-plate parasitic) | 541 fF at tt against 580 | The flying nodes reach three stages each, and the capacitor spines land at the array's edges, so the tracks stay long |
+| top_plate_ct | 2. Attempt 1 with the metal2 track pitch at 1.2 um in place of 0.6 um (top_plate at tt) | 558 fF at tt (a3) against 541 | Less coupling between tracks, but the taller channels lengthen every drop and spine by as much, and the worst node got worse. Not kept |
 | function, ss_cold | 4. An LVT NMOS on str_fast_n from each mxp to its delivering n-well, so that the wells follow mxp firmly whenever the rail is up and the setting is not fast | VCE 7.0% against 6.0%; tt 63.7% against 64.0% | The wells were not what held the start, as attempt 2 found. The change was not kept |
 | fall_body_bias | 1. Stage-3 boost clamps Xlg4a and Xlg4b moved into the p-well of n2, and the selectors Xmg4a and Xmg4b of the lower boost node removed (pump_fall at each corner) | 0.84 at tt (met), 1.15 at ss_cold, 1.15 at ff_hot | At ss_cold the p-well pws1 of the stage-1 start path lags the falling pin by 0.11 V, because its selector is 0.42 um wide. At ff_hot the driver's dead-rail clamp stands 0.11 V forward against its well in every cycle, before the fall as after it, which is 0.47·Vin at 240 mV and 1.15·Vin at 98 mV |
 | function, ss_cold | 1. A native from each stage-2 and stage-3 flying node to the next DC node, gated from the previous stage's same-phase node (a1, b1 for stage 2, a2, b2 for stage 3), behind an LVT enable on str_fast_n (tree and layout before the islands moved beside their stages) | no figure: the run stopped at 47.0 us at pgood ("timestep too small" at phi1); the core bench at 10 nA gave 54.6% against 47.5% | The gate sits above both terminals in the off phase whenever the lower DC node leads (n1 above n2, and n1 below vin at the start), so the natives conduct backwards and tie each flying node to its DC node. On the schematic core at 100 nA, stage 3 alone gave 10.7% against 40.9% |
