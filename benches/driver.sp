@@ -3,6 +3,7 @@ kudu-lift phase driver into three bottom plates
 .param vin=0.2
 .param ct=0.4p
 .param str=1
+* The rail is named through live, so that {vdd} stands in the deck as written and --at vdd reaches it.
 .param live={vdd}
 .param rail={str == 3 ? 0 : live}
 

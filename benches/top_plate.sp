@@ -18,10 +18,15 @@ cw_seg1 seg_dis1 0 15f
 cw_seg0 seg_dis0 0 15f
 
 * PLATE DRIVES
-* An ideal drive on the bottom plate, so that the top plate's swing over the drive's is
-* k = C/(C + Ct) with the other plate held.
-vphi1 phi1 0 dc 0 ac 1
-vphi2 phi2 0 dc 0 ac 0
+* Each set of bottom plates is driven through about a driver's output resistance, and the
+* top plate's swing is read against the bottom plate's own, k = C/(C + Ct), with the other
+* set held low through the same resistance.
+vphi1 phi1_src 0 dc 0 ac 1
+vphi2 phi2_src 0 dc 0 ac 0
+rphi1 phi1_src phi1 1k
+rphi2 phi2_src phi2 1k
+cw_phi1 phi1 0 30f
+cw_phi2 phi2 0 30f
 
 * LOAD
 rload vout 0 80meg
@@ -45,9 +50,12 @@ xref8 ref_top ref_bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .control
 ac lin 1 10meg 10meg
 let c_fly = mag(i(vref_sense))/(2*pi*10e6)
-let ct_a1_ff = 1e15*c_fly*(1 - mag(v(xpump.xcore.a1)))/mag(v(xpump.xcore.a1))
-let ct_a2_ff = 1e15*c_fly*(1 - mag(v(xpump.xcore.a2)))/mag(v(xpump.xcore.a2))
-let ct_a3_ff = 1e15*c_fly*(1 - mag(v(xpump.xcore.a3)))/mag(v(xpump.xcore.a3))
+let k_a1 = mag(v(xpump.xcore.a1)/v(phi1))
+let ct_a1_ff = 1e15*c_fly*(1 - k_a1)/k_a1
+let k_a2 = mag(v(xpump.xcore.a2)/v(phi1))
+let ct_a2_ff = 1e15*c_fly*(1 - k_a2)/k_a2
+let k_a3 = mag(v(xpump.xcore.a3)/v(phi1))
+let ct_a3_ff = 1e15*c_fly*(1 - k_a3)/k_a3
 
 * The second analysis makes a new plot, so the first one's figures are read by its name.
 alter vphi1 acmag = 0
@@ -57,9 +65,12 @@ let c_fly_pf = 1e12*ac1.c_fly
 let ct_a1_ff = ac1.ct_a1_ff
 let ct_a2_ff = ac1.ct_a2_ff
 let ct_a3_ff = ac1.ct_a3_ff
-let ct_b1_ff = 1e3*c_fly_pf*(1 - mag(v(xpump.xcore.b1)))/mag(v(xpump.xcore.b1))
-let ct_b2_ff = 1e3*c_fly_pf*(1 - mag(v(xpump.xcore.b2)))/mag(v(xpump.xcore.b2))
-let ct_b3_ff = 1e3*c_fly_pf*(1 - mag(v(xpump.xcore.b3)))/mag(v(xpump.xcore.b3))
+let k_b1 = mag(v(xpump.xcore.b1)/v(phi2))
+let ct_b1_ff = 1e3*c_fly_pf*(1 - k_b1)/k_b1
+let k_b2 = mag(v(xpump.xcore.b2)/v(phi2))
+let ct_b2_ff = 1e3*c_fly_pf*(1 - k_b2)/k_b2
+let k_b3 = mag(v(xpump.xcore.b3)/v(phi2))
+let ct_b3_ff = 1e3*c_fly_pf*(1 - k_b3)/k_b3
 
 * LARGEST
 let ct_max_ff = ct_a1_ff

@@ -383,6 +383,14 @@ def test_core_missing_output_fails():
         figures.core_figures(waves, NETLIST)
 
 
+def test_core_without_pin_power_fails():
+    waves = lift_waves()
+    waves.vectors["i(vpump)"] = np.full_like(waves.time, 0.4e-6)
+    waves.vectors["i(vpin)"] = np.zeros_like(waves.time)
+    with pytest.raises(MeasureError):
+        figures.core_figures(waves, NETLIST)
+
+
 def test_core_missing_pump_current_fails():
     with pytest.raises(MeasureError):
         figures.core_figures(lift_waves(), NETLIST)

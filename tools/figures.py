@@ -345,6 +345,8 @@ def core_figures(waves, text, window=(200e-6, 250e-6)):
     vout = average(t, waves["vout"], start, stop)
     junction, well = forward_bias(waves, flat_devices(text, PUMP_CELLS))
     p_out, p_pin, p_clk, p_rail = power_figures(waves, start, stop, ("vdd", "i(vdd)"))
+    if p_pin <= 0 or p_out < 0:
+        raise MeasureError(f"pin power {p_pin:g} W and output power {p_out:g} W make no efficiency")
     # The pump's own input is the pin current that does not enter the drivers.
     p_pump = average(t, waves["pin"] * waves["i(vpump)"], start, stop)
     p_in = p_pin + p_clk + p_rail
@@ -360,7 +362,7 @@ def core_figures(waves, text, window=(200e-6, 250e-6)):
         "p_drivers_nw": 1e9 * (p_pin - p_pump),
         "p_clk_nw": 1e9 * p_clk,
         "p_rail_nw": 1e9 * p_rail,
-        "pce_pct": 100 * p_out / p_in if p_in > 0 else 0.0,
+        "pce_pct": 100 * p_out / p_in,
     }, {"fwd_at": junction[1], "well_fwd_at": well[1]}
 
 
