@@ -192,6 +192,11 @@ Core bench at ss_cold, 100 nA, extracted core (diagnosis runs, not attempts): 14
 - **Tap check on a full-row n-well.** With four more natives in pws2 and pws3 the delivering PMOS island of nwp3 moved, and Magic's nwell.4 check flagged a corner of its full-row n-well above the 1 um well switches, far from every tap. Stepping the island's n-well down to each device's height cleared it. The islands have since moved beside their stages, and the current layout passes without the step.
 - **Flying tracks a millimetre long.** The first layout placed the delivering PMOS islands after every deep n-well and joined each net's two tracks in one link field beyond the row, so every flying node ran about 1.1 mm of metal2 at a 0.6 um pitch (0.52 to 0.58 pF of top-plate parasitic at tt). Each island now follows its stage and each link stands inside its net's span. With nothing else changed, the lift run at tt (200 mV, 100 nA) went from VCE 59.2% and PCE 10.5% to 64.3% and 12.3%, and t90 from 23.1 to 25.1 us (`signoff sim signoff/lift.toml lift --corner tt -j 1 --at vin=0.2 --at iload=1e-7`), and ff_hot from 16.5% to 20.0%.
 - **Boost-clamp well above its node.** After the fall from 250 to 100 mV the p-well pwg4 of the stage-3 boost clamps stood 0.13 V above the lower boost node (1.35·Vin at tt). Its selectors had only the boost swing of gate drive, about 0.18 V at 240 mV, and lost to the well's coupling to dnw3 and dnw4, in steady state as well. The clamps now sit in the p-well of n2, which is below both boost nodes at every Vin (fall figure 0.84 at tt).
+- **Fast setting too weak at ff_hot.** With the delivering n-wells at vdd the DBB switches pass about 7.8 nA/um, and VCE at 200 mV and 100 nA was 16.5%. The GBB devices are now enabled at fast as well (VCE 63.9%), as the plan's Corners section proposed for one block bench.
+- **Start-path p-well lagging a falling pin.** After the fall at ss_cold the p-well pws1 stood 0.11 V above vin (1.15·Vin), because its 0.42 um selector could not follow a 1 us fall. Xss1_x is now 2 um (0.79·Vin).
+- **N-well spacing in a deep n-well with PMOS only.** With the boost clamps gone from dnw4, its PMOS zone started 1.2 um from the ring's n-well (nwell.2a). A zone with no p-well before it now starts 0.1 um further in.
+- **Silent zero PCE in the core bench.** The first cut of the core bench's power split printed PCE 0 for a run with no input power. It now fails, as the lift and steady figures do.
+- **Ideal plate drive in the top-plate bench.** The first cut drove the bottom plates from ideal sources. They now go through 1 kOhm, and k is read against the plate's own swing (541.7 and 540.6 fF at tt, before and after).
 - **Whole circuit stops at reset release on ss_cold.** The fast-well line stepped the delivering wells through their junctions. Mended with a ramp resistor on vfast (see Aborts at release).
 - **vfast left at vdd after the quiet setting.** Its pull-down was a PMOS, which stops a threshold above ground and discharged slowly, so Xwx*_f stood 4.8 Vin forward at tt. vfast now follows the controller's str_fast line, which drives both ways.
 - **Driver native pull-down at Vgs = 0 at typical.** About 0.6 uA a driver while phi is high. Not mended (attempts above).
