@@ -73,7 +73,7 @@ rtop3 top3 0 1g
 save time v(pin) v(phi) v(clk) v(clk_src) v(clk_same_src) v(vin_driver) v(vdd_driver)
 save i(vsupply) i(vclk) i(vclk_same) i(vrail)
 save v(xdriver.nwell) v(xdriver.follow_drain) v(xdriver.typ_source) v(xdriver.slow_source)
-save v(xdriver.up_source) v(xdriver.slow_up_source) v(xdriver.slow_gate) v(xdriver.slow_clamp) v(xdriver.slow_drive) v(xdriver.follow_gate) v(xdriver.down_gate) v(xdriver.down_clamp) v(xdriver.fast_down_source) v(xdriver.dead_gate) v(xdriver.dead_pump)
+save v(xdriver.up_source) v(xdriver.slow_up_source) v(xdriver.slow_gate) v(xdriver.slow_clamp) v(xdriver.slow_drive) v(xdriver.follow_gate) v(xdriver.down_gate) v(xdriver.down_clamp) v(xdriver.fast_down_source) v(xdriver.dead_gate) v(xdriver.dead_pump) v(xdriver.dead_well)
 save @m.xdriver.xup.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdriver.xup_slow.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdriver.xfollow.msky130_fd_pr__nfet_05v0_nvt[id]
 save @m.xdriver.xdn_unit.msky130_fd_pr__nfet_05v0_nvt[id] @m.xdriver.xdn_typ.msky130_fd_pr__nfet_05v0_nvt[id]
 save @m.xdriver.xdn_slow.msky130_fd_pr__nfet_05v0_nvt[id] @m.xdriver.xdn_fast.msky130_fd_pr__nfet_05v0_nvt[id]
@@ -162,7 +162,8 @@ let fwd = (fwd gt -v(xdriver.down_clamp)) * fwd + (fwd le -v(xdriver.down_clamp)
 let fwd = (fwd gt -v(xdriver.follow_gate)) * fwd + (fwd le -v(xdriver.follow_gate)) * (-v(xdriver.follow_gate))
 let fwd = (fwd gt (v(phi) - v(xdriver.follow_drain))) * fwd + (fwd le (v(phi) - v(xdriver.follow_drain))) * (v(phi) - v(xdriver.follow_drain))
 let fwd = (fwd gt (v(xdriver.follow_drain) - v(vin_driver))) * fwd + (fwd le (v(xdriver.follow_drain) - v(vin_driver))) * (v(xdriver.follow_drain) - v(vin_driver))
-let dead_well = v(xdriver.dead_gate)
+let dead_well = v(xdriver.dead_well)
+let fwd = (fwd gt (dead_well - v(xdriver.dead_gate))) * fwd + (fwd le (dead_well - v(xdriver.dead_gate))) * (dead_well - v(xdriver.dead_gate))
 let fwd = (fwd gt (dead_well - v(xdriver.dead_pump))) * fwd + (fwd le (dead_well - v(xdriver.dead_pump))) * (dead_well - v(xdriver.dead_pump))
 let fwd = (fwd gt (dead_well - v(vdd_driver))) * fwd + (fwd le (dead_well - v(vdd_driver))) * (dead_well - v(vdd_driver))
 let fwd = (fwd gt (v(xdriver.slow_up_source) - nwell)) * fwd + (fwd le (v(xdriver.slow_up_source) - nwell)) * (v(xdriver.slow_up_source) - nwell)

@@ -116,7 +116,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Stage-3 boost clamps forward-biased in every cycle.
      - medium
      - The clamps sit in the p-well of n2, below both boost nodes at every Vin. A selector pair of the lower boost node had only the boost swing of gate drive and left the well 0.13 V above that node.
-     - body_bias row, and fwd_ratio of the steady bench at 100 mV and 10 nA in steady state (0.67·Vin at tt, at a driver's dead-rail clamp, so every boost clamp is lower), and fall_body_bias (0.84 at tt).
+     - body_bias row, and fwd_ratio of the steady bench at 100 mV and 10 nA in steady state (0.67·Vin at tt, at a driver's dead-rail clamp, so every boost clamp is lower), and fall_body_bias (0.62 at tt).
    * - C7
      - Gate-level controller late at ff_hot.
      - medium
@@ -126,7 +126,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A hand-kept copy of stage 2 in a record bench.
      - low
      - The copy (pump_stage) is removed, with pump_block, whose phases came from behavioural sources. pump_fall now instantiates the pump and both drivers and takes its forward bias with the same code as the lift and core benches.
-     - Row fall_body_bias (pump_fall: 0.84, 0.79 and 1.14 at tt, ss_cold and ff_hot, pending at ff_hot), unit tests of the fall figures.
+     - Row fall_body_bias (pump_fall: 0.62, 0.81 and 0.70 at tt, ss_cold and ff_hot, met), unit tests of the fall figures.
    * - S1
      - Vin search in the slow setting drags the pin down at ff_hot.
      - high
@@ -141,7 +141,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A dead rail leaves the weakest driver.
      - high
      - Always-on follower enabled through a PMOS on a line pumped below ground when the rail is dead. phi swings 76% of the pin at ss_cold, short of the 80% wanted.
-     - dead_rail_vce and dead_rail_body_bias rows at every corner (pending: VCE 36.8% at tt, 1.1% at ss_cold and 31.9% at ff_hot, three attempts in the design notes).
+     - dead_rail_vce and dead_rail_body_bias rows at every corner (VCE pending: 36.8% at tt, 1.1% at ss_cold and 31.9% at ff_hot, three attempts in the design notes; forward bias met: 0.93, 0.99 and 0.89·Vin). With the rail dead the drivers' PMOS n-well still floats near ground, listed in the pending list.
    * - S4
      - A slow n-well at vss forward-biases the driver by Vin.
      - medium

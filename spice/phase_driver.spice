@@ -33,17 +33,22 @@ Xfollow_dead follow_drain dead_gate vin vin sky130_fd_pr__pfet_01v8_lvt w=80 l=0
 * DEAD-RAIL ENABLE
 * dead_pump is coupled from the clock and clamped with its top at vdd, and dead_gate rectifies its
 * low level. With the rail dead dead_gate sits about Vin below ground and opens Xfollow_dead. With
-* the rail up both sit near vdd. The p-well of this group is on dead_gate over a deep n-well on
-* vdd, since both go below ground.
+* the rail up both sit near vdd. The p-well of this group is on dead_well over a deep n-well on
+* vdd. Two natives hold dead_well at the lower of dead_gate and dead_pump, because dead_gate
+* stands a rectifier drop above the low level of dead_pump (0.11 V at ff_hot).
 Xdead_couple dead_pump clk sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF against about 10 fF of junctions
-Xdead_clamp dead_pump dead_pump vdd dead_gate sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ short, since at L = 4 um the top sat 80 mV above vdd at ss_cold
-Xdead_rectify dead_gate dead_gate dead_pump dead_gate sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ short, for a small drop at ss_cold
+Xdead_clamp dead_pump dead_pump vdd dead_well sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ short, since at L = 4 um the top sat 80 mV above vdd at ss_cold
+Xdead_rectify dead_gate dead_gate dead_pump dead_well sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ short, for a small drop at ss_cold
+Xdead_well_gate dead_well dead_pump dead_gate dead_well sky130_fd_pr__nfet_05v0_nvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ well on dead_gate while dead_pump is high
+Xdead_well_pump dead_well dead_gate dead_pump dead_well sky130_fd_pr__nfet_05v0_nvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ well on dead_pump at its low, 60 mV behind it at ff_hot, L = 0.9 um leaked dead_gate up
 Xdead_decouple dead_gate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ holds the level through the half period
 
 * PULL-DOWN
 * Every segment gate is coupled from the clock. In the fast setting it is clamped with its top
 * near 0 V, so the always-on unit leaks 1 nA/um rather than 112 nA/um at ff_hot. Otherwise it is
 * tied to the clock.
+* Xdown_hold has its own n-well on clk. At wake the clock reaches full swing before the pin has
+* charged, and with the n-well on vin its source stood 0.2 V forward.
 Xdn_unit phi down_gate vss vss sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 nf=4 ad=0.58 as=0.87 pd=5.2 ps=7.8 $ always on, sized for the dead-rail fall at ss_cold
 Xdn_typ phi down_gate typ_source vss sky130_fd_pr__nfet_05v0_nvt w=3 l=0.9 nf=3 ad=0.43 as=0.66 pd=3.9 ps=5.1 $ with the unit, 7 um at tt
 Xdn_typ_en typ_source str_fast_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ on at slow and typical
@@ -55,7 +60,7 @@ Xdown_couple down_gate clk sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF agains
 Xdown_clamp down_gate down_gate down_clamp down_gate sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ long, little clock charge at ff_hot
 Xdown_clamp_en down_clamp str_fast vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ minimum, the clamp carries only the cap leakage
 Xdown_pass clk str_fast_n down_gate down_gate sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ gate on the clock at slow and typical
-Xdown_hold down_gate vdd clk vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ DC path with the rail dead
+Xdown_hold down_gate vdd clk clk sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ DC path with the rail dead
 
 * N-WELL LEVELS
 Xwell_vin nwell str_fast_n vin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ slow and typical, passes vin at Vgs = vdd - vin
@@ -73,14 +78,15 @@ Xwell_decouple nwell vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the
 * tapped to vin, or to vdd for the dead-rail group.
 Dpwell vss vin dj_pw2dn area=300 pj=70
 Dfollow_well phi vin dj_pw2dn area=60 pj=32
-Ddead_well dead_gate vdd dj_pw2dn area=20 pj=18
+Ddead_well dead_well vdd dj_pw2dn area=30 pj=22
 Dslow_well slow_gate vin dj_pw2dn area=20 pj=18
-Ddead_dnw vss vdd dj_ps2dn area=40 pj=26
+Ddead_dnw vss vdd dj_ps2dn area=52 pj=30
 Ddown_well down_gate vin dj_pw2dn area=20 pj=18
 Ddnw vss vin dj_ps2dn area=560 pj=96
 Dnwell vss nwell dj_pd2nw area=1300 pj=390
 Dnwell_vdd vss vdd dj_pd2nw area=8 pj=12
 Dnwell_vin vss vin dj_pd2nw area=12 pj=14
+Dhold_nwell vss clk dj_pd2nw area=8 pj=12
 
 * ESTIMATED WIRE LOADS
 Cw_clk clk vss 30f

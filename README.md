@@ -20,7 +20,7 @@ The design reads device strength at wake (a strength code beside the width code)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 12% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.55 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.4% at 250 mV), the settling time at ff_hot, the body-bias rows and the dead-rail rows. doc/notes.md (Corner step) has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 12% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.55 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.4% at 250 mV), the settling time at ff_hot, the body-bias row and the dead-rail VCE row. doc/notes.md (Corner step) has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
@@ -35,8 +35,8 @@ The whole circuit (blocks on the schematic, the controller as a netlist of kit c
 | strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | lift |
 | comparator offset, mean ± 3 sigma (within ±15 mV) | −5.5, +4.8 mV | −5.4, +4.8 mV | −6.1, +5.3 mV | offset, 30 samples (ss_cold and ff_hot are records) |
 | dead rail VCE at 200 mV, 10 nA (at least 60%) | 36.8% | 1.1% | 31.9% | lift with the rail at 0 V, extracted core |
-| dead rail forward bias / Vin (at most 1) | 1.016 | 1.004 | 1.105 | lift with the rail at 0 V, extracted core |
-| forward bias after a fall from 250 to 100 mV (at most 1) | 0.84 | 0.79 | 1.14 | pump_fall, extracted core |
+| dead rail forward bias / Vin (at most 1) | 0.926 | 0.992 | 0.890 | lift with the rail at 0 V, extracted core (driver dead-rail group reworked, design notes) |
+| forward bias after a fall from 250 to 100 mV (at most 1) | 0.62 | 0.81 | 0.70 | pump_fall, extracted core (driver dead-rail group reworked, design notes) |
 | top-plate parasitic, worst flying node (plan: 0.25 pF) | 542 fF | 556 fF | 577 fF | top_plate, extracted core |
 | core VCE at 200 mV, 10 nA (at least 60%) | 78.1% | 57.6% | 75.7% | core, extracted core with the schematic drivers |
 | VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 62.1%, 2.04% | | | steady, extracted core |

@@ -169,6 +169,8 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | dead_rail_vce | 2. The stacked well ties Xwx*_d and Xwx*_e at 4/0.5 um in place of 1/1 um, so that the delivering n-wells charge with the rail dead (lift, tt, 200 mV, 10 nA, rail at 0 V) | 36.8%, as without the change | nwp1 rose faster (0.18 V at 245 us against 0.13), but n1 still stays below the pin. phi1 swings only 6 to 157 mV, and a1 falls to 96 mV in its low phase, so the charging side does not refill a1 from vin. With the rail dead the native charging segments reach vin only through their dead-rail PMOS enables Xpe*_nat, at Vsg = Vin in stage 1. The change was not kept |
 | dead_rail_vce | 3. The dead-rail PMOS enables Xpe*_nat of the native charging segments at 48/0.35 um in place of 8/0.35 um (lift, 200 mV, 10 nA, rail at 0 V) | 40.1% at tt against 36.8%, 1.18% at ss_cold against 1.0% | The charging side gains a little at tt, but at ss_cold nothing starts, and the analysis of the function row at ss_cold applies: the GBB gates rest on the DC node below while the DC nodes are bunched, and the drivers swing about 0.8 of the pin with the rail dead. The change was not kept, because it leaves the row far short and was not run in the other settings |
 | fall_body_bias | 2. The stage-1 start-path selector Xss1_x at 2 um in place of 0.42 um, so that pws1 follows a falling pin (pump_fall at ss_cold and ff_hot) | 0.79 at ss_cold (met, against 1.15), 1.14 at ff_hot | At ff_hot the worst junction is the driver's dead-rail clamp, which stands 0.11 V forward against its p-well dead_gate in every cycle, before the fall as after it. dead_gate is rectified from dead_pump by a diode-connected native, so it sits a native threshold above dead_pump's minimum. Moving the clamp's p-well lower would forward-bias the rectifier with the rail dead, when dead_gate is pumped below ground, so the driver's dead-rail path needs its own rework |
+| fall_body_bias | 3. The p-well of the driver's dead-rail clamp and rectifier on its own node dead_well, held at the lower of dead_gate and dead_pump by two 1/2 um natives, and the pull-down gate holder Xdown_hold in its own n-well on clk (pump_fall at each corner) | 0.70 at ff_hot against 1.14, 0.62 at tt against 0.84, 0.81 at ss_cold against 0.79 | Met at every corner. The driver's dead-rail group now stands at most 66 mV forward (ff_hot, before the fall), and the worst junction at ff_hot is a stage-3 boost clamp of the pump against g4a. At ss_cold the worst junction is still the stage-2 start-path native of the core against n1 (80 mV against 78 mV); in three runs of nearly the same driver this figure was 0.81, 0.86 and 0.81 |
+| dead_rail_body_bias | 1. The change of fall_body_bias attempt 3 (lift, 200 mV, 10 nA, rail at 0 V, each corner) | 0.890 at ff_hot against 1.105, 0.926 at tt against 1.016, 0.992 at ss_cold against 1.004; VCE 31.9%, 36.8% and 1.13%, as before | Met at every corner. The worst junction is now the vin source of Xwell_dead against the drivers' PMOS n-well, which floats near ground with the rail dead (see Design failures), so ss_cold has less than 1% of margin |
 | top_plate_ct | 1. Delivering PMOS islands beside their stages and each net's tracks linked inside its own span (section Top-plate parasitic) | 541 fF at tt against 580 | The flying nodes reach three stages each, and the capacitor spines land at the array's edges, so the tracks stay long |
 | top_plate_ct | 2. Attempt 1 with the metal2 track pitch at 1.2 um in place of 0.6 um (top_plate at tt) | 558 fF at tt (a3) against 541 | Less coupling between tracks, but the taller channels lengthen every drop and spine by as much, and the worst node got worse. Not kept |
 | function, ss_cold | 4. An LVT NMOS on str_fast_n from each mxp to its delivering n-well, so that the wells follow mxp firmly whenever the rail is up and the setting is not fast | VCE 7.0% against 6.0%; tt 63.7% against 64.0% | The wells were not what held the start, as attempt 2 found. The change was not kept |
@@ -185,8 +187,39 @@ Core bench at ss_cold, 100 nA, extracted core (diagnosis runs, not attempts): 14
 
 **Aborts at release.** The lift run at ss_cold stopped 0.14 to 0.46 us after reset release with "timestep too small" (at phi1 or str_fast_n). It followed the step of str_fast from 0 to vdd at release, when the delivering wells were charged through forward-biased junctions, and it did not move with gmin, abstol, reltol, chgtol or itl4. The ramp resistor on vfast ended it at ss_cold, with the configuration's `method=gear trtol=1` unchanged. The first ramp resistor was a res_xhigh_po, whose voltage coefficient overflowed ("out of range for ^") in the operating point of the dead-rail run at ff_hot. Eight 51 kOhm res_high_po units (410 kOhm) gave a ramp too fast: the ss_cold run stopped again at 43.8 us. The ramp is now twenty such units (1 MOhm), the value with which every ss_cold run had finished.
 
+### Driver dead-rail group
+
+The dead-rail clamp and rectifier of each phase driver now sit in a p-well on dead_well, which two natives hold at the lower of dead_gate and dead_pump, and the pull-down gate holder Xdown_hold has its own n-well on clk. This meets dead_rail_body_bias and fall_body_bias at every corner (attempts above). The figures come from `signoff sim signoff/lift.toml lift --corner C -j 1 --at vin=0.2 --at iload=1e-8 --at rail=0` and `signoff sim signoff/lift.toml pump_fall --corner C`.
+
+Checks run on the kept change (blocks on the schematic, pump core extracted):
+
+| Run | Before | After |
+|---|---|---|
+| lift, tt, 200 mV, 100 nA, rail 1: VCE, PCE | 64.0%, 12.1% | 64.0%, 12.1% |
+| same run: t90, fwd_ratio, rail after pgood, code, strength, clocks | 24.9 us, 3.38, 1.87 nW, 1, 1, 7 | 25.0 us, 3.38, 1.72 nW, 1, 1, 7 |
+| lift, ff_hot, 200 mV, 100 nA, rail 1: VCE, PCE, t90 | 63.9%, 12.1%, 165.5 us | 64.0%, 12.1%, 165.5 us |
+| lift, rail 0, well_fwd_ratio at ff_hot, tt, ss_cold | 1.055 at ff_hot | 1.050, 0.965, 0.960 |
+
+The ff_hot run at rail 1 was made on the change without the new n-well diode Dhold_nwell and with the former Ddead_well and Ddead_dnw areas. Every other figure above comes from the netlist handed back. The figures before the change at rail 1 are those of section Second pass at three corners. Of the figures before the change at rail 0 and after the fall, the dead-rail figure at ff_hot (1.105) and the fall figure at ss_cold (0.79) were run again here, and the others are those of `signoff/pending`.
+
+The driver bench gives the dead-rail function as follows (`signoff sim signoff/lift.toml driver --corner C -j 1 --at str=N`, 200 mV). The figures before the change come from the same deck with every node saved.
+
+| Figure, before / after | tt, typical | ss_cold, slow | ff_hot, fast | ss_cold, dead rail | tt, dead rail | ff_hot, dead rail |
+|---|---|---|---|---|---|---|
+| phi rise (ns) | 67.8 / 67.9 | 175.1 / 175.1 | 81.0 / 80.9 | 389 / 395 | 136 / 136 | 78 / 82 |
+| phi fall (ns) | 47.4 / 47.5 | 44.9 / 45.0 | 74.3 / 74.2 | 146 / 190 | 75.0 / 75.2 | 44.4 / 45.1 |
+| phi high (mV) | 197.5 / 197.5 | 197.9 / 197.9 | 197.8 / 197.7 | 152.0 / 150.2 | 184.9 / 185.0 | 184.3 / 185.4 |
+| clock + crowbar + leakage (nW) | 29.7 / 30.1 | 20.7 / 21.1 | 23.4 / 23.6 | 12.4 / 12.0 | 35.1 / 35.4 | 166.6 / 164.9 |
+| dead_gate (mV) | | | | −130 / −126 | −110 / −102 | −11 / −11 |
+
+With the rail dead at ss_cold the fall is 44 ns slower and phi 2 mV lower. With the n-well on clk the hold keeps down_gate 14 mV nearer the clock (low level 3.7 mV in place of 17.3 mV), so the always-on pull-down gets less gate drive. The live settings lose 0.2 to 0.5 nW a driver to the larger dead-rail group. The driver bench now reads the dead-rail group's junctions against dead_well.
+
 ### Design failures
 
+- **Dead-rail p-well above dead_pump.** The p-well of the driver's dead-rail clamp and rectifier was on dead_gate, which a diode-connected native rectifies from dead_pump. It leaks back at ff_hot, so the well stood 0.09 to 0.11 V above the low level of dead_pump in every cycle, with the rail up or dead, which counted as 1.14·Vin after the fall to 100 mV. The p-well is now on dead_well, held at the lower of the two nodes by two natives. At L = 0.9 um they leaked dead_gate up from −110 to −84 mV at tt with the rail dead, so they are 2 um long.
+- **Hold PMOS source ahead of its n-well at wake.** Xdown_hold had its n-well on vin and its source on clk. In the lift bench the clock reaches full swing within 50 ns while the pin charges through 5 kOhm into 200 pF, so the source stood 0.196 V forward (1.105·Vin at ff_hot with the rail dead). It now has its own n-well on clk.
+- **Driver PMOS n-well floats near ground with the rail dead.** Not mended. Xwell_dead (HVT, Vsg = Vin) barely conducts, so the n-well charges only through junction leakage: 13 to 50 mV at ss_cold, 15 to 60 mV at tt and 18 to 77 mV at ff_hot over the whole run, against a pin at 177 to 196 mV. The vin source of Xwell_dead then stands 0.89 to 0.99·Vin forward, the worst junction of dead_rail_body_bias at every corner. Three fixes were tried on the driver bench only. An LVT Xwell_dead held the n-well on vin, but the drain of Xwell_mid then stood 1.07·Vin forward against its n-well on the stack, which floats with the rail dead. An LVT Xwell_dead gated from dead_gate, with Xwell_mid and Xstack1 in n-wells held at the higher of their terminals by LVT selectors, brought the n-well to vin, but in the fast setting the selectors leaked from vdd into the stack and the ff_hot rise grew from 81 to 211 ns. HVT selectors kept the fast level, but with the rail dead they could not follow the n-well (0.9·Vin at Xwell_mid). The fix needs a dead-rail pull-up of the n-well together with a stack that draws nothing from it with the rail dead.
+- **Pull-down gate well above vin at wake.** Not mended, and outside the junction figure. The clock lifts down_gate through its 1.25 pF coupling cap before the pin has charged, so the p-well of the pull-down gate group stands up to 0.19 V above its deep n-well on vin in the first 60 ns (well figure 1.05 at ff_hot with the rail dead).
 - **Stages 2 and 3 do not start at 200 mV on ss_cold.** Their GBB gates (b1 and b2) rest on the DC node below, so the drive is 2·Vin only once the DC nodes stand a Vin apart, and at a cold start the delivering PMOS conduct at Vsg ≤ Vin. The quiet setting during calibration leaves the delivering wells near 0.6 V after pgood, which the mxp selectors return slowly on slow silicon. Not mended (three attempts above).
 - **Cross-stage native switches conducted backwards.** A native delivering switch gated from the previous stage's same-phase node is at Vgs = −Vin in steady state, but during the start the lower DC node leads, and the gate then sits above both terminals in the off phase. Removed.
 - **Tap check on a full-row n-well.** With four more natives in pws2 and pws3 the delivering PMOS island of nwp3 moved, and Magic's nwell.4 check flagged a corner of its full-row n-well above the 1 um well switches, far from every tap. Stepping the island's n-well down to each device's height cleared it. The islands have since moved beside their stages, and the current layout passes without the step.
