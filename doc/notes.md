@@ -171,6 +171,14 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | fall_body_bias | 2. The stage-1 start-path selector Xss1_x at 2 um in place of 0.42 um, so that pws1 follows a falling pin (pump_fall at ss_cold and ff_hot) | 0.79 at ss_cold (met, against 1.15), 1.14 at ff_hot | At ff_hot the worst junction is the driver's dead-rail clamp, which stands 0.11 V forward against its p-well dead_gate in every cycle, before the fall as after it. dead_gate is rectified from dead_pump by a diode-connected native, so it sits a native threshold above dead_pump's minimum. Moving the clamp's p-well lower would forward-bias the rectifier with the rail dead, when dead_gate is pumped below ground, so the driver's dead-rail path needs its own rework |
 | fall_body_bias | 3. The p-well of the driver's dead-rail clamp and rectifier on its own node dead_well, held at the lower of dead_gate and dead_pump by two 1/2 um natives, and the pull-down gate holder Xdown_hold in its own n-well on clk (pump_fall at each corner) | 0.70 at ff_hot against 1.14, 0.62 at tt against 0.84, 0.81 at ss_cold against 0.79 | Met at every corner. The driver's dead-rail group now stands at most 66 mV forward (ff_hot, before the fall), and the worst junction at ff_hot is a stage-3 boost clamp of the pump against g4a. At ss_cold the worst junction is still the stage-2 start-path native of the core against n1 (80 mV against 78 mV); in three runs of nearly the same driver this figure was 0.81, 0.86 and 0.81 |
 | dead_rail_body_bias | 1. The change of fall_body_bias attempt 3 (lift, 200 mV, 10 nA, rail at 0 V, each corner) | 0.890 at ff_hot against 1.105, 0.926 at tt against 1.016, 0.992 at ss_cold against 1.004; VCE 31.9%, 36.8% and 1.13%, as before | Met at every corner. The worst junction is now the vin source of Xwell_dead against the drivers' PMOS n-well, which floats near ground with the rail dead (see Design failures), so ss_cold has less than 1% of margin |
+| pce, settle at ff_hot | 2. A 24 um GBB device beside each 48 um one, with a 48 um PMOS on str_fast in series with the 48 um device, so that only the 24 um device conducts at fast (schematic core) | PCE 19.1% against 18.5% (312 against 322 nW in), t90 155.7 us against 141.3, VCE 76.8% against 76.9% | The branch-current copy of the deck gave 140 nA returned by the GBB devices in place of 247 nA, and 1302 nA into the drivers in place of 1361 nA. But from 50 to 100 us, while the DC nodes are bunched, the GBB devices return almost nothing (11 nA) and their forward current fell from 479 to 381 nA, so vout settles later. The change was not kept |
+| pce, settle at ff_hot | 3. The fast n-well of the drivers from the half-vdd node of the diode stack in place of the three-quarter node, for more pull-up current (schematic core) | VCE 6.0%, PCE 0.38%, 747 nW in, no t90 | The half-vdd node passes only a few nA, and the n-well stayed at 0.16 to 0.19 V for the whole run, below the pin. The 320 um pull-up then conducted in its off phase and phi never fell below 71 mV. The change was not kept |
+| pce, settle at ff_hot | 4. The fast pull-down segment Xdn_fast at 40 um in place of 20, with its enable at 8 um (schematic core) | t90 126.8 us against 141.3, VCE 79.6% against 76.9%, PCE 17.6% against 18.5% (350 nW in) | phi falls to 4 mV in place of 9 mV, so every stage gains drive, but the segment's leakage while phi is high doubles and the larger swing moves more parasitic charge. The settle row is still missed, and PCE is worse. Not kept |
+| pce, settle at ff_hot | 5. The GBB enables Xpe*_slow at 48 um in place of 24, so that the enable does not limit the series pair (schematic core) | t90 135.9 us against 141.3, PCE 18.1% against 18.5% (328 nW in) | The forward current gained little, and the wider drain adds capacitance to every flying node at every setting. Not kept |
+| pce, settle at ff_hot | 6. Attempt 2 in stage 1 only, where the GBB gate comes from the phase and keeps 2 Vin of drive during the start (schematic core) | PCE 18.6% against 18.5%, t90 148.7 us against 141.3 | Stage 1 carries the same start current as the others, so its narrow device delays the settle as well. Not kept |
+| pce, settle at ff_hot | 7. Attempt 2 with the enables of attempt 5, so that the pair at fast (48 and 24 um) passes what 24 and 48 um passed (schematic core) | PCE 18.7% against 18.5%, t90 151.7 us against 141.3. At tt, VCE 75.3%, PCE 20.0% and t90 27.7 us against 75.9%, 20.5% and 28.6 us | The settle still got longer, so the narrow GBB device, not the enable, sets the start current. The wider enables cost 0.6 points of PCE at tt. Not kept |
+| pce, settle at ff_hot | 8. A fast-only 160 um pull-up segment Xup_fast beside the 320 um pull-up, behind an NMOS enable on str_fast, to bring the top of phi and the off level of every GBB gate nearer the pin (schematic core) | VCE 78.1%, PCE 17.6% (343 nW in), t90 144.3 us against 141.3 | The top of phi rose by only 3 mV. Just after release the drivers' fast n-well is still at 0.5 V, so the added segment conducts in its off phase, and vout gained more slowly up to 60 us. Not kept |
+| pce, settle at ff_hot | 9. Attempts 4 and 5 together, to see how far the settle moves with the strongest fast pull-down and enables (schematic core) | t90 121.7 us against 141.3, VCE 79.4%, PCE 17.2% (357 nW in) | Still 22 us over the limit on the schematic core, which settles 24 us sooner than the extracted one, and PCE falls by 1.3 points. Not kept |
 | top_plate_ct | 1. Delivering PMOS islands beside their stages and each net's tracks linked inside its own span (section Top-plate parasitic) | 541 fF at tt against 580 | The flying nodes reach three stages each, and the capacitor spines land at the array's edges, so the tracks stay long |
 | top_plate_ct | 2. Attempt 1 with the metal2 track pitch at 1.2 um in place of 0.6 um (top_plate at tt) | 558 fF at tt (a3) against 541 | Less coupling between tracks, but the taller channels lengthen every drop and spine by as much, and the worst node got worse. Not kept |
 | function, ss_cold | 4. An LVT NMOS on str_fast_n from each mxp to its delivering n-well, so that the wells follow mxp firmly whenever the rail is up and the setting is not fast | VCE 7.0% against 6.0%; tt 63.7% against 64.0% | The wells were not what held the start, as attempt 2 found. The change was not kept |
@@ -186,6 +194,34 @@ The analysis of these rows: at tt the loss lies in the native pull-down of the d
 Core bench at ss_cold, 100 nA, extracted core (diagnosis runs, not attempts): 14.3% on that tree, 19.6% with attempt 3, and 22.8% with attempt 3 and a 24/0.35 um diode-connected PMOS from pga3 and pgb3 to vout. With both, n1, n2 and a3's low level all sit near 0.27 V at 245 us and vout at 0.18 V. Stage 1 itself then stops 60 mV below the top of a1 (0.34 V), because phi swings only 0.17 V of a 0.19 V pin, so the start needs the stages to separate from the first stage up, not a start device in one stage. No change is kept. The next step is a start path for stages 2 and 3 that does not rest on the DC levels, together with the phase amplitude of the slow driver at 100 nA.
 
 **Aborts at release.** The lift run at ss_cold stopped 0.14 to 0.46 us after reset release with "timestep too small" (at phi1 or str_fast_n). It followed the step of str_fast from 0 to vdd at release, when the delivering wells were charged through forward-biased junctions, and it did not move with gmin, abstol, reltol, chgtol or itl4. The ramp resistor on vfast ended it at ss_cold, with the configuration's `method=gear trtol=1` unchanged. The first ramp resistor was a res_xhigh_po, whose voltage coefficient overflowed ("out of range for ^") in the operating point of the dead-rail run at ff_hot. Eight 51 kOhm res_high_po units (410 kOhm) gave a ramp too fast: the ss_cold run stopped again at 43.8 us. The ramp is now twenty such units (1 MOhm), the value with which every ss_cold run had finished.
+
+### Fast setting at ff_hot
+
+**Where the power goes at ff_hot.** We ran the lift bench at ff_hot (200 mV, 100 nA) on the schematic core, with the `layout` key of pump_core left out of a copy of the configuration (`signoff sim signoff/lift.toml lift --corner ff_hot -j 1 --at vin=0.2 --at iload=1e-7 --at rail=1`). These runs used the driver from before its dead-rail group moved to its own p-well (section Driver dead-rail group), a change that left the lift figures at ff_hot with the rail up as they were. It gave VCE 76.9%, PCE 18.5% (321.7 nW in, 59.5 nW out) and t90 141.3 us, against 63.9%, 12.1% and 165.5 us on the extracted core. The same run at tt gave VCE 75.9%, PCE 20.5% and t90 28.6 us on the schematic core. A copy of the deck with a zero-volt source in each supply branch of lift_analog, at the drivers' pull-up and pull-down sources and at the DC terminal of every pump switch, split the input as below.
+
+| Term at ff_hot, 200 to 250 us, schematic core | nW |
+|---|---|
+| pumped charge, 4·Iload·Vpin | 77 |
+| charge returned by the delivering GBB devices (247 nA, all six) | 48 |
+| driver pull-up and pull-down conducting in their off phase (about 68 nA a driver, averaged) | 26 |
+| clock sources | 22 |
+| rail | 17 |
+| charge returned by the charging NMOS while their node is high (81 nA) | 16 |
+| charge returned by the always-on natives (35 nA) | 7 |
+| rest: plate parasitics, phase crossings, DBB switches | 109 |
+| input | 322 |
+
+The two drivers draw 1361 nA from the pin and the pump's vin 106 nA. Each GBB device passes about 90 nA forward and 40 nA back, averaged over the cycle. The back current flows while its flying node is low, at a Vsg of about 0.15 V from the DC node against the gate's high level, and the drivers pump it up again in the next phase. The DBB devices pass 1 to 4 nA each at fast, because their Vsg is 0.17 V with the well at vdd, so every delivering path at fast is a GBB device.
+
+In reset at ff_hot (slow setting, code 3, 5 to 40 us) each driver draws 8.0 uA and the pin sits at 119 mV. The slow pull-up carries 6.0 uA of it. Its gate top sits at +10 to +55 mV, so the 120 um PMOS sees about the whole pin when it should be off, and it fights the pull-down natives, whose gate follows the clock in the slow setting. The phases swing only from 31 to 119 mV, and vout reaches 0.20 V before release.
+
+After release, vout rises at about 3.3 mV/us, from 0.26 V at pgood (47 us) to 0.43 V at 100 us. While the DC nodes are bunched, both sides of every stage run at about Vin of drive with the wells at vdd. The charging NMOS gates swing from the DC node one stage up (a1 is left 70 mV below the pin at 60 us and 15 mV at 249 us), and the GBB gates of stages 2 and 3 rest on the DC node below. The settle row is set by this slow ramp and by the missing start in reset.
+
+Attempts 2 to 9 on the rows pce and settle at ff_hot are in the table of section Attempts on the missed rows. Each is one lift run at ff_hot (200 mV, 100 nA) on the schematic core, compared with the schematic-core baseline above.
+
+The GBB devices return almost no charge while the DC nodes are bunched and 247 nA once they have separated, so the two rows want a wide delivering path during the start and a narrow one after it. The next step is a wide GBB path at fast that is cut once the stages have separated, for example by a line that the controller raises a few tens of microseconds after pgood. The start in reset at ff_hot needs the slow pull-up's off level to follow the silicon, or a reset setting other than slow at ff_hot.
+
+Not run: no attempt ran on the extracted core, since the layout was not changed, and none ran at ss_cold, although attempts 2 and 5 to 7 also change the GBB path of the slow setting. Only attempt 7 ran at tt. No change was kept, so no kept change needed a tt check.
 
 ### Driver dead-rail group
 
@@ -220,6 +256,9 @@ With the rail dead at ss_cold the fall is 44 ns slower and phi 2 mV lower. With 
 - **Hold PMOS source ahead of its n-well at wake.** Xdown_hold had its n-well on vin and its source on clk. In the lift bench the clock reaches full swing within 50 ns while the pin charges through 5 kOhm into 200 pF, so the source stood 0.196 V forward (1.105·Vin at ff_hot with the rail dead). It now has its own n-well on clk.
 - **Driver PMOS n-well floats near ground with the rail dead.** Not mended. Xwell_dead (HVT, Vsg = Vin) barely conducts, so the n-well charges only through junction leakage: 13 to 50 mV at ss_cold, 15 to 60 mV at tt and 18 to 77 mV at ff_hot over the whole run, against a pin at 177 to 196 mV. The vin source of Xwell_dead then stands 0.89 to 0.99·Vin forward, the worst junction of dead_rail_body_bias at every corner. Three fixes were tried on the driver bench only. An LVT Xwell_dead held the n-well on vin, but the drain of Xwell_mid then stood 1.07·Vin forward against its n-well on the stack, which floats with the rail dead. An LVT Xwell_dead gated from dead_gate, with Xwell_mid and Xstack1 in n-wells held at the higher of their terminals by LVT selectors, brought the n-well to vin, but in the fast setting the selectors leaked from vdd into the stack and the ff_hot rise grew from 81 to 211 ns. HVT selectors kept the fast level, but with the rail dead they could not follow the n-well (0.9·Vin at Xwell_mid). The fix needs a dead-rail pull-up of the n-well together with a stack that draws nothing from it with the rail dead.
 - **Pull-down gate well above vin at wake.** Not mended, and outside the junction figure. The clock lifts down_gate through its 1.25 pF coupling cap before the pin has charged, so the p-well of the pull-down gate group stands up to 0.19 V above its deep n-well on vin in the first 60 ns (well figure 1.05 at ff_hot with the rail dead).
+- **Drivers load the pin in reset at ff_hot.** In the slow setting the slow pull-up's gate top sits a little above ground, which leaves about Vin of Vsg on the 120 um PMOS when it should be off. At ff_hot each driver then draws 8.0 uA, and the pin falls to 119 mV, so the pump starts only after release. Not mended, because the controller must hold the slow setting in reset, and any fixed lift of the gate's off level would take the 2 Vin of drive that ss_cold needs.
+- **Fast n-well from the half-vdd node.** It stayed below the pin (attempt 3), because the diode stack supplies only a few nA. The driver keeps the three-quarter node. Note that even from that node the fast n-well is at 0.52 V at pgood, 1.07 V at 60 us and 1.28 V at 249 us, so the fast driver's strength still changes during the settle window.
+- **Returned charge of the GBB devices at fast.** At about 0.15 V of Vsg from the DC node while their flying node is low, the six GBB devices return 247 nA, which is the largest loss after the pumped charge and the plate parasitics (48 of 322 nW on the schematic core). Narrowing them at fast cuts it but delays the settle (attempts 2, 6 and 7). Not mended.
 - **Stages 2 and 3 do not start at 200 mV on ss_cold.** Their GBB gates (b1 and b2) rest on the DC node below, so the drive is 2·Vin only once the DC nodes stand a Vin apart, and at a cold start the delivering PMOS conduct at Vsg ≤ Vin. The quiet setting during calibration leaves the delivering wells near 0.6 V after pgood, which the mxp selectors return slowly on slow silicon. Not mended (three attempts above).
 - **Cross-stage native switches conducted backwards.** A native delivering switch gated from the previous stage's same-phase node is at Vgs = −Vin in steady state, but during the start the lower DC node leads, and the gate then sits above both terminals in the off phase. Removed.
 - **Tap check on a full-row n-well.** With four more natives in pws2 and pws3 the delivering PMOS island of nwp3 moved, and Magic's nwell.4 check flagged a corner of its full-row n-well above the 1 um well switches, far from every tap. Stepping the island's n-well down to each device's height cleared it. The islands have since moved beside their stages, and the current layout passes without the step.
