@@ -168,8 +168,16 @@ box 0 0 0 0
 
 set mos {}
 set caps {}
+set ramp {}
 foreach device $devices {
-    if {[string match *cap_mim* [dict get $device cell]]} { lappend caps $device } else { lappend mos $device }
+    set cell [dict get $device cell]
+    if {[string match *cap_mim* $cell]} {
+        lappend caps $device
+    } elseif {[string match *res_high_po* $cell]} {
+        lappend ramp $device
+    } else {
+        lappend mos $device
+    }
 }
 
 # GROUPS
@@ -338,6 +346,67 @@ foreach dnw [lsort [dict keys $regions]] {
 # PMOS islands outside the deep n-wells
 set cursor [expr {$cursor - $dnw_to_dnw + $nwell_to_dnw}]
 foreach body [lsort [dict keys $islands]] { place_island $body }
+
+# FAST-WELL RAMP
+# The units stand in one generated array after the row, strapped in series on metal1,
+# alternately at their top and bottom heads. Both free ends are bottom heads, so the
+# str_fast and vfast ends drop to the lower channel.
+proc ramp_heads {def} {
+    writeall force $def
+    set handle [open $def.mag]
+    set layer ""
+    set heads {}
+    set box {}
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} { set box [list $a $b $c $d] }
+        if {$layer eq "xpolycontact" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend heads [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $handle
+    lassign $box bx by bx2 by2
+    set moved {}
+    foreach head [lsort -integer -index 0 [lsort -integer -index 1 $heads]] {
+        lassign $head x1 y1 x2 y2
+        lappend moved [list [expr {($x1 - $bx) / 200.0}] [expr {($y1 - $by) / 200.0}] \
+                            [expr {($x2 - $bx) / 200.0}] [expr {($y2 - $by) / 200.0}]]
+    }
+    return [list [expr {($bx2 - $bx) / 200.0}] [expr {($by2 - $by) / 200.0}] $moved]
+}
+
+if {[llength $ramp]} {
+    set first [lindex $ramp 0]
+    set params [dict get $first params]
+    set ramp_x [expr {$cursor + 1.0}]
+    set ramp_y -2.8  ;# body inside the row, clear of both channels
+    box ${ramp_x}um ${ramp_y}um ${ramp_x}um ${ramp_y}um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Xrfast w 0.35 \
+        l [dict get $params l] nx [llength $ramp] guard 1
+    select cell Xrfast
+    set def [instance list celldef]
+    select clear
+    lassign [ramp_heads $def] ramp_width ramp_height heads
+
+    # heads sorted by x, each unit's bottom head before its top head
+    set units {}
+    foreach {bottom top} $heads { lappend units [list $bottom $top] }
+    set count [llength $units]
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set side [expr {$index % 2 == 0 ? 1 : 0}]
+        lassign [lindex $units $index $side] x1 y1 x2 y2
+        lassign [lindex $units [expr {$index + 1}] $side] u1 v1 u2 v2
+        rect metal1 [expr {$ramp_x + $x1 - 0.03}] [expr {$ramp_y + $y1}] \
+            [expr {$ramp_x + $u2 + 0.03}] [expr {$ramp_y + $y2}]
+    }
+    set ends [list [dict get $first nets] [dict get [lindex $ramp end] nets]]
+    foreach unit [list 0 [expr {$count - 1}]] net [list [lindex $ends 0 0] [lindex $ends 1 1]] {
+        lassign [lindex $units $unit 0] x1 y1 x2 y2
+        lappend placed [list down $net [expr {$ramp_x + $x1 - 0.03}] [expr {$ramp_x + $x2 + 0.03}] \
+                            [expr {$ramp_y + $y1 + 0.4}]]
+    }
+    set cursor [expr {$ramp_x + $ramp_width + 1.0}]
+}
 set row_end $cursor
 
 # CHANNELS
@@ -357,6 +426,25 @@ foreach terminal $placed {
 foreach port $ports {
     if {[lsearch -exact $up_nets $port] < 0 && [lsearch -exact $low_nets $port] < 0} { lappend up_nets $port }
 }
+
+# The flying nodes take the tracks nearest the row, A and B apart with an empty track after
+# each group, so that a flying track runs beside tracks that swing with it and not beside a
+# static line.
+proc flying_first {nets gap} {
+    set order {}
+    foreach group {{a1 a2 a3} {b1 b2 b3}} {
+        foreach net $group {
+            if {[lsearch -exact $nets $net] >= 0} { lappend order $net }
+        }
+        lappend order $gap[llength $order]
+    }
+    foreach net $nets {
+        if {[lsearch -exact $order $net] < 0} { lappend order $net }
+    }
+    return $order
+}
+set up_nets [flying_first $up_nets up_gap]
+set low_nets [flying_first $low_nets low_gap]
 
 proc track_y {net} {
     global up_nets low_nets up_base low_base track_pitch

@@ -1,36 +1,6 @@
 .subckt pump vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n vss
 xcore vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss pump_core
 
-* FAST-WELL RAMP
-* vfast follows str_fast through about 1 MOhm, so that the three delivering n-wells
-* (about 1 pF with the selectors) rise over about 1 us when the controller switches to
-* the fast setting. With the line wired straight to vfast, the source junctions of
-* Xwx*_f charged the wells within nanoseconds and the ss_cold run stopped at release;
-* with 410 kOhm it still stopped there once. The resistor is the linear res_high_po:
-* the res_xhigh_po model overflowed in its voltage coefficient during the operating point
-* at ff_hot with a dead rail. These units sit beside the core at the top level; they are
-* not in the drawn core.
-Xrfast1 str_fast rfast1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kOhm unit, 20 in series
-Xrfast2 rfast1 rfast2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast3 rfast2 rfast3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast4 rfast3 rfast4 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast5 rfast4 rfast5 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast6 rfast5 rfast6 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast7 rfast6 rfast7 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast8 rfast7 rfast8 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast9 rfast8 rfast9 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast10 rfast9 rfast10 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast11 rfast10 rfast11 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast12 rfast11 rfast12 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast13 rfast12 rfast13 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast14 rfast13 rfast14 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast15 rfast14 rfast15 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast16 rfast15 rfast16 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast17 rfast16 rfast17 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast18 rfast17 rfast18 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast19 rfast18 rfast19 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast20 rfast19 vfast vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-
 * WELL JUNCTIONS
 * Extraction gives no well diodes, so the junctions of the drawn wells sit here, with
 * the kit's junction parameters but without its series resistance, which comes out near

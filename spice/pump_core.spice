@@ -274,7 +274,7 @@ Xsmxp3_voutb3 mxp3 b3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0
 * Each stage's PMOS n-well is the higher of mxp, the maximum of its delivering
 * nodes, and vfast. mxp has a selector of its own, apart from the deep n-well that
 * the stage 3 boost clamps load every cycle. vfast follows the controller's str_fast
-* line through a 1 MOhm ramp outside the core: vdd at fast, which cuts the ff_hot off
+* line through the 1 MOhm ramp below: vdd at fast, which cuts the ff_hot off
 * current 490 times, and vss otherwise. On the rise to the fast setting Xwx*_f, gated
 * from mxp, conducts only once vfast is a threshold above mxp, and until then its vfast
 * diffusion stands up to that far forward of the well (2.0 to 3.6 Vin, row body_bias).
@@ -287,6 +287,35 @@ Xwx2_f nwp2 mxp2 vfast nwp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.121
 Xwx3_d nwp3 str_fast wm3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the well to mxp except at fast
 Xwx3_e wm3 str_fast mxp3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked to cut the vdd leak at fast
 Xwx3_f nwp3 mxp3 vfast nwp3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes vfast at fast
+
+* FAST-WELL RAMP
+* vfast follows str_fast through about 1 MOhm, so that the three delivering n-wells
+* (about 1 pF with the selectors) rise over about 1 us when the controller switches to
+* the fast setting. With the line wired straight to vfast, the source junctions of
+* Xwx*_f charged the wells within nanoseconds and the ss_cold run stopped at release;
+* with 410 kOhm it still stopped there once. The resistor is the linear res_high_po:
+* the res_xhigh_po model overflowed in its voltage coefficient during the operating point
+* at ff_hot with a dead rail.
+Xrfast1 str_fast rfast1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kOhm unit, 20 in series
+Xrfast2 rfast1 rfast2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast3 rfast2 rfast3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast4 rfast3 rfast4 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast5 rfast4 rfast5 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast6 rfast5 rfast6 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast7 rfast6 rfast7 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast8 rfast7 rfast8 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast9 rfast8 rfast9 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast10 rfast9 rfast10 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast11 rfast10 rfast11 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast12 rfast11 rfast12 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast13 rfast12 rfast13 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast14 rfast13 rfast14 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast15 rfast14 rfast15 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast16 rfast15 rfast16 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast17 rfast16 rfast17 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast18 rfast17 rfast18 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast19 rfast18 rfast19 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
+Xrfast20 rfast19 vfast vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
 
 * WELL JUNCTIONS
 

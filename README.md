@@ -20,7 +20,7 @@ The design reads device strength at wake (a strength code beside the width code)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 12% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.55 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.4% at 250 mV), the settling time at ff_hot, the body-bias row and the dead-rail VCE row. doc/notes.md (Corner step) has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 12% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.35 to 0.45 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.4% at 250 mV), the settling time at ff_hot, the body-bias row and the dead-rail VCE row. doc/notes.md (Corner step) has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
@@ -37,8 +37,8 @@ The whole circuit (blocks on the schematic, the controller as a netlist of kit c
 | dead rail VCE at 200 mV, 10 nA (at least 60%) | 36.8% | 1.1% | 31.9% | lift with the rail at 0 V, extracted core |
 | dead rail forward bias / Vin (at most 1) | 0.926 | 0.992 | 0.890 | lift with the rail at 0 V, extracted core (driver dead-rail group reworked, design notes) |
 | forward bias after a fall from 250 to 100 mV (at most 1) | 0.62 | 0.81 | 0.70 | pump_fall, extracted core (driver dead-rail group reworked, design notes) |
-| top-plate parasitic, worst flying node (plan: 0.25 pF) | 542 fF | 556 fF | 577 fF | top_plate, extracted core |
-| core VCE at 200 mV, 10 nA (at least 60%) | 78.1% | 57.6% | 75.7% | core, extracted core with the schematic drivers |
+| top-plate parasitic, worst flying node (plan: 0.25 pF) | 442 fF | 457 fF | 490 fF | top_plate, extracted core (flying tracks next to the row, design notes) |
+| core VCE at 200 mV, 10 nA (at least 60%) | 79.3% | 62.0% | 76.6% | core, extracted core with the schematic drivers (flying tracks next to the row, design notes) |
 | VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 62.1%, 2.04% | | | steady, extracted core |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
 

@@ -181,6 +181,7 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | pce, settle at ff_hot | 9. Attempts 4 and 5 together, to see how far the settle moves with the strongest fast pull-down and enables (schematic core) | t90 121.7 us against 141.3, VCE 79.4%, PCE 17.2% (357 nW in) | Still 22 us over the limit on the schematic core, which settles 24 us sooner than the extracted one, and PCE falls by 1.3 points. Not kept |
 | top_plate_ct | 1. Delivering PMOS islands beside their stages and each net's tracks linked inside its own span (section Top-plate parasitic) | 541 fF at tt against 580 | The flying nodes reach three stages each, and the capacitor spines land at the array's edges, so the tracks stay long |
 | top_plate_ct | 2. Attempt 1 with the metal2 track pitch at 1.2 um in place of 0.6 um (top_plate at tt) | 558 fF at tt (a3) against 541 | Less coupling between tracks, but the taller channels lengthen every drop and spine by as much, and the worst node got worse. Not kept |
+| top_plate_ct | 3. After a split of a2's extracted capacitance by layer, the flying nodes' tracks nearest the row in both channels, grouped by phase (a1 a2 a3, b1 b2 b3) with an empty track after each group (top_plate at each corner) | 442 fF at tt (a2) against 542, 457 at ss_cold against 556, 490 at ff_hot against 577 | The devices take 222 of the 250 fF, and a2 still carries about 220 fF of wiring, mostly metal1 drops from the bottom-aligned devices (104 fF) and the metal4 bus and spine (77 fF). Kept. The core row is now met at ss_cold (62.0%), and the lift forward bias at ss_cold is 3.83 against 3.81 |
 | function, ss_cold | 4. An LVT NMOS on str_fast_n from each mxp to its delivering n-well, so that the wells follow mxp firmly whenever the rail is up and the setting is not fast | VCE 7.0% against 6.0%; tt 63.7% against 64.0% | The wells were not what held the start, as attempt 2 found. The change was not kept |
 | fall_body_bias | 1. Stage-3 boost clamps Xlg4a and Xlg4b moved into the p-well of n2, and the selectors Xmg4a and Xmg4b of the lower boost node removed (pump_fall at each corner) | 0.84 at tt (met), 1.15 at ss_cold, 1.15 at ff_hot | At ss_cold the p-well pws1 of the stage-1 start path lags the falling pin by 0.11 V, because its selector is 0.42 um wide. At ff_hot the driver's dead-rail clamp stands 0.11 V forward against its well in every cycle, before the fall as after it, which is 0.47·Vin at 240 mV and 1.15·Vin at 98 mV |
 | function, ss_cold | 1. A native from each stage-2 and stage-3 flying node to the next DC node, gated from the previous stage's same-phase node (a1, b1 for stage 2, a2, b2 for stage 3), behind an LVT enable on str_fast_n (tree and layout before the islands moved beside their stages) | no figure: the run stopped at 47.0 us at pgood ("timestep too small" at phi1); the core bench at 10 nA gave 54.6% against 47.5% | The gate sits above both terminals in the off phase whenever the lower DC node leads (n1 above n2, and n1 below vin at the start), so the natives conduct backwards and tie each flying node to its DC node. On the schematic core at 100 nA, stage 3 alone gave 10.7% against 40.9% |
@@ -194,6 +195,76 @@ The analysis of these rows: at tt the loss lies in the native pull-down of the d
 Core bench at ss_cold, 100 nA, extracted core (diagnosis runs, not attempts): 14.3% on that tree, 19.6% with attempt 3, and 22.8% with attempt 3 and a 24/0.35 um diode-connected PMOS from pga3 and pgb3 to vout. With both, n1, n2 and a3's low level all sit near 0.27 V at 245 us and vout at 0.18 V. Stage 1 itself then stops 60 mV below the top of a1 (0.34 V), because phi swings only 0.17 V of a 0.19 V pin, so the start needs the stages to separate from the first stage up, not a start device in one stage. No change is kept. The next step is a start path for stages 2 and 3 that does not rest on the DC levels, together with the phase amplitude of the slow driver at 100 nA.
 
 **Aborts at release.** The lift run at ss_cold stopped 0.14 to 0.46 us after reset release with "timestep too small" (at phi1 or str_fast_n). It followed the step of str_fast from 0 to vdd at release, when the delivering wells were charged through forward-biased junctions, and it did not move with gmin, abstol, reltol, chgtol or itl4. The ramp resistor on vfast ended it at ss_cold, with the configuration's `method=gear trtol=1` unchanged. The first ramp resistor was a res_xhigh_po, whose voltage coefficient overflowed ("out of range for ^") in the operating point of the dead-rail run at ff_hot. Eight 51 kOhm res_high_po units (410 kOhm) gave a ramp too fast: the ss_cold run stopped again at 43.8 us. The ramp is now twenty such units (1 MOhm), the value with which every ss_cold run had finished.
+
+### Fast-well ramp in the drawn core
+
+The 1 MOhm ramp from str_fast to vfast (twenty res_high_po units, w = 0.35 um, l = 50 um) has moved from the pump wrapper into pump_core, in the schematic and in the layout. The wrapper now holds only the well junctions. The port list of pump_core is unchanged, with str_fast and vfast as before, so no caller changed.
+
+In the layout the units stand in one array from the kit's generator (res_high_po_0p35, nx = 20, with its own guard ring) after the last PMOS island. They are strapped in series on metal1, at the top heads and the bottom heads in turn. Both free ends are bottom heads, so str_fast and vfast drop to the lower channel. vfast gets a lower track there, linked on metal3 to its upper track at the Xwx*_f sources. The str_fast route from the core's port to the ramp is now extracted. The only estimated wire load on str_fast is the existing one outside the core (20 fF in lift_analog and 15 fF in the benches' static lines), and nothing was added inside the core.
+
+Magic extracts the units as res_high_po_0p35 with l = 50. In the combined models that the signoff runs load, this gives the same 50.7 kOhm per unit at tt as the generic res_high_po at w = 0.35 and l = 50, so the schematic keeps the generic device. LVS merges the series units and does not compare resistor bodies. Note that the two names differ by 13% in the kit's sky130.lib.spice (49.5 against 55.9 kOhm). A first cut used 44 um units, sized for that library. In the signoff models this made the ramp 12% faster, and the forward bias at ss_cold rose from 3.81 to 3.86 Vin. That cut was not kept.
+
+With the ramp drawn and the tracks as before, the figures match the previous layout:
+
+| Figure, 200 mV | previous layout | ramp drawn |
+|---|---|---|
+| DRC and LVS of the core | pass | pass |
+| core VCE, 10 nA, tt | 78.1% | 78.1% |
+| lift, 100 nA, tt: VCE, PCE, t90, forward bias | 64.0%, 12.1%, 24.9 us, 3.38 | 64.0%, 12.2%, 25.0 us, 3.37 |
+| top-plate Ct, worst node, tt | 542 fF | 541 fF |
+| core area | 0.174 mm² | 0.181 mm² |
+
+Commands: `signoff run signoff/lift_core.toml --only drc,lvs -j 1`, `signoff sim signoff/lift_core.toml core --corner tt -j 1`, `signoff sim signoff/lift.toml lift --corner tt -j 1 --at vin=0.2 --at iload=1e-7 --at rail=1` and `signoff sim signoff/lift.toml top_plate --corner tt -j 1`. The lift run used the drivers from before the dead-rail rework.
+
+### Top-plate parasitic, third attempt
+
+We split the extracted capacitance of a2, the worst node, by layer and by neighbour. In a flattened copy of the layout every contact and via of a2 was cut, so each layer's piece of the node became a node of its own. The copy was extracted with Magic, and each piece's capacitance to the substrate and to the other nets was summed. The 118 fF from the metal4 bus to the phi1 metal3 bus under it lies in parallel with the flying capacitor, so it is left out.
+
+| a2 at tt, previous track order (fF) | to substrate | to other nets | largest neighbours |
+|---|---|---|---|
+| metal1 drops | 13 | 123 | n1 22, nwp2 20, pwa2 12, dnw2 10 |
+| metal2 tracks | 28 | 124 | str_fast_n 40, gnb2_s1 24, vin 20, pwa2 9 |
+| metal4 bus and spine | 31 | 41 | b1 14, b2 13, a3 7, a1 5 |
+| metal3, poly, li and diffusion | 3 | 19 | |
+| total | 74 | 307 | |
+
+The tracks were stacked in the order in which the devices reached them. a2's lower track ran beside str_fast_n, and its upper track ran between gnb2_s1 and nsa2. A static neighbour takes the full swing of the flying node, and a neighbour that swings in phase with it takes almost none. The six flying nodes now take the tracks nearest the row in both channels, in the order a1 a2 a3 and b1 b2 b3, with one empty track after each group. Each flying track then runs beside flying tracks of its own phase, and the nearest static line is two pitches away. The flying drops also get shorter, because their tracks are now nearest the devices. Every other track moves out by eight pitches (4.8 um).
+
+| Ct (fF) | a1 | a2 | a3 | b1 | b2 | b3 |
+|---|---|---|---|---|---|---|
+| extracted, tt, previous track order | 386 | 541 | 499 | 418 | 484 | 475 |
+| extracted, tt | 352 | 442 | 424 | 396 | 438 | 405 |
+| extracted, ss_cold | 361 | 457 | 437 | 406 | 453 | 418 |
+| extracted, ff_hot | 358 | 490 | 485 | 395 | 480 | 464 |
+
+After the change, most of a2's metal2 coupling goes to a3 (66 fF) and a1 (36 fF), which swing with it. To the substrate and the static nets its tracks keep 22 and 41 fF. The metal1 drops fell from 136 to 104 fF, and the metal4 bus and spine stayed at 77 fF.
+
+The row is still missed. On the schematic the devices alone give a2 222 fF, which leaves 28 fF of the plan's 250 fF for wiring, and the drawn node still carries about 220 fF. Most of it is in the metal1 drops. The devices are bottom-aligned in a 50 um row, so the drain drop of a 16 um switch climbs about 35 um over its own well, beside the drop of its DC node. The rest is in the 0.5 mm metal4 bus along the array. Two further tries at tt were not kept. Metal2 tracks 0.2 um wide at the same pitch gave 437.6 fF (a2) but 36 Magic DRC errors. The unit order A A B B B B A A in each stage row, which is still common-centroid, gave 441.5 fF.
+
+The change is kept. DRC, LVS and the bottom-plate fault pass, and the core row is now met at every corner. The tables below come from runs on the tree with both changes.
+
+| Core bench, 200 mV, 10 nA | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCE (60%), previous layout | 78.1% | 57.6% | 75.7% |
+| VCE, both changes | 79.3% | 62.0% | 76.6% |
+| cold-start forward bias / Vin, both changes | 1.22 | 1.47 | 0.91 |
+
+These runs used the reworked drivers. With the drivers from before that rework the VCE figures are the same to 0.01%, and the ff_hot forward bias is 1.01.
+
+| Lift, 200 mV, 100 nA, drivers before the dead-rail rework | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCE (60%), previous layout | 64.0% | 6.0% | 63.9% |
+| VCE, both changes | 65.6% | 6.7% | 65.6% |
+| PCE (25%), previous layout | 12.1% | 1.1% | 12.1% |
+| PCE, both changes | 12.8% | 1.3% | 12.6% |
+| t90 (100 us), previous layout | 24.9 us | none | 165.5 us |
+| t90, both changes | 25.6 us | none | 164.4 us |
+| forward bias / Vin (1.0), previous layout | 3.38 | 3.81 | 2.46 |
+| forward bias / Vin, both changes | 3.38 | 3.83 | 2.46 |
+
+On the tree with the reworked drivers the tt run gives the same figures: VCE 65.6%, PCE 12.8%, t90 25.6 us and forward bias 3.38. The ss_cold and ff_hot runs were not repeated on that tree.
+
+VCE and PCE rise at every corner, and the input power at tt falls from 398 to 387 nW. t90 at tt grows by 0.6 us because vout settles 12 mV higher. It stays well inside 100 us. The forward bias at ss_cold rises by 0.02 Vin on a row that is missed by a factor of 3.8. It is the same vfast diffusion of Xwx*_f on the rise of vfast.
 
 ### Fast setting at ff_hot
 
