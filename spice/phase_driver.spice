@@ -63,13 +63,18 @@ Xdown_pass clk str_fast_n down_gate down_gate sky130_fd_pr__nfet_01v8_lvt w=2 l=
 Xdown_hold down_gate vdd clk clk sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ DC path with the rail dead
 
 * N-WELL LEVELS
+* With the rail dead, Xwell_dead holds the n-well on vin from dead_gate, since an HVT device on
+* vdd left it near ground. Xwell_mid then sits in its own well, switched from stack1 to the n-well,
+* because the stack is near ground and its drain on the n-well would stand Vin forward.
 Xwell_vin nwell str_fast_n vin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ slow and typical, passes vin at Vgs = vdd - vin
-Xwell_mid nwell str_fast_n stack1 stack1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast, about 1.25 V of reverse bias, half the vdd-well width for the same rise at ff_hot
+Xwell_mid nwell str_fast_n stack1 mid_well sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ fast, about 1.25 V of reverse bias, half the vdd-well width for the same rise at ff_hot
 Xstack1 vdd stack1 stack1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ four equal diodes in subthreshold, tapped at 3/4 of vdd
 Xstack2 stack1 well_mid well_mid stack1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long HVT diode, sets the fast n-well level with little current
 Xstack3 well_mid stack3 stack3 well_mid sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long HVT diode, sets the fast n-well level with little current
 Xstack4 stack3 vss vss stack3 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ long HVT diode, sets the fast n-well level with little current
-Xwell_dead nwell vdd vin nwell sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ vin with the rail dead, body on the n-well for the fast setting
+Xwell_dead nwell dead_gate vin nwell sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.5 as=2.9 pd=11 ps=21 $ wide, since at wake the pin rises before dead_gate falls
+Xmid_well_up mid_well vin stack1 mid_well sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ well of Xwell_mid on stack1 with the rail up
+Xmid_well_dead mid_well dead_gate nwell mid_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ well of Xwell_mid on the n-well with the rail dead, no drop across it at fast
 Xwell_decouple nwell vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the phi kick through the drain junctions
 
 * WELL JUNCTIONS
@@ -86,6 +91,7 @@ Ddnw vss vin dj_ps2dn area=560 pj=96
 Dnwell vss nwell dj_pd2nw area=1300 pj=390
 Dnwell_vdd vss vdd dj_pd2nw area=8 pj=12
 Dnwell_vin vss vin dj_pd2nw area=12 pj=14
+Dmid_well vss mid_well dj_pd2nw area=8 pj=12
 Dhold_nwell vss clk dj_pd2nw area=8 pj=12
 
 * ESTIMATED WIRE LOADS

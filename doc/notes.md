@@ -171,6 +171,11 @@ Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the join
 | fall_body_bias | 2. The stage-1 start-path selector Xss1_x at 2 um in place of 0.42 um, so that pws1 follows a falling pin (pump_fall at ss_cold and ff_hot) | 0.79 at ss_cold (met, against 1.15), 1.14 at ff_hot | At ff_hot the worst junction is the driver's dead-rail clamp, which stands 0.11 V forward against its p-well dead_gate in every cycle, before the fall as after it. dead_gate is rectified from dead_pump by a diode-connected native, so it sits a native threshold above dead_pump's minimum. Moving the clamp's p-well lower would forward-bias the rectifier with the rail dead, when dead_gate is pumped below ground, so the driver's dead-rail path needs its own rework |
 | fall_body_bias | 3. The p-well of the driver's dead-rail clamp and rectifier on its own node dead_well, held at the lower of dead_gate and dead_pump by two 1/2 um natives, and the pull-down gate holder Xdown_hold in its own n-well on clk (pump_fall at each corner) | 0.70 at ff_hot against 1.14, 0.62 at tt against 0.84, 0.81 at ss_cold against 0.79 | Met at every corner. The driver's dead-rail group now stands at most 66 mV forward (ff_hot, before the fall), and the worst junction at ff_hot is a stage-3 boost clamp of the pump against g4a. At ss_cold the worst junction is still the stage-2 start-path native of the core against n1 (80 mV against 78 mV); in three runs of nearly the same driver this figure was 0.81, 0.86 and 0.81 |
 | dead_rail_body_bias | 1. The change of fall_body_bias attempt 3 (lift, 200 mV, 10 nA, rail at 0 V, each corner) | 0.890 at ff_hot against 1.105, 0.926 at tt against 1.016, 0.992 at ss_cold against 1.004; VCE 31.9%, 36.8% and 1.13%, as before | Met at every corner. The worst junction is now the vin source of Xwell_dead against the drivers' PMOS n-well, which floats near ground with the rail dead (see Design failures), so ss_cold has less than 1% of margin |
+| dead_rail_body_bias | 2. Xwell_dead as a 1 um LVT device on dead_gate, and Xwell_mid in its own well held at the higher of vdd and vin by two HVT selectors, Xwell_mid at 0.84 um (driver bench, rail dead) | mid_well 80 mV at ss_cold against a pin at 198 mV, Xwell_mid drain 0.70·Vin forward | HVT at Vsg = Vin passes less than 0.1 fA at ss_cold, less than the well's junction leakage. Not kept |
+| dead_rail_body_bias | 3. Attempt 2 with the vin-side selector as LVT, at 0.42/1, 0.42/4 and two 0.42/2 in series (driver bench) | mid_well 195 mV at ss_cold, but the rail power in the fast setting at ff_hot was 2.88, 0.75 and 0.79 nW against 0.50 | The selector conducts in subthreshold at Vgs = 0 with 1.8 V across it, and stacking did not help. It costs rail draw. Not kept |
+| dead_rail_body_bias | 4. The well of Xwell_mid on stack1 with the rail up (HVT selector gated on vin) and on vin with the rail dead (LVT on vdd), so that the selector sees Vgs = -0.5 V with the rail up (lift, each corner) | 0.951 at ss_cold, 0.695 at tt, 0.647 at ff_hot against 0.992, 0.926 and 0.890 | Met with more margin, but at ss_cold the n-well still lags the pin at wake (0.951 at 4 us) and reaches vin only after 20 to 50 us, and mid_well reaches only 147 mV in 250 us. Replaced by attempt 5 |
+| dead_rail_body_bias | 5. Attempt 4 with Xwell_dead at 10 um and the dead-rail selector of mid_well from the n-well on dead_gate (lift, each corner, and lift at ff_hot with the rail up, 200 mV, 100 nA) | 0.924 at ss_cold, 0.672 at tt, 0.647 at ff_hot; dead_rail_vce 1.13%, 36.9% and 31.9%. Rail up at ff_hot: VCE 64.0%, PCE 12.1%, rail 16.1 nW against 16.2, t90 165.8 us against 165.5 | Met at every corner, and the worst junction is now in the pump core at every corner. Kept. The settle at ff_hot is 0.3 us longer, on a row that misses its limit by 65 us, and the fast driver takes 0.18 nW more from the pin on the driver bench |
+| dead_rail_body_bias | 6. Attempt 5 with the n-well decoupling cap on vin in place of vss, and a 50 fF cap from mid_well to vin, so that both wells follow the pin at wake (lift, ss_cold only) | 0.925 at ss_cold against 0.924 | The worst driver junction fell from 0.904 to 0.581·Vin (Xdead_well_pump at 1 us), but the row is set by the pump core's vin_ip junctions at 4.2 us. tt, ff_hot and the rail-up runs were not made. Not kept |
 | pce, settle at ff_hot | 2. A 24 um GBB device beside each 48 um one, with a 48 um PMOS on str_fast in series with the 48 um device, so that only the 24 um device conducts at fast (schematic core) | PCE 19.1% against 18.5% (312 against 322 nW in), t90 155.7 us against 141.3, VCE 76.8% against 76.9% | The branch-current copy of the deck gave 140 nA returned by the GBB devices in place of 247 nA, and 1302 nA into the drivers in place of 1361 nA. But from 50 to 100 us, while the DC nodes are bunched, the GBB devices return almost nothing (11 nA) and their forward current fell from 479 to 381 nA, so vout settles later. The change was not kept |
 | pce, settle at ff_hot | 3. The fast n-well of the drivers from the half-vdd node of the diode stack in place of the three-quarter node, for more pull-up current (schematic core) | VCE 6.0%, PCE 0.38%, 747 nW in, no t90 | The half-vdd node passes only a few nA, and the n-well stayed at 0.16 to 0.19 V for the whole run, below the pin. The 320 um pull-up then conducted in its off phase and phi never fell below 71 mV. The change was not kept |
 | pce, settle at ff_hot | 4. The fast pull-down segment Xdn_fast at 40 um in place of 20, with its enable at 8 um (schematic core) | t90 126.8 us against 141.3, VCE 79.6% against 76.9%, PCE 17.6% against 18.5% (350 nW in) | phi falls to 4 mV in place of 9 mV, so every stage gains drive, but the segment's leakage while phi is high doubles and the larger swing moves more parasitic charge. The settle row is still missed, and PCE is worse. Not kept |
@@ -321,11 +326,42 @@ The driver bench gives the dead-rail function as follows (`signoff sim signoff/l
 
 With the rail dead at ss_cold the fall is 44 ns slower and phi 2 mV lower. With the n-well on clk the hold keeps down_gate 14 mV nearer the clock (low level 3.7 mV in place of 17.3 mV), so the always-on pull-down gets less gate drive. The live settings lose 0.2 to 0.5 nW a driver to the larger dead-rail group. The driver bench now reads the dead-rail group's junctions against dead_well.
 
+### Driver n-well with the rail dead
+
+With the rail dead, the drivers' PMOS n-well is pulled to vin by Xwell_dead, an LVT PMOS gated from dead_gate. It is 10 um wide because at wake the pin rises in about 3 us, before dead_gate has fallen below ground. The old HVT device on vdd had Vsg = Vin and left the well near ground. Once the n-well sits on vin, the drain of Xwell_mid on the n-well would stand Vin forward against its body on stack1, because the stack is near ground with the rail dead. Xwell_mid therefore sits in its own n-well (mid_well). With the rail up, an HVT selector with its gate on vin (Xmid_well_up) ties mid_well to stack1, as before. With the rail dead, an LVT selector gated from dead_gate (Xmid_well_dead) ties it to the n-well. With the rail up, Xmid_well_dead sees about -0.5 V of Vgs, and in the fast setting its two terminals are at nearly the same level, so it adds no leakage from vdd or from the stack.
+
+The "after" columns below are attempt 5, which is kept. The lift runs were made at 200 mV and 10 nA with the rail at 0 V on the tree before the fast-well ramp moved into the pump core. The figures before the change are those of the second pass.
+
+| Figure (lift, 200 mV, 10 nA, rail at 0 V) | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| dead_rail_body_bias (V/V) | 0.926 | 0.672 | 0.992 | 0.924 | 0.890 | 0.647 |
+| Worst junction | vin source of Xwell_dead | vin_ip junction of x116 (pump core) | vin source of Xwell_dead | vin_ip junction of x116 (pump core) | vin source of Xwell_dead | gnb1_s1 junction of x108 (pump core) |
+| Worst driver junction (V/V) | 0.926 | 0.600, Xwell_dead at 1.1 us | 0.992 | 0.904, Xwell_dead at 3.0 us | 0.890 | 0.341, Xdead_well_pump |
+| N-well (mV), before over the whole run, after from 20 us | 15 to 60 | 168 to 215 | 13 to 50 | 177 to 216 | 18 to 77 | 160 to 193 |
+| Pin (mV), as above | 177 to 196 | 192 to 194 | 177 to 196 | 196 to 197 | 177 to 196 | 175 to 178 |
+| dead_rail_vce (%) | 36.8 | 36.9 | 1.13 | 1.13 | 31.9 | 31.9 |
+
+The driver bench was run with the rail up in the setting that each corner reads at wake.
+
+| Driver bench | tt typical before | after | ss_cold slow before | after | ff_hot fast before | after |
+|---|---|---|---|---|---|---|
+| phi rise (ns) | 67.87 | 67.87 | 175.08 | 175.09 | 80.93 | 79.27 |
+| phi fall (ns) | 47.46 | 47.46 | 45.01 | 45.01 | 74.21 | 74.23 |
+| phi high (mV) | 197.49 | 197.49 | 197.89 | 197.88 | 197.74 | 197.77 |
+| Input power from the pin (nW) | 85.47 | 85.47 | 75.04 | 75.05 | 76.72 | 76.90 |
+| Driver loss (nW) | 30.10 | 30.10 | 21.07 | 21.07 | 23.59 | 23.77 |
+| Rail power (nW) | -0.056 | -0.061 | -0.682 | -0.755 | 0.502 | 0.506 |
+| N-well (V) | 0.198 | 0.198 | 0.198 | 0.198 | 1.441 | 1.432 |
+
+Note that the driver bench's own forward-bias figure with the rail dead (str 3) now reads about 1.1·Vin (1.14 at ss_cold and 1.09 at ff_hot, run with attempt 3, whose n-well sits at the same level). Its list still holds a junction from the n-well to vdd, from a vdd switch that is no longer in the netlist, and that term is now the n-well level itself. The full device check that the lift bench uses gave 0.59·Vin on the driver bench at ss_cold with attempt 4 (Xstack1 source). The bench was not changed.
+
 ### Design failures
 
 - **Dead-rail p-well above dead_pump.** The p-well of the driver's dead-rail clamp and rectifier was on dead_gate, which a diode-connected native rectifies from dead_pump. It leaks back at ff_hot, so the well stood 0.09 to 0.11 V above the low level of dead_pump in every cycle, with the rail up or dead, which counted as 1.14·Vin after the fall to 100 mV. The p-well is now on dead_well, held at the lower of the two nodes by two natives. At L = 0.9 um they leaked dead_gate up from −110 to −84 mV at tt with the rail dead, so they are 2 um long.
 - **Hold PMOS source ahead of its n-well at wake.** Xdown_hold had its n-well on vin and its source on clk. In the lift bench the clock reaches full swing within 50 ns while the pin charges through 5 kOhm into 200 pF, so the source stood 0.196 V forward (1.105·Vin at ff_hot with the rail dead). It now has its own n-well on clk.
-- **Driver PMOS n-well floats near ground with the rail dead.** Not mended. Xwell_dead (HVT, Vsg = Vin) barely conducts, so the n-well charges only through junction leakage: 13 to 50 mV at ss_cold, 15 to 60 mV at tt and 18 to 77 mV at ff_hot over the whole run, against a pin at 177 to 196 mV. The vin source of Xwell_dead then stands 0.89 to 0.99·Vin forward, the worst junction of dead_rail_body_bias at every corner. Three fixes were tried on the driver bench only. An LVT Xwell_dead held the n-well on vin, but the drain of Xwell_mid then stood 1.07·Vin forward against its n-well on the stack, which floats with the rail dead. An LVT Xwell_dead gated from dead_gate, with Xwell_mid and Xstack1 in n-wells held at the higher of their terminals by LVT selectors, brought the n-well to vin, but in the fast setting the selectors leaked from vdd into the stack and the ff_hot rise grew from 81 to 211 ns. HVT selectors kept the fast level, but with the rail dead they could not follow the n-well (0.9·Vin at Xwell_mid). The fix needs a dead-rail pull-up of the n-well together with a stack that draws nothing from it with the rail dead.
+- **Driver PMOS n-well floats near ground with the rail dead.** Xwell_dead (HVT, gate on vdd) had Vsg = Vin and barely conducted, so the well charged only through junction leakage, and its vin source stood 0.89 to 0.99·Vin forward. Xwell_dead is now a 10 um LVT device on dead_gate, and Xwell_mid sits in its own n-well (on stack1 with the rail up, on the n-well with the rail dead). The n-well stays within the phi kick of the pin after 20 us at every corner, and the row gives 0.924 at ss_cold, 0.672 at tt and 0.647 at ff_hot (attempt 5).
+- **Driver n-well lags the pin at wake on slow silicon.** Found with attempt 5, not mended. At ss_cold the pin reaches 170 mV within 2 us, while dead_gate is still above ground until about 2 us and reaches -60 mV only at 5 us. The n-well is 76 mV at 5 us and 171 mV at 10 us, so the vin source of Xwell_dead stands 0.90·Vin forward at 3 us. The pump core's own junctions peak in the same window (0.924·Vin at 4.2 us at x116 and x137), so the row is set there. With the decoupling cap on vin (attempt 6) the driver's worst junction fell to 0.581·Vin, and the row stayed at 0.925.
+- **Stack drawn from the n-well with the rail dead.** Found with attempt 5. With str_fast_n at 0 V, Xwell_mid conducts from the n-well into stack1 at Vsg = Vin, so stack1 rises to 15 to 28 mV in the lift runs. The source of Xstack1 then stands that far forward against its body on vdd, far below the pump core's junctions. On the driver bench, which starts from the operating point, stack1 reached 117 mV at ss_cold with attempt 4 (0.59·Vin).
 - **Pull-down gate well above vin at wake.** Not mended, and outside the junction figure. The clock lifts down_gate through its 1.25 pF coupling cap before the pin has charged, so the p-well of the pull-down gate group stands up to 0.19 V above its deep n-well on vin in the first 60 ns (well figure 1.05 at ff_hot with the rail dead).
 - **Drivers load the pin in reset at ff_hot.** In the slow setting the slow pull-up's gate top sits a little above ground, which leaves about Vin of Vsg on the 120 um PMOS when it should be off. At ff_hot each driver then draws 8.0 uA, and the pin falls to 119 mV, so the pump starts only after release. Not mended, because the controller must hold the slow setting in reset, and any fixed lift of the gate's off level would take the 2 Vin of drive that ss_cold needs.
 - **Fast n-well from the half-vdd node.** It stayed below the pin (attempt 3), because the diode stack supplies only a few nA. The driver keeps the three-quarter node. Note that even from that node the fast n-well is at 0.52 V at pgood, 1.07 V at 60 us and 1.28 V at 249 us, so the fast driver's strength still changes during the settle window.
