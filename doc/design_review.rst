@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Driver and switch leakage at ff_hot, about 0.8 µW a driver, pin at 148 mV.
      - high
      - Fast setting: driver n-well at three quarters of vdd, pull-down gate shifted below ground, delivering n-wells and selectors on a line at vdd, native segments off, and the delivering GBB devices enabled at fast as at slow.
-     - driver bench at ff_hot (23.4 nW a driver), rows function (met at ff_hot, 63.9%), pce (12.1%, pending) and settle (165.5 us, pending) at ff_hot on the joined circuit.
+     - driver bench at ff_hot (23.4 nW a driver), rows function (met at ff_hot, 65.6%), pce (12.6%, pending) and settle (164.4 us, pending) at ff_hot on the joined circuit.
    * - C3
      - Natives in the substrate, against every NMOS in deep n-well.
      - high
@@ -105,12 +105,12 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - C4
      - PCE 20% at tt from top-plate and driver charge.
      - medium
-     - Not met. The flying nodes carry 0.38 to 0.57 pF on the extracted core. The delivering PMOS islands now sit beside their stages and each net's tracks are linked inside its own span, which took the worst node from 0.58 to 0.54 pF at tt. On the joined circuit at tt each driver draws 957 nA from the pin, mostly through its native pull-down at Vgs = 0 while phi is high. PCE is now 12.1% at tt and at ff_hot.
-     - pce row at every corner (pending, three attempts in the design notes), and the top_plate bench with its row top_plate_ct (pending: 0.17 to 0.22 pF a node on the schematic, 0.38 to 0.57 pF extracted).
+     - Not met. The flying nodes carry 0.35 to 0.49 pF on the extracted core. The delivering PMOS islands now sit beside their stages and each net's tracks are linked inside its own span, and the flying tracks take the tracks next to the device row, grouped by phase, which took the worst node from 0.58 to 0.44 pF at tt. On the joined circuit at tt each driver draws 957 nA from the pin, mostly through its native pull-down at Vgs = 0 while phi is high. PCE is now 12.8% at tt and 12.6% at ff_hot.
+     - pce row at every corner (pending, three attempts in the design notes), and the top_plate bench with its row top_plate_ct (pending: 0.17 to 0.22 pF a node on the schematic, 0.35 to 0.49 pF extracted).
    * - C5
      - Cold-start forward bias of pB1 and of a steering clamp.
      - medium
-     - Steering clamps with their bodies on their own sources. The delivering n-wells follow the higher of their nodes. On the joined circuit the worst junction is the vfast diffusion of the delivering-well switches as the wells rise to the fast setting at release: 3.38, 3.81 and 2.46·Vin at tt, ss_cold and ff_hot.
+     - Steering clamps with their bodies on their own sources. The delivering n-wells follow the higher of their nodes. On the joined circuit the worst junction is the vfast diffusion of the delivering-well switches as the wells rise to the fast setting at release: 3.38, 3.82 and 2.46·Vin at tt, ss_cold and ff_hot.
      - body_bias row at 200 and 250 mV (pending, three attempts in the design notes).
    * - C6
      - Stage-3 boost clamps forward-biased in every cycle.
@@ -126,7 +126,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A hand-kept copy of stage 2 in a record bench.
      - low
      - The copy (pump_stage) is removed, with pump_block, whose phases came from behavioural sources. pump_fall now instantiates the pump and both drivers and takes its forward bias with the same code as the lift and core benches.
-     - Row fall_body_bias (pump_fall: 0.62, 0.81 and 0.70 at tt, ss_cold and ff_hot, met), unit tests of the fall figures.
+     - Row fall_body_bias (pump_fall: 0.62, 0.88 and 0.71 at tt, ss_cold and ff_hot, met), unit tests of the fall figures.
    * - S1
      - Vin search in the slow setting drags the pin down at ff_hot.
      - high
@@ -141,7 +141,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A dead rail leaves the weakest driver.
      - high
      - Always-on follower enabled through a PMOS on a line pumped below ground when the rail is dead. phi swings 76% of the pin at ss_cold, short of the 80% wanted.
-     - dead_rail_vce and dead_rail_body_bias rows at every corner (VCE pending: 36.8% at tt, 1.1% at ss_cold and 31.9% at ff_hot, three attempts in the design notes; forward bias met: 0.67, 0.92 and 0.65·Vin). With the rail dead the drivers' PMOS n-well is held on the pin by an LVT device gated from the dead-rail line.
+     - dead_rail_vce and dead_rail_body_bias rows at every corner (VCE pending: 37.9% at tt, 1.13% at ss_cold and 31.9% at ff_hot, three attempts in the design notes; forward bias met: 0.67, 0.92 and 0.65·Vin). With the rail dead the drivers' PMOS n-well is held on the pin by an LVT device gated from the dead-rail line.
    * - S4
      - A slow n-well at vss forward-biases the driver by Vin.
      - medium

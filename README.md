@@ -16,33 +16,33 @@ kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 
 
 ## Results
 
-The design reads device strength at wake (a strength code beside the width code) and sets its drivers and the pump's delivering wells from it, so that one sizing serves slow, cold and fast, hot silicon. Every NMOS of the pump core and the drivers sits in a p-well over a deep n-well. The pump core is drawn in Magic from the kit's generators by `layout/pump_core.tcl`, and passes Magic's full DRC, the kit's KLayout deck and LVS (`signoff run signoff/lift_core.toml --only drc,lvs`).
+The design reads device strength at wake (a strength code beside the width code) and sets its drivers and the pump's delivering wells from it, so that one sizing serves slow, cold and fast, hot silicon. Every NMOS of the pump core and the drivers sits in a p-well over a deep n-well. The pump core is drawn in Magic from the kit's generators by `layout/pump_core.tcl`, and passes Magic's full DRC, the kit's KLayout deck and LVS. `signoff run signoff/lift_core.toml` (DRC, LVS, the layout fault and the core row at every corner) ends in SIGNOFF PASS.
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 12% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.35 to 0.45 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.4% at 250 mV), the settling time at ff_hot, the body-bias row and the dead-rail VCE row. doc/notes.md (Corner step) has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 13% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.35 to 0.45 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.9% at 250 mV), the settling time at ff_hot, the body-bias row and the dead-rail VCE row. doc/notes.md (Corner step) has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
 
 | Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| VCE at 200 mV, 100 nA (at least 60%) | 64.0% | 6.0% | 63.9% | lift, extracted core |
-| VCE at 200 mV, 10 nA (at least 60%) | 81.7% | 21.0% | 78.5% | lift, extracted core |
-| PCE at 200 mV, 100 nA (at least 25%) | 12.1% | 1.1% | 12.1% | lift, extracted core |
-| t90 after the Vin step (at most 100 us) | 24.9 us | none | 165.5 us | lift, extracted core |
-| forward bias / Vin at 200 and 250 mV (at most 1) | 3.38, 2.48 | 3.81, 3.13 | 2.46, 1.99 | lift, extracted core |
-| rail draw after calibration (at most 10 nW, tt) | 1.87 nW | 1.72 nW | 16.2 nW | lift, extracted core |
+| VCE at 200 mV, 100 nA (at least 60%) | 65.6% | 6.7% | 65.6% | lift, extracted core |
+| VCE at 200 mV, 10 nA (at least 60%) | 82.6% | 22.8% | 79.0% | lift, extracted core |
+| PCE at 200 mV, 100 nA (at least 25%) | 12.8% | 1.3% | 12.6% | lift, extracted core |
+| t90 after the Vin step (at most 100 us) | 25.6 us | none | 164.4 us | lift, extracted core |
+| forward bias / Vin at 200 and 250 mV (at most 1) | 3.38, 2.47 | 3.82, 3.13 | 2.46, 1.98 | lift, extracted core |
+| rail draw after calibration (at most 10 nW, tt) | 1.70 nW | 1.61 nW | 16.0 nW | lift, extracted core |
 | calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0) | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 | cal, controller RTL in d_cosim, extracted core |
 | clocks from release to pgood (at most 8) | 7 | 7 | 7 | cal and lift |
 | strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | lift |
 | comparator offset, mean ± 3 sigma (within ±15 mV) | −5.5, +4.8 mV | −5.4, +4.8 mV | −6.1, +5.3 mV | offset, 30 samples (ss_cold and ff_hot are records) |
-| dead rail VCE at 200 mV, 10 nA (at least 60%) | 36.8% | 1.1% | 31.9% | lift with the rail at 0 V, extracted core |
-| dead rail forward bias / Vin (at most 1) | 0.926 | 0.992 | 0.890 | lift with the rail at 0 V, extracted core (driver dead-rail group reworked, design notes) |
-| forward bias after a fall from 250 to 100 mV (at most 1) | 0.62 | 0.81 | 0.70 | pump_fall, extracted core (driver dead-rail group reworked, design notes) |
-| top-plate parasitic, worst flying node (plan: 0.25 pF) | 442 fF | 457 fF | 490 fF | top_plate, extracted core (flying tracks next to the row, design notes) |
-| core VCE at 200 mV, 10 nA (at least 60%) | 79.3% | 62.0% | 76.6% | core, extracted core with the schematic drivers (flying tracks next to the row, design notes) |
-| VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 62.1%, 2.04% | | | steady, extracted core |
+| dead rail VCE at 200 mV, 10 nA (at least 60%) | 37.9% | 1.13% | 31.9% | lift with the rail at 0 V, extracted core |
+| dead rail forward bias / Vin (at most 1) | 0.669 | 0.921 | 0.645 | lift with the rail at 0 V, extracted core |
+| forward bias after a fall from 250 to 100 mV (at most 1) | 0.62 | 0.88 | 0.71 | pump_fall, extracted core |
+| top-plate parasitic, worst flying node (plan: 0.25 pF) | 442 fF | 457 fF | 490 fF | top_plate, extracted core |
+| core VCE at 200 mV, 10 nA (at least 60%) | 79.3% | 62.0% | 76.6% | core, extracted core with the schematic drivers |
+| VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 62.6%, 2.08% | | | steady, extracted core |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
 
-Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. Every figure comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml), except the comparator offset at ss_cold and ff_hot, which is the record `make offset-records`, and the fall figure at ss_cold, which comes from pump_fall after the stage-1 start-path selector was widened (1.15 before it).
+Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. Every figure comes from `.ci/run` on commit aa50ba8 (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, the design notes' section Third pass at three corners), except the comparator offset at ss_cold and ff_hot, which is the record `make offset-records`.
 
 What is not met or not measured, and why, is in `signoff/pending`. The model, the controller's OpenROAD flow and the model fault are not built yet.
 

@@ -152,6 +152,33 @@ Three changes followed the first joined runs: the delivering PMOS islands beside
 
 After this run the stage-1 start-path selector Xss1_x was widened (fall_body_bias, attempt 2), and pump_fall then gave 0.79 at ss_cold and 1.14 at ff_hot (`signoff sim signoff/lift.toml pump_fall --corner ss_cold,ff_hot`); the other figures of the table were not run again before it. At tt the steady bench at 100 mV and 10 nA gives VCE 62.1%, PCE 2.04% and a forward bias of 0.67·Vin. The comparator offset at tt is −5.5 to +4.8 mV (mean ± 3 sigma of 30 samples), and every one of ten mismatch samples of the cal bench at 142 mV loads code 2. The lift rows took 22 minutes of the run on 8 cores, in two waves of lift runs.
 
+### Third pass at three corners
+
+After the second pass the driver's dead-rail group and its n-well were reworked (sections Driver dead-rail group and Driver n-well with the rail dead), the fast-well ramp was drawn inside the core, and the flying tracks moved next to the device row (section Top-plate parasitic, third attempt). The figures below come from `.ci/run` on a clean clone of commit aa50ba8 (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, blocks on the schematic, pump core extracted, controller as kit cells). lift gave SIGNOFF OPEN and lift_core SIGNOFF PASS, in 1799 s on 8 cores that two other simulations shared.
+
+| Figure (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCE, 200 mV, 100 nA (60%) | 65.6% | 6.7% | 65.6% |
+| VCE, 200 mV, 10 nA (60%) | 82.6% | 22.8% | 79.0% |
+| VCE, 250 mV, 100 nA | 81.6% | 90.9% | 75.6% |
+| PCE, 200 mV, 100 nA (25%) | 12.8% | 1.3% | 12.6% |
+| input power / output power, 200 mV, 100 nA | 388 / 49.6 nW | 297 / 3.9 nW | 396 / 49.8 nW |
+| t90, 200 mV, 100 nA (100 us) | 25.6 us | none, vout below the pin | 164.4 us |
+| forward bias / Vin, 200 and 250 mV (1.0) | 3.38, 2.47 | 3.82, 3.13 | 2.46, 1.98 |
+| rail after pgood, 200 mV, 100 nA (10 nW at tt) | 1.70 nW | 1.61 nW | 16.0 nW |
+| strength read, code at 200 mV | 1, 1 | 0, 1 | 2, 1 |
+| clocks from release to pgood (8) | 7 | 7 | 7 |
+| dead rail VCE, 200 mV, 10 nA (60%) | 37.9% | 1.13% | 31.9% |
+| dead rail forward bias / Vin (1.0) | 0.669 | 0.921 | 0.645 |
+| cal codes at 105, 142, 185, 235 mV, and clocks | 3, 2, 1, 0; 7 | 3, 2, 1, 0; 7 | 3, 2, 1, 0; 7 |
+| forward bias after the fall, 250 to 100 mV (1.0) | 0.62 | 0.88 | 0.71 |
+| top-plate parasitic, worst node (0.25 pF, plan) | 442 fF | 457 fF | 490 fF |
+| core VCE, 200 mV, 10 nA, drawn core (60%) | 79.3% | 62.0% | 76.6% |
+| core cold-start forward bias / Vin | 1.22 | 1.47 | 0.91 |
+| steady, 100 mV, 10 nA: VCE, PCE, forward bias (stretch) | 62.6%, 2.08%, 0.57 | | |
+
+The worst forward bias of the lift runs with the rail up is still the vfast diffusion of the delivering-well switches at release (x195 and x226 of the extracted core). With the rail dead it is a start-path junction of the core against vin (x133) at tt and ss_cold, and a stage-1 GBB node at ff_hot.
+
 ### Attempts on the missed rows
 
 Each attempt below is one lift run at tt or ss_cold (200 mV, 100 nA) on the joined circuit unless it says otherwise.
