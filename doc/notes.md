@@ -470,7 +470,7 @@ The same core bench at the locked corners gives VCE 78.1% at tt, 57.6% at ss_col
 
 ## Mismatch, cold-calibration and dead-rail records
 
-These records are kept outside CI. `make mismatch-records` runs them one after another from mk/records_mismatch.mk, with two simulations at once for the sample runs and one for the others. Each run writes build/records/NAME.txt and its run folder build/records/run/NAME. Every figure below is schematic, with the pump core extracted in the lift and cal runs. The lift and cal records were run before the stage-3 boost clamps moved into the p-well of n2, on the core and layout of that time. The offset and strength records do not involve the pump.
+These records are kept outside CI. `make mismatch-records` runs them one after another from mk/records_mismatch.mk, with two simulations at once for the sample runs and one for the others. Each run writes build/records/NAME.txt and its run folder build/records/run/NAME. Every figure below is schematic, with the pump core extracted in the lift and cal runs. The lift and cal records were run again on the current core and layout, each table saying on which commit. The offset and strength records do not involve the pump.
 
 ### Comparator offset at the extremes
 
@@ -519,17 +519,19 @@ Command: `signoff sim signoff/lift.toml cal --corner C -j 1 --samples 0 --at vin
 
 | Figure, 142 mV | tt, settled | tt, cold | ss_cold, cold | ff_hot, cold |
 |---|---|---|---|---|
-| code (2 wanted) | 2 | 2 | none, run void | 2 |
-| strength | 0 | 0 | none, run void | 2 |
-| clocks (8) | 7 | 7 | none, run void | 7 |
-| pin at strobe 1, 160 mV tap | 136.84 mV | 137.11 mV | 141.20 mV | 125.28 mV |
-| pin at strobe 2, 125 mV tap | 136.84 mV | 137.22 mV | 141.14 mV | 129.16 mV |
-| lowest pin | 135.1 mV | 131.1 mV, at release | 140.0 mV, at release | 88.5 mV, at release |
-| vout at 14.9 us | 517 mV | 57 mV | 22 mV at the stop | 46 mV |
+| code (2 wanted) | 2 | 2 | 2 at pgood, then the run stopped | 2 |
+| strength | 0 | 0 | 0 at pgood, then the run stopped | 2 |
+| clocks (8) | 7 | 7 | 7 at pgood | 7 |
+| pin at strobe 1, 160 mV tap | 137.32 mV | 137.47 mV | 141.19 mV | 125.28 mV |
+| pin at strobe 2, 125 mV tap | 137.37 mV | 137.57 mV | 141.14 mV | 129.31 mV |
+| lowest pin | 136.5 mV | 131.0 mV, at release | | 88.1 mV, at release |
+| vout at 14.9 us | 521 mV | 56 mV | 35 mV at the stop | 43 mV |
 
-- At tt the cold pump barely loads the pin. The second strobe sees 12.4 mV above the 125 mV tap (124.83 mV), so the sag that F6 describes does not appear at this corner.
-- At ff_hot the pin falls to 88.5 mV at release and is back at 125.3 mV by the first strobe. The second strobe sees 129.16 mV, which is 4.3 mV above the 125 mV tap (124.82 mV). The right code is loaded, but a comparator whose offset is above +4.3 mV would load code 3. At ff_hot the offset's mean + 3 sigma is +5.28 mV, so about 2.5 sigma of margin is left. We count this case as a miss, because the margin is smaller than the offset's 3 sigma at ff_hot (5.70 mV), where the design expected 13.5 mV at 142 mV.
-- At ss_cold the run stopped with "timestep too small" at node xanalog.phi1 at 10.002 us, 0.4 ns after pgood crossed half the rail, while the loaded lines switched the drivers. Both strobes had been taken (141.2 and 141.1 mV, far from either tap), and the code lines read 2 and the strength lines 0 at the stop, but a void run is no record. This case failed.
+These runs were made on commit 545c9ea (drawn ramp and flying tracks next to the row), before the driver's n-well change, which does not act with the rail up apart from a 1.6 ns faster fast-setting rise on the driver bench. The first records, on the tree before the boost-clamp, GBB and layout changes, gave the same codes and pins within 0.5 mV.
+
+- At tt the cold pump barely loads the pin. The second strobe sees 12.7 mV above the 125 mV tap (124.83 mV), so the sag that F6 describes does not appear at this corner.
+- At ff_hot the pin falls to 88.1 mV at release and is back at 125.3 mV by the first strobe. The second strobe sees 129.31 mV, which is 4.5 mV above the 125 mV tap (124.82 mV). The right code is loaded, but a comparator whose offset is above +4.5 mV would load code 3. At ff_hot the offset's mean + 3 sigma is +5.28 mV, so about 2.5 sigma of margin is left. We count this case as a miss, because the margin is smaller than the offset's 3 sigma at ff_hot (5.70 mV), where the design expected 13.5 mV at 142 mV.
+- At ss_cold the run stopped with "timestep too small" at node xanalog.phi1 at 10.002 us, 0.4 ns after pgood crossed half the rail, while the loaded lines switched the drivers. A copy of the run deck with a 2 ns maximum step in place of 10 ns, every node saved, went on to 10.234 us and stopped again (node vdd#branch, the last steps moving the load mirror at vout = 35 mV). In that copy both strobes had been taken (141.19 and 141.14 mV, far from either tap), and the code lines read 2 and the strength lines 0 from pgood on. The sign-off run is void, so this case failed. The late-wake run at ss_cold and 105 mV stops at pgood in the same way (below).
 
 ### Dead-rail start at 105 mV (F5)
 
@@ -537,14 +539,14 @@ Command: `signoff sim signoff/lift.toml lift --corner C -j 1 --at vin=0.105 --at
 
 | Figure, 105 mV, 10 nA, rail at 0 V | ss_cold | ff_hot | tt |
 |---|---|---|---|
-| VCE (60%) | 0.28% | 25.4% | 5.09% |
-| vout, pin | 1.2 mV, 104.9 mV | 97.7 mV, 96.2 mV | 21.0 mV, 103.1 mV |
-| fwd_ratio (1.0, target 0.8) | 0.994 | 1.068 | 1.002 |
-| worst junction | driver 2, Xdown_hold, at its clk1 terminal | the same | the same |
-| well fwd_ratio | 0.953, driver 2 ddown_well | 1.012, the same | 0.954, the same |
-| t90 | none, vout below the pin | 39.6 us | none, vout below the pin |
+| VCE (60%) | 0.30% | 25.4% | 5.54% |
+| vout, pin | 1.2 mV, 104.9 mV | 97.9 mV, 96.2 mV | 22.9 mV, 103.2 mV |
+| fwd_ratio (1.0, target 0.8) | 0.979 | 0.570 | 0.802 |
+| worst junction | driver 1, Xwell_dead, at its vin terminal | pump core, a stage-1 GBB node (x68, gna1_s0) | pump core, start path at vin (x133) |
+| well fwd_ratio | 0.953, driver 2 ddown_well | 1.010, the same | 0.954, the same |
+| t90 | none, vout below the pin | 37.7 us | none, vout below the pin |
 
-Every corner misses the 60% of VCE, and ff_hot and tt miss the 1.0 of forward bias. With the rail dead the pump does not start at 105 mV at ss_cold and tt, and at ff_hot vout sits only 1.5 mV above the pin.
+These runs were made on commit 3ed0029, with the driver's n-well held on the pin. Every corner misses the 60% of VCE, and the forward bias is met at every corner. With the rail dead the pump does not start at 105 mV at ss_cold and tt, and at ff_hot vout sits only 1.7 mV above the pin. At ss_cold the driver's n-well still lags the pin in the first microseconds of the wake (section Driver n-well with the rail dead). The first records, before the boost-clamp, GBB, layout and driver changes, gave the same VCE within 0.5 points and a forward bias of 0.994, 1.068 and 1.002 at Xdown_hold. The p-well of the pull-down gate group stands 1.01·Vin above its deep n-well at ff_hot at wake, outside the junction figure (section Design failures of the Corner step).
 
 ### Late wake: rail ramped after vout settles
 
@@ -556,32 +558,36 @@ Command: `signoff sim signoff/lift.toml lift --corner C -j 1 --at vin=0.105 --at
 
 | Figure, 105 mV, 10 nA, rail ramped from 150 us | ss_cold | ff_hot | tt |
 |---|---|---|---|
-| code (3 wanted) | 3 | 3 | 3 |
-| strength (0 at ss_cold, 2 at ff_hot) | 0 | 2 | 0, the answer of the nominal sense at 105 mV |
-| pgood, clocks from release (8) | 177.0 us, 7 | 177.0 us, 7 | 177.0 us, 7 |
-| vout before the ramp (149 us) | 1.0 mV | 97.7 mV | 18.5 mV |
-| vout just after pgood (178 us) | 46 mV | 133 mV | 89 mV |
-| vout at 350 us | 12 mV, falling | 78 mV, falling | 175 mV, rising |
-| VCE over 300 to 350 us (60%) | 3.7% | 20.0%, vout below the pin | 41.7% |
-| PCE | 0.19% | 0.91% | 1.19% |
-| rail after pgood | 6.3 nW | 16.8 nW | 1.6 nW |
-| fwd_ratio (1.0) | 5.06 | 3.52 | 4.49 |
-| worst junction | Xwx3_f, vfast 0.64 V over nwp3 at 0.11 V, 170.32 us | Xwx2_f, vfast 0.46 V over nwp2 at 0.10 V, 170.29 us | Xwx3_f, vfast 0.58 V over nwp3 at 0.13 V, 170.30 us |
-| well fwd_ratio | 2.67, ddpw_n1 at pgood | 0.95, driver 2 ddown_well | 1.87, ddpw_n1 at pgood |
-| pin between ramp and release | 103.8 mV | 70 mV | 99.1 mV |
+| code (3 wanted) | run void | 3 | 3 |
+| strength (0 at ss_cold, 2 at ff_hot) | run void | 2 | 0, the answer of the nominal sense at 105 mV |
+| pgood, clocks from release (8) | 177.0 us, then the run stopped | 177.0 us, 7 | 177.0 us, 7 |
+| vout before the ramp (149 us) | | 97.9 mV | 19.7 mV |
+| vout just after pgood (178 us) | | 129 mV | 85 mV |
+| vout at 350 us | | 77 mV, falling | 185 mV, rising |
+| VCE over 300 to 350 us (60%) | | 19.5%, vout below the pin | 44.0% |
+| PCE | | 0.90% | 1.29% |
+| rail after pgood | | 16.7 nW | 1.55 nW |
+| fwd_ratio (1.0) | | 4.16 | 4.96 |
+| worst junction | | Xwx*_f (x195) against vfast | Xwx*_f (x226) against vfast |
+| well fwd_ratio | | 0.95, driver 2 ddown_well | 2.05, ddpw_n1 |
+| pin between ramp and release | | 70 mV | 98.9 mV |
 
-Calibration loads the right code and strength at ss_cold and ff_hot, and the code at tt, in 7 clocks. The pump does not lift after it. At ss_cold vout decays after pgood, at ff_hot it falls below the pin in the fast setting, and at tt it is still rising at 350 us (t90 290 us). Every corner misses the 60% of VCE.
+These runs were made on commit 3ed0029. At ss_cold the run stopped with "timestep too small" at xlift.xanalog.phi1 at 177.04 us, just after pgood, as the cold calibration at ss_cold does; on the tree before the boost-clamp, GBB and layout changes the same run had finished (VCE 3.7%, fwd_ratio 5.06). Calibration loads the right code and strength at ff_hot, and the code at tt, in 7 clocks. The pump does not lift after it at ff_hot, where vout falls below the pin in the fast setting, and at tt it is still rising at 350 us (t90 290 us). Every corner misses the 60% of VCE.
 
-The forward bias peaks 40 to 70 ns after release and lasts 1.4 to 5 us. vfast rises at release, while the PMOS n-wells of the stages still sit near 0.1 V because the pump had hardly pumped on the dead rail. This is the Xwx*_f hazard of the body_bias row, made larger by the low wells. At ff_hot the drivers pull the pin down to 70 mV while the rail is up and rst_n is still low.
+The forward bias peaks just after release, while vfast rises and the PMOS n-wells of the stages still sit near 0.1 V because the pump had hardly pumped on the dead rail. This is the Xwx*_f hazard of the body_bias row, made larger by the low wells. At ff_hot the drivers pull the pin down to 70 mV while the rail is up and rst_n is still low.
 
-At 200 mV the same late wake was run at ff_hot and ss_cold (`--at vin=0.2`, otherwise the same command). Calibration is right at both corners, and both miss VCE and forward bias. At ff_hot the drivers pull the pin to 121 mV between the ramp and release.
+At 200 mV the same late wake was run at ff_hot and ss_cold (`--at vin=0.2`, otherwise the same command). Calibration is right at both corners, and both miss VCE and forward bias.
 
 | Figure, 200 mV, 10 nA, rail ramped from 150 us | ff_hot | ss_cold |
 |---|---|---|
 | code (1 wanted), strength (2 at ff_hot, 0 at ss_cold) | 1, 2 | 1, 0 |
 | pgood, clocks from release | 177.0 us, 7 | 177.0 us, 7 |
-| VCE over 300 to 350 us (60%) | 59.9%, still rising (t90 274 us) | 14.4%, vout below the pin |
-| fwd_ratio (1.0) | 1.97, Xwx1_f against vfast just after release | 2.95, Xwx3_f against vfast just after release |
+| vout before the ramp, at 350 us | 227 mV, 605 mV | 8 mV, 145 mV, rising |
+| VCE over 300 to 350 us (60%) | 78.5%, t90 254 us | 17.0%, vout below the pin |
+| fwd_ratio (1.0) | 2.39, Xwx*_f (x195) against vfast just after release | 3.42, driver 1 Xwell_mid against stack1 |
+| pin between ramp and release | 118 mV | 192 mV |
+
+At ss_cold and 200 mV the worst junction is the fast-well switch of the driver: after the ramp its own n-well mid_well stays about 0.5 V below stack1 for more than 100 us (0.24 V against 0.75 V at 160 us, 0.49 against 0.83 V at 250 us), because its HVT selector, gated from vin, has only about 0.55 V of Vsg on slow, cold silicon. This came with the driver's n-well change (section Driver n-well with the rail dead) and is not seen in runs whose rail is up from the start, where the operating point sets the well.
 
 ### Design failures
 
