@@ -120,8 +120,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - C7
      - Gate-level controller late at ff_hot.
      - medium
-     - A simulator step, not a hold race: STA shows every hold path met, and a long gear step let a dfrtp pass its input on the falling edge. Every run uses trtol=1.
-     - lift_clocks row at every corner (met, 7 clocks), ctrl_gates at three corners (6.25 clocks).
+     - A simulator step, not a hold race: STA shows every hold path met, and a long gear step let a dfrtp pass its input on the falling edge. Every run uses trtol=1. The routed netlist of the OpenROAD flow has +0.247 ns of hold slack at the fast corner with a 5% derate, and the transistor benches simulate it.
+     - lift_clocks row at every corner (met, 7 clocks), ctrl_gates at three corners (6.25 clocks), flow_hold row (met).
    * - C8
      - A hand-kept copy of stage 2 in a record bench.
      - low

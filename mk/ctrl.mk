@@ -9,11 +9,10 @@ ctrl: $(CTRL_OUT)/lift_ctrl.spice $(CTRL_OUT)/lift_ctrl.vvp
 
 # GATES
 # abc hangs under a long TMPDIR or a dumb terminal.
-$(CTRL_OUT)/lift_ctrl.spice: rtl/lift_ctrl.sv synth/lift_ctrl.ys synth/gates_spice.py
+$(CTRL_OUT)/lift_ctrl_gates.v: rtl/lift_ctrl.sv synth/lift_ctrl.ys
 	mkdir -p $(CTRL_OUT)
 	ln -sf $(CTRL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(CTRL_OUT)/hd_tt.lib
 	TMPDIR=/tmp TERM=xterm yosys -q -l $(CTRL_OUT)/yosys.log synth/lift_ctrl.ys
-	python3 synth/gates_spice.py $(CTRL_OUT)/lift_ctrl.json $(CTRL_KIT)/spice/sky130_fd_sc_hd.spice $@
 
 # D_COSIM MODEL
 $(CTRL_OUT)/lift_ctrl.vvp: rtl/lift_ctrl.sv
@@ -24,9 +23,6 @@ $(CTRL_OUT)/lift_ctrl.vvp: rtl/lift_ctrl.sv
 $(CTRL_OUT)/lift_ctrl_tb.vvp: rtl/lift_ctrl.sv tests/ctrl/lift_ctrl_tb.sv
 	mkdir -p $(CTRL_OUT)
 	iverilog -g2012 -s lift_ctrl_tb -o $@ $(CTRL_CELLS) rtl/lift_ctrl.sv tests/ctrl/lift_ctrl_tb.sv
-
-$(CTRL_OUT)/lift_ctrl_gates_tb.vvp: $(CTRL_OUT)/lift_ctrl.spice tests/ctrl/lift_ctrl_tb.sv
-	iverilog -g2012 -s lift_ctrl_tb -o $@ $(CTRL_CELLS) $(CTRL_OUT)/lift_ctrl_gates.v tests/ctrl/lift_ctrl_tb.sv
 
 ctrl-test: $(CTRL_OUT)/lift_ctrl_tb.vvp
 	vvp -n $< > $(CTRL_OUT)/lift_ctrl_tb.log; status=$$?; cat $(CTRL_OUT)/lift_ctrl_tb.log; \

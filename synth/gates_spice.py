@@ -34,7 +34,10 @@ def bit_names(module):
         bits = info["bits"]
         for index, bit in enumerate(bits):
             if not isinstance(bit, str):
-                names[bit] = net if len(bits) == 1 else f"{net}{index + info.get('offset', 0)}"
+                name = net if len(bits) == 1 else f"{net}{index + info.get('offset', 0)}"
+                names[bit] = re.sub(r"\W", "_", name)
+    if len(set(names.values())) != len(names):
+        sys.exit("two nets share a name once written for SPICE")
     return names
 
 

@@ -41,10 +41,12 @@ The whole circuit (blocks on the schematic, the controller as a netlist of kit c
 | core VCE at 200 mV, 10 nA (at least 60%) | 79.3% | 62.0% | 76.6% | core, extracted core with the schematic drivers |
 | VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 62.6%, 2.08% | | | steady, extracted core |
 | controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
+| controller setup and hold slack, slow and fast Liberty with 5% derate (at least 0) | 497.7 ns, 0.25 ns | | | flow, routed and extracted |
+| controller routing, antenna and max slew, cap and fanout violations (0) | 0 | | | flow |
 
-Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. Every figure comes from `.ci/run` on commit aa50ba8 (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, the design notes' section Third pass at three corners), except the comparator offset at ss_cold and ff_hot, which is the record `make offset-records`.
+Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. Every figure comes from `.ci/run` on commit aa50ba8 (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, the design notes' section Third pass at three corners), except the comparator offset at ss_cold and ff_hot, which is the record `make offset-records`, and the two flow rows, which come from `signoff sim signoff/lift.toml flow` (the design notes' section OpenROAD flow). The rail draw above was measured on the controller's Yosys netlist. With the flow's netlist the lift bench gives 1.76, 1.64 and 16.4 nW at tt, ss_cold and ff_hot.
 
-What is not met or not measured, and why, is in `signoff/pending`. The model, the controller's OpenROAD flow and the model fault are not built yet.
+What is not met or not measured, and why, is in `signoff/pending`. The model and the model fault are not built yet.
 
 ## Ports
 
@@ -70,6 +72,7 @@ The IP needs a harvester that holds at least 200 pF at its output. The benches m
 | layout/ | the Magic script that draws pump_core |
 | rtl/ | lift_ctrl, the calibration controller |
 | synth/ | Yosys script and the writer of the controller's SPICE netlist of kit cells |
+| flow/ | configuration, constraints and report hook of the controller's OpenROAD flow |
 | benches/ | ngspice decks of the sign-off benches and of the block records |
 | tools/ | the figures of the whole-circuit benches, read from ngspice's raw files |
 | signoff/ | the sign-off configuration, the project's copy of the locked limits, and the pending list |
@@ -79,7 +82,7 @@ The IP needs a harvester that holds at least 200 pF at its output. The benches m
 
 ## Use
 
-The project needs ngspice, Magic, Yosys (with read_slang), Icarus Verilog, Python 3 with NumPy, the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges the benches against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice, Magic, Yosys (with read_slang), OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog, Python 3 with NumPy, the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges the benches against the locked limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 

@@ -969,7 +969,7 @@ The records are made by `make comparator-records`, which runs `signoff sim signo
 
 ## Controller
 
-lift_ctrl runs the two-step search of Vin against the ladder at reset release, loads the width code, raises pgood and stops its own clock. It is synthesised from `rtl/lift_ctrl.sv` onto sky130_fd_sc_hd by Yosys, and the gate netlist is written as SPICE of kit cells for every bench that counts rail power. The RTL itself runs in d_cosim through `benches/ctrl_cosim.spice`.
+lift_ctrl runs the two-step search of Vin against the ladder at reset release, loads the width code, raises pgood and stops its own clock. It is synthesised from `rtl/lift_ctrl.sv` onto sky130_fd_sc_hd by Yosys and placed and routed by the kit's stock OpenROAD flow (section OpenROAD flow), and the routed netlist is written as SPICE of kit cells for every bench that counts rail power. The RTL itself runs in d_cosim through `benches/ctrl_cosim.spice`.
 
 ### Ports
 
@@ -1068,3 +1068,95 @@ Logic figures:
 **Reset checks failed on the gate netlist.** The kit's functional models give every flop a unit delay of 1 ns, and the testbench checked the outputs 1 ns after asserting reset. The checks now wait 5 ns.
 
 **Control-block measures came out empty.** `>` in a `let` expression is taken as an output redirect, and `{vdd}` is not expanded inside `.control`. The decks use `gt` and v(vdd).
+
+### OpenROAD flow
+
+The controller is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts under `FLOW_HOME`, platform sky130hd), and the routed netlist is the one every transistor bench simulates. The flow starts from the Yosys netlist of `synth/lift_ctrl.ys`, times the block at a slow and a fast Liberty corner with a 5% derate, and writes `6_final.v`. Yosys reads that netlist back to JSON, and `synth/gates_spice.py` writes it as build/ctrl/lift_ctrl.spice, the cell lift_ctrl of signoff/lift.toml.
+
+`make flow` runs it into build/flow, and `make build` runs it as part of the controller build. The flow takes 76 to 100 s on two cores (`FLOW_CORES`, 2 by default), and the whole `make build` under 2 minutes. The files are flow/config.mk, flow/constraint.sdc and flow/corner_slack.tcl, a hook at the end of the final report that writes the worst setup and hold slack of each corner. Nothing of the flow is copied into the project.
+
+#### Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow, fast | |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_n40C_1v60 | the kit's slow library nearest the 1.62 V rail minimum |
+| FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | the fastest library at the 1.98 V rail maximum |
+| derate | set_timing_derate -early 0.95, -late 1.05 (in the SDC) | |
+| clock | clk18 on clk, 1000 ns | |
+| inputs | cmp_out, on_pass, off_pass at 10 ns (min) and 500 ns (max) after clk | |
+| rst_n | false path | |
+| outputs | no output delay | |
+| floorplan | CORE_UTILIZATION 30, PLACE_DENSITY 0.6, die 45.2 x 45.2 um | |
+| placement | GPL_TIMING_DRIVEN 0, DONT_BUFFER_PORTS 1 | see below |
+| clock tree | CTS_BUF_LIST clkbuf_1, clkbuf_2 | see below |
+| repair | HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0 | |
+| seed | OR_SEED 42 | a rebuild gave the same netlist |
+
+We checked the choice of libraries on the routed design with OpenSTA. On ss_n40C_1v60 the worst setup path arrives at 2.55 ns, against 2.38 ns on ss_100C_1v60. On ff_n40C_1v95 the worst hold slack is 0.247 ns, against 0.258 ns on ff_100C_1v95. Each chosen library is therefore the worse one of its pair for its check.
+
+The inputs come from the comparators, which fire on strobe and sense_strobe. Both are launched by this block, so a decision moves at the earliest a clock-to-output plus a latch delay after a clk edge, and it is read at the next edge. The release of rst_n is asynchronous to every flop. The search holds all its flops in their reset state until the two-flop synchroniser releases, so removal and recovery are not checked. The outputs drive analog blocks with no capture clock.
+
+#### Results
+
+| Figure | Value | Where |
+|---|---|---|
+| worst setup slack | 497.73 ns | slow, step[2] to halted (the half period to the falling-edge flop) |
+| worst hold slack | 0.247 ns | fast, sync_first to sync_second |
+| setup and hold slack at the other corner | 499.35 ns, 0.831 ns | fast setup, slow hold |
+| routing DRC after the last pass of the detailed router | 0 | |
+| antenna net violations after routing | 0 | |
+| max slew, max capacitance and max fanout violators (final report) | 0 | |
+| cells (without fill and tap) | 66 of 25 kit cells | |
+| cell area, utilization | 611 um2, 35% | |
+
+The slack is from OpenROAD's sta on the routed design with the extracted parasitics (6_final.spef). The hold race suspected in the design review's finding C7 is not in the netlist, since the worst hold slack at the fast corner is +0.247 ns with the derate. Hold repair found no violation with its 0.1 ns margin, so the flow inserted no hold buffer. The netlist differs from the Yosys netlist by the clock tree alone. Three clkbuf_2 drive gclk after the clock gate, and one clkbuf_1 hangs on a leaf as the tree builder's balancing load. The clk net has a single sink, the and2_1 of the gate, and the clock-tree builder skips it, so no cell on vdd sees clk after pgood.
+
+The figures come from `signoff sim signoff/lift.toml flow --corner tt` (rows flow_setup, flow_hold and flow_violations met). The bench runs `make -s flow-bench`, which runs the flow if make finds it out of date and reads its reports with `tools/flow_report.py`.
+
+- setup_slack_ns and hold_slack_ns are the smaller of the two corners in 6_corner_slack.rpt.
+- violations is the sum of the routing DRC count (the last "Number of violations" of the route log, which must equal the entries of 5_route_drc.rpt), the antenna net violations of the last check after routing, and the max slew, max capacitance and max fanout violation counts of 6_finish.rpt.
+- A missing report, a missing corner or a line that does not parse stops the bench with a non-zero exit and no figure.
+
+tests/test_flow_report.py holds a known answer, the worst corner picked with either corner worse, a sum of violations, and missing or garbled reports that must fail.
+
+#### Flow netlist in the transistor benches
+
+Every transistor bench now includes the flow's netlist as cell lift_ctrl. The Yosys column below was run on a copy of the project without this change.
+
+| Run | Corner | Flow netlist | Yosys netlist |
+|---|---|---|---|
+| `make ctrl-test-gates` (Icarus, the kit's functional models) | | failures 0, unknown outputs 0 | failures 0, unknown outputs 0 |
+| ctrl_gates, codes at 105, 142, 185, 235 mV | tt, ss_cold, ff_hot | 3, 2, 1, 0 | 3, 2, 1, 0 |
+| ctrl_gates, strength | tt, ss_cold, ff_hot | 0, 1, 2, 1 as the replica answers ask | the same |
+| ctrl_gates, clocks to pgood | tt, ss_cold, ff_hot | 6.25 | 6.25 |
+| ctrl_gates, rail with clk running / stopped (nW) | tt | 1.56 / 1.37 | 1.50 / 1.32 |
+| | ss_cold | 0.94 / 0.87 | 0.91 / 0.83 |
+| | ff_hot | 7.23 / 6.78 | 6.78 / 6.33 |
+| lift, p_rail_nw (nW) | tt | 1.76 | 1.70 |
+| | ss_cold | 1.64 | 1.61 |
+| | ff_hot | 16.4 | 16.0 |
+| lift, clocks to pgood, code, strength | tt | 7, 1, 1 | 7, 1, 1 |
+| | ss_cold | 7, 1, 0 | 7, 1, 0 |
+| | ff_hot | 7, 1, 2 | 7, 1, 2 |
+
+The lift runs are `signoff sim signoff/lift.toml lift --corner C -j 1 --at vin=0.2 --at iload=1e-7 --at rail=1` (pump core extracted, the other blocks on the schematic), and their Yosys column is the third pass at three corners. VCE, PCE and t90 did not move (65.6%, 12.8% and 25.6 us at tt, 6.65% and 1.32% at ss_cold, 65.6%, 12.6% and 164.4 us at ff_hot). ctrl_gates is `signoff sim signoff/lift.toml ctrl_gates --corner C -j 1`. The rail draw rises by 0.03 to 0.45 nW for the four clock buffers. It stays within the plan's targets of 2 nW at tt and 30 nW at ff_hot.
+
+#### Exceptions and checks left out
+
+- OpenSTA infers no clock-gating check on the and2_1 of the clock gate, so the path from halted to its B pin is not timed. halted is clocked by the falling edge of gclk, which is taken after the gate, so it can only change while clk is low at the gate, and it has half a period before the next rising edge.
+- The outputs carry no output delay, and 22 endpoints are unconstrained.
+- LVS of the controller is not part of the flow script, because the stock `make lvs` fails as installed.
+- The kit's cell netlists carry no junction areas, so drain junction leakage is missing from every transistor figure of the controller.
+
+#### Build and fault
+
+- The flow's own make is started with MAKEFLAGS cleared, so that `make -B` or `make -s` of a caller does not reach it. A failed run removes 6_final.v, so make never takes a broken run as current.
+- The planted fault code_reset_zero now rebuilds only the Icarus builds (`make -B build/ctrl/lift_ctrl_tb.vvp build/ctrl/lift_ctrl.vvp`, 0.2 s). Its row, ctrl_bench, reads nothing else, and the flow would add about 80 s. On a patched copy the bench gives failures = 329, so the row fails.
+
+#### Design failures
+
+- **The stock synthesis gave larger cells.** With the flow's own Yosys step (read_slang, ABC_AREA 1) the controller came out as 91 cells and 704 um2, with nor2_8, nand3_4 and buf_6, against 62 cells and 561 um2 of size 1 from `synth/lift_ctrl.ys`. Every cell leaks from vdd after pgood, so the flow now starts from the project's netlist (SYNTH_NETLIST_FILES).
+- **Two ports were joined.** Timing-driven placement removes every buffer before it places, also the buf_1 between strength0 and str_typ, and the netlist came out with `assign strength[0] = str_typ`. A SPICE subcircuit cannot join two ports, so timing-driven placement is off. At 1 MHz it has nothing to gain.
+- **The stock clock tree drew more.** The clock tree builder chose clkbuf_8 for the root and both leaves. ctrl_gates at tt gave 1.67 / 1.49 nW (clk running / stopped) with them and 1.56 / 1.37 nW with clkbuf_1 and clkbuf_2, at 0.247 ns of hold slack against 0.236 ns. In a copy of the project from before the third pass, lift at tt gave p_rail_nw = 1.86 nW with the stock tree, 1.74 nW with the small buffers and 1.69 nW with the Yosys netlist.
+- **The slack hook first printed 0.0000.** OpenSTA's worst_slack_scene returns seconds. The hook converts with time_sta_ui.
