@@ -75,6 +75,7 @@ Xstack4 stack3 vss vss stack3 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 nf=1 ad=0.1
 Xwell_dead nwell dead_gate vin nwell sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.5 as=2.9 pd=11 ps=21 $ wide, since at wake the pin rises before dead_gate falls
 Xmid_well_up mid_well vin stack1 mid_well sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ well of Xwell_mid on stack1 with the rail up
 Xmid_well_dead mid_well dead_gate nwell mid_well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ well of Xwell_mid on the n-well with the rail dead, no drop across it at fast
+Xmid_couple mid_well stack1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF against about 8 fF of well, so the well follows stack1 when the rail ramps
 Xwell_decouple nwell vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the phi kick through the drain junctions
 
 * WELL JUNCTIONS
@@ -99,6 +100,7 @@ Cw_clk clk vss 30f
 Cw_clk_same clk_same vss 10f
 Cw_phi phi vss 25f
 Cw_nwell nwell vss 10f
+Cw_mid_plate stack1 vss 0.6f $ bottom plate, 0.85% of C
 Cw_dead_plate clk vss 1.1f $ bottom plate, 0.85% of C
 Cw_slow_plate slow_drive vss 6.8f $ bottom plate, 0.85% of C
 Cw_down_plate clk vss 10.6f $ bottom plate, 0.85% of C
