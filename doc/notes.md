@@ -585,7 +585,7 @@ At 200 mV the same late wake was run at ff_hot and ss_cold (`--at vin=0.2`, othe
 | pgood, clocks from release | 177.0 us, 7 | 177.0 us, 7 |
 | vout before the ramp, at 350 us | 227 mV, 605 mV | 8 mV, 145 mV, rising |
 | VCE over 300 to 350 us (60%) | 78.5%, t90 254 us | 17.0%, vout below the pin |
-| fwd_ratio (1.0) | 2.39, Xwx*_f (x195) against vfast just after release | 3.42, driver 1 Xwell_mid against stack1 |
+| fwd_ratio (1.0) | 2.39, Xwx*_f (x195) against vfast just after release | 3.42, driver 1 Xwell_mid against stack1; 3.22 at Xwx*_f (x226) with the coupling cap below |
 | pin between ramp and release | 118 mV | 192 mV |
 
 At ss_cold and 200 mV this run found a fault of the driver. After the ramp the n-well mid_well of the fast-well switch Xwell_mid stayed about 0.5 V below stack1 for more than 100 us (0.24 V against 0.75 V at 160 us, 0.49 against 0.83 V at 250 us), because its HVT selector, gated from vin, has only about 0.55 V of Vsg on slow, cold silicon, and the source of Xwell_mid stood 3.42·Vin forward. This came with the driver's n-well change (section Driver n-well with the rail dead) and is not seen in runs whose rail is up from the start, where the operating point sets the well. Two fixes were run on the same late wake (`signoff sim signoff/lift.toml lift --corner ss_cold -j 1 --at vin=0.2 --at iload=1e-8 --at rail=1 --at wake_at=150e-6`):
