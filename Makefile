@@ -74,7 +74,7 @@ define run_records
 	  echo "== $$name"; rm -rf build/records/run/$$name; \
 	  signoff sim $(or $(2),signoff/lift.toml) $$bench --corner $$corner -j 1 $$overrides \
 	    --out build/records/run/$$name > build/records/$$name.txt 2>&1; \
-	  log=$$(find build/records/run/$$name/spec/$$bench -name run.log | head -n 1); \
+	  log=$$(find build/records/run/$$name/spec/$$bench \( -name run.log -o -name command.log \) | head -n 1); \
 	  if [ -z "$$log" ] || grep -qE '^Error|error:|Timestep too small|aborted' $$log; then status=1; fi; \
 	  post=$$(dirname "$$log")/post.log; [ -f "$$post" ] || post=; \
 	  [ -n "$$post" ] && grep -q '^error:' $$post && status=1; \

@@ -2,6 +2,47 @@
 
 kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 for a battery-free RF-harvesting tag. It lifts a 100 to 250 mV harvester output toward four times Vin into a 20 pF on-chip load, with no external capacitor. The switches use gate bias boosting and dynamic body biasing taken from the pump's own nodes, and every NMOS of the pump core and the phase drivers sits in a p-well over a deep n-well. At reset release a small controller compares Vin with a resistor ladder in two steps and sets the switch width code (one to four units, the widest for the lowest Vin).
 
+## Specification
+
+The rows of the specification and the project's own rows, at the three corners, as the datasheet (doc/datasheet.md) gives them with their conditions and sources. Only a last line of SIGNOFF PASS from `signoff run` is signed off; what is missed, and why, is in `signoff/pending`.
+
+<!-- specification table: written by tools/datasheet_table.py -->
+| Row | Specification's limit | tt | ss_cold | ff_hot | Bench and source |
+|---|---|---|---|---|---|
+| VCE at 200 mV, 100 nA, cold start | at least 60% | 65.6% | 6.65% | 65.6% | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA | at least 60% | 82.6% | 22.8% | 79.0% | lift, blocks on the schematic, core extracted |
+| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 12.8% | 1.32% | 12.6% | lift, blocks on the schematic, core extracted |
+| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 25.6 us | none | 164.4 us | lift, blocks on the schematic, core extracted |
+| body-source forward bias / Vin, 200 and 250 mV | at most 1 | 3.38, 2.47 | 3.82, 3.13 | 2.46, 1.98 | lift, blocks on the schematic, core extracted |
+| width code at 105 mV | 3 | 3 | 3 | 3 | cal, controller RTL in d_cosim, core extracted |
+| width code at 142 mV | 2 | 2 | 2 | 2 | cal, controller RTL in d_cosim, core extracted |
+| width code at 185 mV | 1 | 1 | 1 | 1 | cal, controller RTL in d_cosim, core extracted |
+| width code at 235 mV | 0 | 0 | 0 | 0 | cal, controller RTL in d_cosim, core extracted |
+| clocks from release to pgood | at most 8 | 7 | 7 | 7 | cal, controller RTL in d_cosim, core extracted |
+| comparator offset, mean ± 3 sigma, 30 samples | within ±15 mV | -5.49, 4.76 mV |  |  | offset, schematic |
+| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 1.70 nW |  |  | lift, blocks on the schematic, core extracted |
+| model Vout against the transistors, 200 mV, 100 nA | at most 5% | not measured | not measured | not measured | model, against the extracted core |
+| PCE at 100 mV, 10 nA (stretch) | at least 10% | 2.08% |  |  | steady, blocks on the schematic, core extracted |
+| VCE at 100 mV, 10 nA (stretch) | at least 70% | 62.6% |  |  | steady, blocks on the schematic, core extracted |
+| strength code at 200 mV, typical | 1 | 1 |  |  | lift, blocks on the schematic, core extracted |
+| strength code at 200 mV, slow and cold | 0 |  | 0 |  | lift, blocks on the schematic, core extracted |
+| strength code at 200 mV, fast and hot | 2 |  |  | 2 | lift, blocks on the schematic, core extracted |
+| clocks from release to pgood, gate-level controller | at most 8 | 7 | 7 | 7 | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 37.9% | 1.13% | 31.9% | lift, blocks on the schematic, core extracted |
+| forward bias / Vin, rail at 0 V | at most 1 | 0.67 | 0.92 | 0.64 | lift, blocks on the schematic, core extracted |
+| width code at 142 mV over 10 mismatch samples | 2 | 2 |  |  | cal, controller RTL in d_cosim, core extracted |
+| forward bias / Vin after a fall from 250 to 100 mV | at most 1 | 0.62 | 0.88 | 0.71 | pump_fall, drivers on the schematic, core extracted |
+| top-plate parasitic of the worst flying node | plan: at most 250 fF | 442.2 fF | 457.1 fF | 489.9 fF | top_plate, core extracted |
+| controller bench failures | 0 | 0 |  |  | ctrl, RTL in Icarus |
+| unknown outputs after reset | 0 | 0 |  |  | ctrl, RTL in Icarus |
+| controller setup slack, slow and fast, 5% derate | at least 0 ns | not measured |  |  | flow, routed controller |
+| controller hold slack, slow and fast, 5% derate | at least 0 ns | not measured |  |  | flow, routed controller |
+| controller routing and DRC violations | 0 | not measured |  |  | flow, routed controller |
+| pump core alone, VCE at 200 mV, 10 nA | at least 60% | 79.3% | 62.0% | 76.6% | core, drawn core extracted, drivers on the schematic |
+<!-- end of specification table -->
+
+The table comes from `.ci/run` on a clean clone of commit aa50ba8 (signoff/lift.toml SIGNOFF OPEN, signoff/lift_core.toml SIGNOFF PASS). The model and flow benches were not in that run; their figures are in the design notes (sections Real-number model and OpenROAD flow): model Vout error 4.8%, 22.2% and 5.8% at tt, ss_cold and ff_hot, setup slack 497.7 ns, hold slack 0.25 ns and no violation.
+
 ```
  harvester ─ vin ─┬──────────── phase_driver ×2 (supply vin) ─ phi1, phi2 ─┐
  Voc, 5 kΩ, 200 pF│   clk1, clk2 (Vin amplitude) ─┘                        v
@@ -20,33 +61,9 @@ The design reads device strength at wake (a strength code beside the width code)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 13% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.35 to 0.45 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.9% at 250 mV), the settling time at ff_hot, the body-bias row and the dead-rail VCE row. doc/notes.md (Corner step) has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 13% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.35 to 0.45 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.9% at 250 mV), the settling time at ff_hot, the body-bias row, the dead-rail VCE row and the model's agreement at ss_cold and ff_hot. The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and is compared with the whole circuit by the model bench. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
 
-| Figure (specification's limit) | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|
-| VCE at 200 mV, 100 nA (at least 60%) | 65.6% | 6.7% | 65.6% | lift, extracted core |
-| VCE at 200 mV, 10 nA (at least 60%) | 82.6% | 22.8% | 79.0% | lift, extracted core |
-| PCE at 200 mV, 100 nA (at least 25%) | 12.8% | 1.3% | 12.6% | lift, extracted core |
-| t90 after the Vin step (at most 100 us) | 25.6 us | none | 164.4 us | lift, extracted core |
-| forward bias / Vin at 200 and 250 mV (at most 1) | 3.38, 2.47 | 3.82, 3.13 | 2.46, 1.98 | lift, extracted core |
-| rail draw after calibration (at most 10 nW, tt) | 1.70 nW | 1.61 nW | 16.0 nW | lift, extracted core |
-| calibration codes at 105, 142, 185, 235 mV (3, 2, 1, 0) | 3, 2, 1, 0 | 3, 2, 1, 0 | 3, 2, 1, 0 | cal, controller RTL in d_cosim, extracted core |
-| clocks from release to pgood (at most 8) | 7 | 7 | 7 | cal and lift |
-| strength read at 200 mV (expected 1, 0, 2) | 1 | 0 | 2 | lift |
-| comparator offset, mean ± 3 sigma (within ±15 mV) | −5.5, +4.8 mV | −5.4, +4.8 mV | −6.1, +5.3 mV | offset, 30 samples (ss_cold and ff_hot are records) |
-| dead rail VCE at 200 mV, 10 nA (at least 60%) | 37.9% | 1.13% | 31.9% | lift with the rail at 0 V, extracted core |
-| dead rail forward bias / Vin (at most 1) | 0.669 | 0.921 | 0.645 | lift with the rail at 0 V, extracted core |
-| forward bias after a fall from 250 to 100 mV (at most 1) | 0.62 | 0.88 | 0.71 | pump_fall, extracted core |
-| top-plate parasitic, worst flying node (plan: 0.25 pF) | 442 fF | 457 fF | 490 fF | top_plate, extracted core |
-| core VCE at 200 mV, 10 nA (at least 60%) | 79.3% | 62.0% | 76.6% | core, extracted core with the schematic drivers |
-| VCE and PCE at 100 mV, 10 nA (stretch, 70% and 10%) | 62.6%, 2.08% | | | steady, extracted core |
-| controller bench failures, unknown outputs after reset (0, 0) | 0, 0 | | | ctrl |
-| controller setup and hold slack, slow and fast Liberty with 5% derate (at least 0) | 497.7 ns, 0.25 ns | | | flow, routed and extracted |
-| controller routing, antenna and max slew, cap and fanout violations (0) | 0 | | | flow |
-
-Blocks other than the pump core are schematic in every run; "extracted core" marks runs in which the drawn core's extracted netlist stands in for its schematic. Every figure comes from `.ci/run` on commit aa50ba8 (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, the design notes' section Third pass at three corners), except the comparator offset at ss_cold and ff_hot, which is the record `make offset-records`, and the two flow rows, which come from `signoff sim signoff/lift.toml flow` (the design notes' section OpenROAD flow). The rail draw above was measured on the controller's Yosys netlist. With the flow's netlist the lift bench gives 1.76, 1.64 and 16.4 nW at tt, ss_cold and ff_hot.
-
-What is not met or not measured, and why, is in `signoff/pending`. The model and the model fault are not built yet.
+What is not met or not measured, and why, is in `signoff/pending`.
 
 ## Ports
 
@@ -74,10 +91,11 @@ The IP needs a harvester that holds at least 200 pF at its output. The benches m
 | synth/ | Yosys script and the writer of the controller's SPICE netlist of kit cells |
 | flow/ | configuration, constraints and report hook of the controller's OpenROAD flow |
 | benches/ | ngspice decks of the sign-off benches and of the block records |
-| tools/ | the figures of the whole-circuit benches, read from ngspice's raw files |
+| tools/ | the figures of the whole-circuit benches, read from ngspice's raw files, the model bench, the flow's report reader, and the datasheet's table and plots |
+| model/ | the real-number model of the pump and its runner |
 | signoff/ | the sign-off configuration, the project's copy of the locked limits, and the pending list |
 | records/ | configurations of the records outside CI, with the crossing corners |
-| doc/ | design notes (doc/notes.md) and the review table (doc/design_review.rst) |
+| doc/ | datasheet (doc/datasheet.md), design notes (doc/notes.md) and the review table (doc/design_review.rst) |
 | tests/ | unit tests of the figures, the controller testbench, planted faults |
 
 ## Use
@@ -92,4 +110,4 @@ make check    # unit tests, controller testbench, and signoff run on every confi
 ```
 
 `make records` runs the block records that are kept outside CI, the crossings among them (`make crossings`), and writes them to build/records/.
-`make mismatch-records` runs the mismatch, cold-calibration and dead-rail records in the same way, in about two hours.
+`make mismatch-records` runs the mismatch, cold-calibration and dead-rail records in the same way, in about two hours, and `make model-records` the model's records. `make datasheet` writes the specification table of the datasheet and of this file, and the datasheet's plots, from a whole sign-off run in build/signoff (it installs matplotlib).

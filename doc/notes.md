@@ -421,6 +421,123 @@ Note that the driver bench's own forward-bias figure with the rail dead (str 3) 
 - **Capacitor spines too near the MIM.** capm.11 needs 1.34 um from unrelated metal3, so the spines moved 1.5 um out.
 - **Links crossing the right spines.** The metal3 links between channels were placed before the array and shorted its right-side spines. They are now placed beyond everything.
 
+## Real-number model
+
+`model/lift_model.sv` is a real-number SystemVerilog model of the pump (Icarus, `iverilog -g2012`). It updates vout once a pump cycle into the 20 pF output and the load, from the Thevenin form of the three stages:
+
+- Vout(open) = (N+1)·k·Vin, with N = 3 and k = C/(C+Ct),
+- r_out = N·(1/(2f·C) + R_sw), with R_sw scaled by the number of switch units that the width code enables,
+- P_in = (N+1)·I·Vin + 2N·alpha·C·Vin²·f + 2N·k·Ct·Vin²·f + driver + gate + leakage.
+
+The pin is solved each cycle behind the harvester's 5 kΩ, so the model gives its own pin sag. The model takes the width code and the strength code as inputs. It holds only for the strength it was characterised in, and the runner (`model/lift_model_run.sv`) stops on any other. The load stops at ground, so a load beyond what the pump can carry gives 0 V.
+
+k is C/(C+Ct) with Ct the mean top-plate parasitic of the six flying nodes of the extracted core. The output uses the specification's (N+1)·k·Vin. With the first stage fed from vin itself, the ideal output is (1+N·k)·Vin (design review, F12), which is (1−k)·Vin higher, and the bench prints the error of that form beside the main one.
+
+### Model bench
+
+The bench `model` in signoff/lift.toml is a command bench (`python3 -m tools.model_bench`). At its corner it runs three block simulations through the sign-off header and netlist, so the kit models, the corner and the extracted pump core come from signoff. It then compiles and runs the model with what they gave, and last it runs a transistor reference.
+
+| Run | Deck | What it gives |
+|---|---|---|
+| plates | benches/model_plates.sp | C of one flying capacitor from its eight MIMs, k of the six flying nodes (as in the top_plate bench), and the plates' input capacitance with both phases in antiphase, which gives alpha once the top plates' series share is taken off |
+| stage 2 under forced current | benches/model_stage2.sp | pump and both drivers from the harvester, code 1, the corner's setting; n1 held halfway between the pin and n2, forced current at n2, stage 3 unloaded. Gives stage 2's drop, stage 1's drop and current, the drivers' and clock sources' energy a cycle and the rail draw |
+| stage 3 under forced current | benches/model_stage3.sp | the same with n2 held halfway between n1 and vout and the forced current at vout |
+| reference | benches/model_reference.sp | the whole circuit (controller, calibration blocks, drivers, extracted core) from preset nodes, as in the steady bench, at 200 mV and 100 nA; vout over the last 10 us of 61 us, or of 301 us in the fast setting (ff_hot), where the settle row gives 165.5 us |
+
+A stage's drop is its lower DC node plus k·Vpin less its upper DC node, and its switch resistance is drop/I − 1/(2f·C). The model takes the mean over the three stages. Stage 1 is not forced, since no port lies between it and stage 2, so its current is whatever the n1 hold draws from it. Its resistance joins the mean only where that current lies within a factor of two of the forced one. At 100 mV it carries 4 nA at 100 nA forced and runs backwards at 1 nA. The driver energy is the drivers' draw from the pin less the bottom- and top-plate charge of the model's own terms. The leakage term is the rail's draw in the stage-2 run, which is a fraction of a nanowatt below zero at tt and ss_cold, and the model takes it as it is.
+
+Command: `signoff sim signoff/lift.toml model --corner C -j 1`. A run takes 3.5 CPU-minutes at tt, 3.9 at ss_cold and 12.2 at ff_hot, where the reference runs 301 us. `--at vin=V --at iload=I` moves the bench, `--at reference=0` leaves out the reference, `--at reference_us=T` sets its length, and `--at iforce=I` forces another current through the stages than the model's load.
+
+### Model against transistors
+
+Model figures come from the model, the others from the extracted core with the schematic drivers (block runs) or from the whole circuit (reference). 200 mV, 100 nA, one bench run a corner. A first ff_hot run with a 61 us reference gave 426.4 mV for the transistors, still rising by 13.5 mV in its last 10 us, and 16.8%.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| strength, code | 1, 1 | 0, 1 | 2, 1 |
+| C (pF), Ct mean (fF), k | 10.12, 410, 0.961 | 11.37, 422, 0.964 | 8.94, 445, 0.953 |
+| alpha | 4.10% | 3.69% | 5.17% |
+| stage drop (mV) at current (nA), stage 1 / 2 / 3 | 96.0 at 128.5 / 94.8 at 98.1 / 85.5 at 99.2 | 144.2 at 133.6 / 143.4 at 96.8 / 141.9 at 97.7 | 64.3 at 76.1 / 62.2 at 99.2 / 75.4 at 99.8 |
+| R_sw, stage 1 / 2 / 3 (kΩ) | 697 / 917 / 813 | 1035 / 1436 / 1408 | 789 / 571 / 700 |
+| R_sw, mean (kΩ) | 809 | 1293 | 687 |
+| driver and gate energy a cycle (fJ) | 166, 23.7 | 71.9, 27.3 | 122.9, 21.9 |
+| rail (nW) | −0.10 | −0.72 | 1.92 |
+| model vout (mV) | 469.3 | 337.1 | 500.3 |
+| model vout with (1+N·k) (mV) | 476.7 | 344.0 | 509.3 |
+| model pin (mV), input power (nW), PCE | 189.1, 437, 10.7% | 191.4, 356, 9.5% | 189.8, 412, 12.1% |
+| reference vout (mV), change over its last 10 us | 493.1, −0.4 | 275.9, −33.4 | 531.2, +0.1 |
+| reference n1, n2 (mV) | 295.1, 394.2 | 278.3, 321.5 | 312.4, 432.3 |
+| reference pin (mV), PCE | 190.4, 12.6% | 193.1, 9.0% | 190.8, 13.6% |
+| vout_error_pct (5% at most) | 4.82% (met) | 22.2% | 5.80% |
+| error with (1+N·k) | 3.33% | 24.7% | 4.11% |
+
+The row is met at tt only. At ss_cold the whole circuit does not start at 200 mV from cold (section Attempts on the missed rows), and from the preset nodes of the reference it does not hold either: vout falls 33 mV in the last 10 us, with n2 above vout. The stage runs hold the neighbouring DC nodes a stage step apart, so every stage there pumps (drops of 142 to 144 mV), which the whole circuit never reaches. At ff_hot the slow setting in reset pulls the pin to 139 mV and vout from its 500 mV preset to about 340 mV within 5 us, and after release vout climbs at about 1.4 mV/us. The reference therefore runs 301 us in the fast setting, and ends within 0.1 mV of settled. The model then lies 31 mV below the transistors (5.80%). Stage 1 there carries only 76 nA in its run, and its resistance taken at that current and applied at 100 nA gives 84 mV of drop, where stage 1 of the reference drops 60 mV.
+
+At tt the (1+N·k) form would bring the error from 4.82% to 3.33%, so the F12 difference, (1−k)·Vin = 7.4 mV, explains 31% of it. At ff_hot it explains 29% (4.11% against 5.80%, (1−k)·Vin = 9.0 mV), and the (1+N·k) form would meet the row there. At ss_cold the model lies above the transistors, and the (1+N·k) form adds to the error. The row is judged on the specification's (N+1)·k form.
+
+The stage runs read stage 2 as the weakest at tt (94.8 mV at 98 nA against the reference's 84 mV between n1 and n2). With n1 held at the midpoint, n1 sits at 276 mV against 295 mV in the whole circuit, so stage 2 works at lower levels than in the chain.
+
+### Records
+
+Every record runs at tt, one run a line, with the commands `make model-settle-records`, `make model-sweep-records` and `make model-load-records` (`make model-records` for all three). The printed output of each run is kept in build/records/NAME.txt.
+
+**Settling at 100 mV and 1 nA (model).**
+
+| Run | Stage current forced | R_sw mean | model vout | model VCE | model t90 |
+|---|---|---|---|---|---|
+| model_settle_100mv_1na | 1 nA | 46.9 MΩ | 234.8 mV | 60.1% | 6.49 ms |
+| model_settle_100mv_1na_force_100na | 100 nA | 973 kΩ | 372.4 mV | 95.3% | 144 us |
+
+The model settles on one resistance for the whole transient. At 1 nA the stages drop 40 to 52 mV, most of which stands at zero current, so drop/I is 41 to 53 MΩ and the settling time is far too long. Taken at 100 nA the resistance is nearer what a cold start sees, but the zero-current part of the drop is then lost and the output is too high. The two figures bound the model's t90 at 100 mV and 1 nA, 144 us to 6.5 ms. A drop with a zero-current offset and a slope, from two forced currents, would serve both, and is not built.
+
+**PCE and VCE against load (model).** Each point is its own bench run, with the blocks characterised at that Vin and load (`make model-sweep-records`, runs model_sweep_VIN_LOAD). Every figure is the model's.
+
+| Load (model VCE, PCE) | 100 mV | 150 mV | 200 mV | 250 mV |
+|---|---|---|---|---|
+| 1 nA | 60.1%, 0.46% | 63.2%, 0.21% | 73.1%, 0.15% | 84.2%, 0.13% |
+| 3 nA | 59.1%, 1.35% | 62.5%, 0.63% | 72.7%, 0.46% | 84.0%, 0.39% |
+| 10 nA | 56.4%, 4.06% | 61.6%, 2.02% | 71.7%, 1.49% | 83.5%, 1.28% |
+| 30 nA | 48.5%, 9.14% | 43.9%, 4.06% | 69.1%, 4.12% | 82.3%, 3.64% |
+| 100 nA | 16.0%, 6.95% | 38.6%, 9.80% | 62.1%, 10.74% | 78.2%, 10.24% |
+| 300 nA | 0.0%, 0.00% | 0.0%, 0.00% | 17.1%, 6.54% | 65.2%, 19.62% |
+| 1 uA | 0.0%, 0.00% | 0.0%, 0.00% | 0.0%, 0.00% | 0.0%, 0.00% |
+| 3 uA | 0.0%, 0.00% | 0.0%, 0.00% | 0.0%, 0.00% | 0.0%, 0.00% |
+
+Where the load exceeds what (N+1)·k·Vin can hold across r_out, the model's output stops at ground and both figures are 0, and just short of that it falls steeply (16.0% at 100 mV and 100 nA, 17.1% at 200 mV and 300 nA). The dip at 150 mV and 30 nA comes from stage 1, which carries 17 nA in its run and just joins the mean (4.9 MΩ against 2.7 and 2.3 MΩ for stages 2 and 3). At 1 and 3 uA the load mirror of the stage runs cannot carry the forced current, so those points say only that the pump does not deliver it.
+
+**Model against transistors at three loads (tt).** The transistor side is the bench's reference at each load (whole circuit from preset nodes, vout over 50 to 60 us), the model side the model characterised at that load.
+
+| Load | model vout, pin | transistors vout (change over the last 10 us), pin | transistors n1, n2 | error | error with (1+N·k) | model PCE | transistors PCE |
+|---|---|---|---|---|---|---|---|
+| 10 nA | 547.6 mV, 191.0 mV | 584.6 mV (+9.5), 191.0 mV | 320.1, 448.7 mV | 6.33% | 5.06% | 1.49% | 1.61% |
+| 100 nA | 469.3 mV, 189.1 mV | 493.1 mV (−0.4), 190.4 mV | 295.1, 394.2 mV | 4.82% | 3.33% | 10.7% | 12.6% |
+| 1 uA | 0 mV, 185.9 mV | 25.9 mV (−3.0), 189.3 mV | 175.2, 98.4 mV | 100% | | 0 | 1.46% |
+
+At 10 nA the reference is still rising (a preset near the 100 nA level lies below the 10 nA level), so the error there is an upper bound on a rising figure, and stage 1 carries 90 nA in its run and is left out of the mean. At 1 uA neither side pumps: the stage runs could force only 221 to 343 nA, because the load mirror, sized for 1 to 100 nA, leaves saturation as its node falls, and the whole circuit holds vout at 26 mV with n2 below n1 and n1 below the pin. The model's output stops at ground there.
+
+### Planted fault
+
+tests/faults/switch_unit_wide.patch draws the stage-2 native charging segment Xnva2_slow at four times its width (32 um in place of 8 um) in layout/pump_core.tcl, so the extracted core carries it and the schematic does not. It is the `[[fault]]` of signoff/lift.toml with `fails = "spec:model_vout"`.
+
+| Run at tt, 200 mV, 100 nA | model vout | transistors vout | error |
+|---|---|---|---|
+| clean | 469.3 mV | 493.1 mV | 4.82% |
+| Xnva2_slow at four times its width | 459.7 mV | 490.9 mV | 6.37% |
+| Xpa2_u at a quarter of its width (tried, earlier tree) | 476.2 mV | 493.5 mV | 3.49% |
+| Xna2_u at a quarter of its width (tried, earlier tree) | 480.0 mV | 496.4 mV | 3.31% |
+| Xnva2_slow at a quarter of its width (tried, earlier tree) | 485.4 mV | 496.6 mV | 2.26% |
+
+The model moves by 9.6 mV and the transistors by 2.1 mV. The wider native returns more charge while it sits at Vgs = 0, and the stage runs see it in the drops of both stage 1 and stage 2 (101.7 and 100.2 mV against 96.0 and 94.8), while in the whole circuit n1 falls 6.4 mV and vout only 2.1 mV. The quarter-width slips named in the plan raise vout at tt, in the whole circuit as in the model, because every narrower switch returns less charge there, so none of them moves the error above 5%.
+
+Because the row fails at ss_cold and ff_hot without the fault, the faults check of signoff/lift.toml cannot count it, since signoff counts a fault only on a row that passes without it. It stands in signoff/pending as lift:faults:switch_unit_wide. A scratch configuration at tt alone (the model bench, the row and this fault, not kept) was run through the faults check with `signoff run CONFIG --only faults -j 1`, and gave "caught by spec:model_vout: 6.37008 % (at most 5) at tt". `signoff run signoff/lift.toml --only faults` was not run, because without the spec check in the same run it reruns every row of the configuration at every corner without the fault, which is the CI run itself.
+
+### Not run
+
+- `signoff run signoff/lift.toml --only faults` and a whole `signoff run` (see Planted fault).
+- The records and the tried slips ran on the tree before the drivers' PMOS n-well was held on the pin with the rail dead and before the benches took the routed controller. The bench at each corner and the fault at tt ran again on the current tree (routed controller), and at tt the figures agree with the earlier tree within 0.01 mV (4.818% against 4.818%, 6.371% against 6.370% with the fault).
+- A drop model with a zero-current offset and a slope, which the settling record wants.
+- The model at the crossings, and the model at any strength other than the one that the sense reads on each corner's silicon. The runner stops when asked for another.
+
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow. A crossing is a locked corner with its temperature or rail moved by `--at`, or one of the two corners of records/crossing_corners.toml for passives against transistors. records/crossings.toml (the models configuration) and records/crossings_core.toml (the drawn core's configuration) include the locked configuration and those two corners, and nothing in records/ is run by CI. Slow and cold at the low rail is the locked ss_cold corner itself, so it was not run again.
