@@ -141,7 +141,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A dead rail leaves the weakest driver.
      - high
      - Always-on follower enabled through a PMOS on a line pumped below ground when the rail is dead. phi swings 76% of the pin at ss_cold, short of the 80% wanted.
-     - dead_rail_vce and dead_rail_body_bias rows at every corner (VCE pending: 37.9% at tt, 1.13% at ss_cold and 31.9% at ff_hot, three attempts in the design notes; forward bias met: 0.67, 0.92 and 0.65·Vin). With the rail dead the drivers' PMOS n-well is held on the pin by an LVT device gated from the dead-rail line.
+     - dead_rail_vce and dead_rail_body_bias rows at every corner (VCE pending: 37.9% at tt, 1.13% at ss_cold and 31.9% at ff_hot, three attempts in the design notes; forward bias met: 0.97, 0.93 and 0.95·Vin, at the drivers' stack with the rail dead). With the rail dead the drivers' PMOS n-well is held on the pin by an LVT device gated from the dead-rail line.
    * - S4
      - A slow n-well at vss forward-biases the driver by Vin.
      - medium

@@ -20,28 +20,28 @@ The rows of the specification and the project's own rows, at the three corners, 
 | width code at 235 mV | 0 | 0 | 0 | 0 | cal, controller RTL in d_cosim, core extracted |
 | clocks from release to pgood | at most 8 | 7 | 7 | 7 | cal, controller RTL in d_cosim, core extracted |
 | comparator offset, mean ± 3 sigma, 30 samples | within ±15 mV | -5.49, 4.76 mV |  |  | offset, schematic |
-| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 1.70 nW |  |  | lift, blocks on the schematic, core extracted |
-| model Vout against the transistors, 200 mV, 100 nA | at most 5% | not measured | not measured | not measured | model, against the extracted core |
-| PCE at 100 mV, 10 nA (stretch) | at least 10% | 2.08% |  |  | steady, blocks on the schematic, core extracted |
-| VCE at 100 mV, 10 nA (stretch) | at least 70% | 62.6% |  |  | steady, blocks on the schematic, core extracted |
+| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 1.76 nW |  |  | lift, blocks on the schematic, core extracted |
+| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 4.82% | 22.2% | 5.80% | model, against the extracted core |
+| PCE at 100 mV, 10 nA (stretch) | at least 10% | 2.07% |  |  | steady, blocks on the schematic, core extracted |
+| VCE at 100 mV, 10 nA (stretch) | at least 70% | 62.4% |  |  | steady, blocks on the schematic, core extracted |
 | strength code at 200 mV, typical | 1 | 1 |  |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, slow and cold | 0 |  | 0 |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, fast and hot | 2 |  |  | 2 | lift, blocks on the schematic, core extracted |
 | clocks from release to pgood, gate-level controller | at most 8 | 7 | 7 | 7 | lift, blocks on the schematic, core extracted |
 | VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 37.9% | 1.13% | 31.9% | lift, blocks on the schematic, core extracted |
-| forward bias / Vin, rail at 0 V | at most 1 | 0.67 | 0.92 | 0.64 | lift, blocks on the schematic, core extracted |
+| forward bias / Vin, rail at 0 V | at most 1 | 0.97 | 0.93 | 0.95 | lift, blocks on the schematic, core extracted |
 | width code at 142 mV over 10 mismatch samples | 2 | 2 |  |  | cal, controller RTL in d_cosim, core extracted |
 | forward bias / Vin after a fall from 250 to 100 mV | at most 1 | 0.62 | 0.88 | 0.71 | pump_fall, drivers on the schematic, core extracted |
 | top-plate parasitic of the worst flying node | plan: at most 250 fF | 442.2 fF | 457.1 fF | 489.9 fF | top_plate, core extracted |
 | controller bench failures | 0 | 0 |  |  | ctrl, RTL in Icarus |
 | unknown outputs after reset | 0 | 0 |  |  | ctrl, RTL in Icarus |
-| controller setup slack, slow and fast, 5% derate | at least 0 ns | not measured |  |  | flow, routed controller |
-| controller hold slack, slow and fast, 5% derate | at least 0 ns | not measured |  |  | flow, routed controller |
-| controller routing and DRC violations | 0 | not measured |  |  | flow, routed controller |
+| controller setup slack, slow and fast, 5% derate | at least 0 ns | 497.7 ns |  |  | flow, routed controller |
+| controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.25 ns |  |  | flow, routed controller |
+| controller routing and DRC violations | 0 | 0 |  |  | flow, routed controller |
 | pump core alone, VCE at 200 mV, 10 nA | at least 60% | 79.3% | 62.0% | 76.6% | core, drawn core extracted, drivers on the schematic |
 <!-- end of specification table -->
 
-The table comes from `.ci/run` on a clean clone of commit aa50ba8 (signoff/lift.toml SIGNOFF OPEN, signoff/lift_core.toml SIGNOFF PASS). The model and flow benches were not in that run; their figures are in the design notes (sections Real-number model and OpenROAD flow): model Vout error 4.8%, 22.2% and 5.8% at tt, ss_cold and ff_hot, setup slack 497.7 ns, hold slack 0.25 ns and no violation.
+The table comes from `.ci/run` on a clean clone of commit 1d9d1c1, which passed in 2739 s on 8 cores with signoff/lift.toml SIGNOFF OPEN (spec and faults open, every failure in signoff/pending) and signoff/lift_core.toml SIGNOFF PASS. Every lift, cal, steady, pump_fall, top_plate and core figure is the extracted pump core with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller.
 
 ```
  harvester ─ vin ─┬──────────── phase_driver ×2 (supply vin) ─ phi1, phi2 ─┐

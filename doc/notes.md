@@ -387,6 +387,7 @@ Note that the driver bench's own forward-bias figure with the rail dead (str 3) 
 - **Dead-rail p-well above dead_pump.** The p-well of the driver's dead-rail clamp and rectifier was on dead_gate, which a diode-connected native rectifies from dead_pump. It leaks back at ff_hot, so the well stood 0.09 to 0.11 V above the low level of dead_pump in every cycle, with the rail up or dead, which counted as 1.14·Vin after the fall to 100 mV. The p-well is now on dead_well, held at the lower of the two nodes by two natives. At L = 0.9 um they leaked dead_gate up from −110 to −84 mV at tt with the rail dead, so they are 2 um long.
 - **Hold PMOS source ahead of its n-well at wake.** Xdown_hold had its n-well on vin and its source on clk. In the lift bench the clock reaches full swing within 50 ns while the pin charges through 5 kOhm into 200 pF, so the source stood 0.196 V forward (1.105·Vin at ff_hot with the rail dead). It now has its own n-well on clk.
 - **Driver PMOS n-well floats near ground with the rail dead.** Xwell_dead (HVT, gate on vdd) had Vsg = Vin and barely conducted, so the well charged only through junction leakage, and its vin source stood 0.89 to 0.99·Vin forward. Xwell_dead is now a 10 um LVT device on dead_gate, and Xwell_mid sits in its own n-well (on stack1 with the rail up, on the n-well with the rail dead). The n-well stays within the phi kick of the pin after 20 us at every corner, and the row gives 0.924 at ss_cold, 0.672 at tt and 0.647 at ff_hot (attempt 5).
+- **Coupling cap lifts stack1 at a dead-rail wake.** Not mended. With the rail dead, mid_well rises with the pin at wake, and the 72 fF cap carries stack1 up with it, so the source of Xstack1 stands forward against its n-well on the dead rail. In the clean-clone run of commit 1d9d1c1 dead_rail_body_bias gave 0.97, 0.93 and 0.95 at tt, ss_cold and ff_hot, all at Xstack1, against 0.67, 0.92 and 0.64 before the cap. The row is met, but above the plan's 0.8 target. A cap to a node that stays low with the rail dead, or a smaller cap with a stronger selector, is the next step.
 - **Fast-well switch well behind stack1 after a late rail ramp.** With Xwell_mid in its own n-well, the HVT selector that ties the well to stack1 with the rail up has only about 0.55 V of Vsg at ss_cold, so after a late rail ramp the well stayed 0.5 V under stack1 for more than 100 us (3.42·Vin forward). A 72 fF MIM cap from the well to stack1 now carries the well up with the ramp. An LVT selector fixed the ramp too, but with the rail dead it filled stack1 from the n-well and forward-biased Xstack1 by 1.056·Vin at ff_hot.
 - **Driver n-well lags the pin at wake on slow silicon.** Found with attempt 5, not mended. At ss_cold the pin reaches 170 mV within 2 us, while dead_gate is still above ground until about 2 us and reaches -60 mV only at 5 us. The n-well is 76 mV at 5 us and 171 mV at 10 us, so the vin source of Xwell_dead stands 0.90·Vin forward at 3 us. The pump core's own junctions peak in the same window (0.924·Vin at 4.2 us at x116 and x137), so the row is set there. With the decoupling cap on vin (attempt 6) the driver's worst junction fell to 0.581·Vin, and the row stayed at 0.925.
 - **Stack drawn from the n-well with the rail dead.** Found with attempt 5. With str_fast_n at 0 V, Xwell_mid conducts from the n-well into stack1 at Vsg = Vin, so stack1 rises to 15 to 28 mV in the lift runs. The source of Xstack1 then stands that far forward against its body on vdd, far below the pump core's junctions. On the driver bench, which starts from the operating point, stack1 reached 117 mV at ss_cold with attempt 4 (0.59·Vin).
@@ -710,7 +711,7 @@ At ss_cold and 200 mV this run found a fault of the driver. After the ramp the n
 | Change | Late wake, ss_cold, 200 mV | Dead rail, 200 mV, 10 nA | Kept |
 |---|---|---|---|
 | the selector Xmid_well_up as LVT at 0.42/0.35 um | fwd_ratio 3.22 at Xwx*_f (x226), the body_bias hazard; Xwell_mid no longer the worst | 1.056 at ff_hot, at Xstack1 against its n-well on vdd (0.921 at ss_cold): with the rail dead the LVT selector at Vsg = 0 fills stack1 from the n-well | no |
-| a 72 fF MIM cap from mid_well to stack1, so that the well follows stack1 when the rail ramps (about 8 fF of well) | fwd_ratio 3.22 at Xwx*_f (x226); VCE 17.0%, unchanged | 0.928 at ss_cold against 0.921 (Xstack1); tt and ff_hot not run before the clean-clone run | yes |
+| a 72 fF MIM cap from mid_well to stack1, so that the well follows stack1 when the rail ramps (about 8 fF of well) | fwd_ratio 3.22 at Xwx*_f (x226); VCE 17.0%, unchanged | 0.928 at ss_cold against 0.921 (Xstack1); in the clean-clone run 0.97 at tt and 0.95 at ff_hot against 0.67 and 0.64, at Xstack1 | yes |
 
 
 ### Design failures
