@@ -516,6 +516,13 @@ Where the load exceeds what (N+1)·k·Vin can hold across r_out, the model's out
 
 At 10 nA the reference is still rising (a preset near the 100 nA level lies below the 10 nA level), so the error there is an upper bound on a rising figure, and stage 1 carries 90 nA in its run and is left out of the mean. At 1 uA neither side pumps: the stage runs could force only 221 to 343 nA, because the load mirror, sized for 1 to 100 nA, leaves saturation as its node falls, and the whole circuit holds vout at 26 mV with n2 below n1 and n1 below the pin. The model's output stops at ground there.
 
+### Design failures
+
+- **Quarter-width slips not caught.** The plan's model fault, a switch unit at a quarter of its width, raises vout at tt in the model and in the transistors alike, because a narrower switch returns less charge, so no such slip moves the error over 5%. The planted fault widens a native segment instead (below).
+- **One switch resistance for every load.** Taken at 1 nA the stage drop is mostly a zero-current offset, and the model's t90 at 100 mV and 1 nA comes out at 6.5 ms, against 144 us when taken at 100 nA. Not mended; a drop with an offset and a slope is the fix.
+- **CI over 30 minutes.** The clean-clone run of 1d9d1c1 took 2739 s. The ff_hot reference runs 301 us (12 CPU-minutes) because the slow reset setting pulls vout down from its preset at ff_hot, and the model fault reruns the bench at all three corners (987 s of faults phase). Not mended; an earlier release in the reference deck is the next step.
+- **Ideal hold in the stage runs.** The stage decks hold the neighbouring DC node at the midpoint of its neighbours with a linear controlled source behind 1 kOhm, an ideal element on an inner node of the pump. It is a characterisation fixture like the forced current, and the whole-circuit reference has none, but it sets stage 2 at lower levels than the chain (n1 276 against 295 mV at tt). Not mended.
+
 ### Planted fault
 
 tests/faults/switch_unit_wide.patch draws the stage-2 native charging segment Xnva2_slow at four times its width (32 um in place of 8 um) in layout/pump_core.tcl, so the extracted core carries it and the schematic does not. It is the `[[fault]]` of signoff/lift.toml with `fails = "spec:model_vout"`.
