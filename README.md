@@ -61,7 +61,7 @@ The design reads device strength at wake (a strength code beside the width code)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. It misses PCE everywhere (about 13% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries about 0.35 to 0.45 pF of top-plate parasitic), the start at ss_cold and 200 mV (the pump reaches 90.9% at 250 mV), the settling time at ff_hot, the body-bias row, the dead-rail VCE row and the model's agreement at ss_cold and ff_hot. The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and is compared with the whole circuit by the model bench. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. Every figure in this paragraph comes from the clean-clone runs named under the table. It misses PCE everywhere (about 13% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries 0.35 to 0.49 pF of top-plate parasitic on the extracted core), the start at ss_cold and 200 mV (the pump reaches 90.9% at 250 mV, lift with the core extracted, in the run of aa50ba8 of the design notes' section Third pass at three corners), the settling time at ff_hot, the body-bias row, the dead-rail VCE row and the model's agreement at ss_cold and ff_hot. The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and is compared with the whole circuit by the model bench. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
 
 What is not met or not measured, and why, is in `signoff/pending`.
 
