@@ -33,11 +33,11 @@ xload load_in load_ref 0 load_sink
 
 * DUT
 xanalog vin_ip vout clk1 clk2 vref strobe ladder_en tap_sel2 tap_sel1 tap_sel0
-+ sense_en sense_charge sense_clear sense_strobe seg_dis1 seg_dis0 cmp_out on_pass off_pass
-+ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n vdd 0 lift_analog
++ sense_en sense_charge sense_clear sense_strobe seg_en1 seg_en0 cmp_out on_pass off_pass
++ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n core_fast core_start vdd 0 lift_analog
 xctrl clk18 rst_n cmp_out on_pass off_pass strobe ladder_en tap_sel2 tap_sel1 tap_sel0
-+ sense_en sense_charge sense_clear sense_strobe seg_dis1 seg_dis0 code1 code0 strength1 strength0
-+ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n pgood vdd 0 ctrl_cosim
++ sense_en sense_charge sense_clear sense_strobe seg_en1 seg_en0 code1 code0 strength1 strength0
++ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n core_fast core_start pgood vdd 0 ctrl_cosim
 cobs1 code1 0 10f
 cobs0 code0 0 10f
 cobsh strength1 0 10f

@@ -19,12 +19,13 @@ vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
 rclk2 clk2_src clk2 10k
 
 * RAIL AND STATIC LINES
-* No controller runs here. Code 1 is the width code that calibration loads at 200 mV.
+* No controller runs here.
 vdd vdd 0 {vdd}
+* Code 1 is the width code that calibration loads at 200 mV.
+.param code=1
 .include benches/static_lines.spice
-vseg1 seg1_src 0 {vdd}
-rseg1 seg1_src seg_dis1 1k
-rseg0 0 seg_dis0 1k
+* The lines hold the reset state until 47 us, where pgood rises in the whole circuit.
+.param wake=47u
 
 * LOAD
 iref 0 load_ref {iload}
@@ -35,13 +36,11 @@ xload load_in load_ref 0 load_sink
 xdriver1 clk2 phi1 vin_ip clk1 str_slow str_slow_n str_typ str_fast str_fast_n vdd 0 phase_driver
 xdriver2 clk1 phi2 vin_ip clk2 str_slow str_slow_n str_typ str_fast str_fast_n vdd 0 phase_driver
 vpump vin_ip pump_vin 0
-xpump pump_vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n 0 pump
+xpump pump_vin vout phi1 phi2 seg_en0 seg_en1 core_fast core_start 0 pump
 
 * ESTIMATED WIRE LOADS
 cw_phi1 phi1 0 30f
 cw_phi2 phi2 0 30f
-cw_seg1 seg_dis1 0 15f
-cw_seg0 seg_dis0 0 15f
 
 .include build/probes/core_save.spice
 .tran 2n 250u 0 10n

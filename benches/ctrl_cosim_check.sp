@@ -43,8 +43,8 @@ roff off_drv off_pass 1k
 
 * CONTROLLER AND ITS LOADS
 xctrl clk rst_n cmp_out on_pass off_pass strobe ladder_en tap_sel2 tap_sel1 tap_sel0
-+ sense_en sense_charge sense_clear sense_strobe seg_dis1 seg_dis0 code1 code0 strength1 strength0
-+ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n pgood vdd vss ctrl_cosim
++ sense_en sense_charge sense_clear sense_strobe seg_en1 seg_en0 code1 code0 strength1 strength0
++ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n core_fast core_start pgood vdd vss ctrl_cosim
 cstrobe strobe 0 5f
 cladder ladder_en 0 5f
 csel2 tap_sel2 0 5f
@@ -54,8 +54,8 @@ csense_en sense_en 0 5f
 ccharge sense_charge 0 5f
 cclear sense_clear 0 5f
 csense_strobe sense_strobe 0 10f
-cdis1 seg_dis1 0 5f
-cdis0 seg_dis0 0 5f
+cdis1 seg_en1 0 5f
+cdis0 seg_en0 0 5f
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 cstrength1 strength1 0 5f
@@ -70,7 +70,7 @@ cpgood pgood 0 5f
 
 .control
 set num_threads=1
-save vdd clk rst_n strobe pgood code1 code0 strength1 strength0 str_slow str_typ str_fast sense_strobe on_pass off_pass seg_dis1 seg_dis0 ladder_en tap_sel2 tap_sel1 tap_sel0 cmp_out
+save vdd clk rst_n strobe pgood code1 code0 strength1 strength0 str_slow str_typ str_fast sense_strobe on_pass off_pass seg_en1 seg_en0 ladder_en tap_sel2 tap_sel1 tap_sel0 cmp_out
 tran 1n 48u 0 5n
 let half = v(vdd)/2
 
@@ -100,7 +100,7 @@ meas tran pgood_185 when v(pgood)=0.9 rise=3
 meas tran pgood_235 when v(pgood)=0.9 rise=4
 meas tran strobe_edge when v(strobe)=0.9 rise=1
 meas tran strobe_low max v(strobe) from=9u to=12u
-meas tran dis_low_105 max v(seg_dis1) from=9u to=12u
+meas tran dis_low_105 max v(seg_en1) from=9u to=12u
 
 let code_105 = 2*(high_105 gt half[0]) + (low_105 gt half[0])
 let strength_105 = 2*(fast_105 gt half[0]) + (typ_105 gt half[0])

@@ -42,8 +42,8 @@ roff off_drv off_pass 1k
 
 * CONTROLLER AND ITS LOADS
 xdut clk rst_n cmp_out on_pass off_pass strobe ladder_en tap_sel2 tap_sel1 tap_sel0
-+ sense_en sense_charge sense_clear sense_strobe seg_dis1 seg_dis0 code1 code0 strength1 strength0
-+ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n pgood vdd vss lift_ctrl
++ sense_en sense_charge sense_clear sense_strobe seg_en1 seg_en0 code1 code0 strength1 strength0
++ str_slow str_slow_n str_typ str_typ_n str_fast str_fast_n core_fast core_start pgood vdd vss lift_ctrl
 cstrobe strobe 0 5f
 cladder ladder_en 0 5f
 csel2 tap_sel2 0 5f
@@ -53,8 +53,8 @@ csense_en sense_en 0 5f
 ccharge sense_charge 0 5f
 cclear sense_clear 0 5f
 csense_strobe sense_strobe 0 10f
-cdis1 seg_dis1 0 5f
-cdis0 seg_dis0 0 5f
+cdis1 seg_en1 0 5f
+cdis0 seg_en0 0 5f
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 cstrength1 strength1 0 5f

@@ -8,12 +8,9 @@ vdd vdd 0 {vdd}
 vvin pin 0 {vin}
 rpin pin vin_ip 5k
 cpin vin_ip 0 200p
+* Code 1 is the width code that calibration loads at 200 mV.
+.param code=1
 .include $ROOT/benches/static_lines.spice
-vseg1 seg1_src 0 {vdd}
-rseg1 seg1_src seg_dis1 1k
-rseg0 0 seg_dis0 1k
-cw_seg1 seg_dis1 0 15f
-cw_seg0 seg_dis0 0 15f
 
 * PLATE DRIVES
 * Each set of bottom plates goes through about a driver's output resistance. The sense
@@ -31,7 +28,7 @@ cw_phi2 phi2 0 30f
 rload vout 0 80meg
 
 * DUT
-xpump vin_ip vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n 0 pump
+xpump vin_ip vout phi1 phi2 seg_en0 seg_en1 core_fast core_start 0 pump
 
 * REFERENCE CAPACITOR
 * One flying capacitor's eight MIMs on their own give C at this corner.

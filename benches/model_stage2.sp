@@ -16,12 +16,11 @@ vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
 rclk2 clk2_src clk2 10k
 
 * RAIL AND STATIC LINES
-* No controller runs here. Code 1 is the width code that calibration loads at 200 mV.
+* No controller runs here.
 vdd vdd 0 {vdd}
+* Code 1 is the width code that calibration loads at 200 mV.
+.param code=1
 .include $ROOT/benches/static_lines.spice
-vseg1 seg1_src 0 {vdd}
-rseg1 seg1_src seg_dis1 1k
-rseg0 0 seg_dis0 1k
 
 * STAGE 1 HOLD
 * n1 is held halfway between the pin and n2 through 1 kOhm, so that stage 2 charges from a
@@ -41,13 +40,11 @@ vdrive vin_ip drive_vin 0
 xdriver1 clk2 phi1 drive_vin clk1 str_slow str_slow_n str_typ str_fast str_fast_n vdd 0 phase_driver
 xdriver2 clk1 phi2 drive_vin clk2 str_slow str_slow_n str_typ str_fast str_fast_n vdd 0 phase_driver
 vpump vin_ip pump_vin 0
-xpump pump_vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n 0 pump
+xpump pump_vin vout phi1 phi2 seg_en0 seg_en1 core_fast core_start 0 pump
 
 * ESTIMATED WIRE LOADS
 cw_phi1 phi1 0 30f
 cw_phi2 phi2 0 30f
-cw_seg1 seg_dis1 0 15f
-cw_seg0 seg_dis0 0 15f
 
 * PRESET
 .ic v(pin)={vin} v(vin_ip)={vin} v(xpump.n1)={1.5*vin} v(xpump.n2)={2*vin} v(vout)={2.9*vin}

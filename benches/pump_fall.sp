@@ -27,11 +27,9 @@ rclk2 clk2_src clk2 10k
 * RAIL AND STATIC LINES
 * The lines hold what a wake at 250 mV loads, with no controller in the bench: width code 0
 * (both segments off) and the strength that the sense reads.
+.param code=0
 vdd vdd 0 {vdd}
 .include benches/static_lines.spice
-vseg seg_src 0 {vdd}
-rseg1 seg_src seg_dis1 1k
-rseg0 seg_src seg_dis0 1k
 
 * LOAD
 iref 0 load_ref {iload}
@@ -41,13 +39,11 @@ xload load_in load_ref 0 load_sink
 * DUT
 xdriver1 clk2 phi1 vin_ip clk1 str_slow str_slow_n str_typ str_fast str_fast_n vdd 0 phase_driver
 xdriver2 clk1 phi2 vin_ip clk2 str_slow str_slow_n str_typ str_fast str_fast_n vdd 0 phase_driver
-xpump vin_ip vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n 0 pump
+xpump vin_ip vout phi1 phi2 seg_en0 seg_en1 core_fast core_start 0 pump
 
 * ESTIMATED WIRE LOADS
 cw_phi1 phi1 0 30f
 cw_phi2 phi2 0 30f
-cw_seg1 seg_dis1 0 15f
-cw_seg0 seg_dis0 0 15f
 
 * PRESET NEAR THE SETTLED STATE
 .ic v(pin)={vin} v(vout)={3.4*vin} v(xpump.n1)={1.8*vin} v(xpump.n2)={2.6*vin}

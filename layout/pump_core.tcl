@@ -81,7 +81,7 @@ proc read_schematic {path} {
             continue
         }
         if {[string match d* [lindex $words 0]] && [string match *pw2dn [lindex $words 3]]} {
-            dict set wells [lindex $words 1] [lindex $words 2]
+            dict lappend wells [lindex $words 1] [lindex $words 2]
             continue
         }
         if {![string match x* [lindex $words 0]]} { continue }
@@ -182,16 +182,26 @@ foreach device $devices {
 
 # GROUPS
 # NMOS by p-well, p-wells by deep n-well, PMOS whose n-well is a deep n-well inside that
-# region, and every other PMOS in an n-well island of its own body.
+# region, and every other PMOS in an n-well island of its own body. A p-well net with an
+# island in several deep n-wells (the phase lines under each stage's latch) is drawn in the
+# deep n-well that ends in the stage digit of the device's name.
 set regions [dict create]
 set islands [dict create]
+set dnw_names [lsort -unique [concat {*}[dict values $wells]]]
 foreach device $mos {
     set body [lindex [dict get $device nets] 3]
     set cell [dict get $device cell]
     if {[string match *nfet* $cell]} {
         if {![dict exists $wells $body]} { error "p-well $body of [dict get $device name] sits in no deep n-well" }
-        dict lappend regions [dict get $wells $body] [list nmos $body $device]
-    } elseif {[lsearch -exact [dict values $wells] $body] >= 0} {
+        set choices [dict get $wells $body]
+        set dnw [lindex $choices 0]
+        if {[llength $choices] > 1} {
+            if {![regexp {(\d)} [dict get $device name] -> stage]} { error "[dict get $device name] names no stage for p-well $body" }
+            set dnw [lsearch -inline -glob $choices *$stage]
+            if {$dnw eq ""} { error "p-well $body has no island in a deep n-well of stage $stage" }
+        }
+        dict lappend regions $dnw [list nmos $body $device]
+    } elseif {[lsearch -exact $dnw_names $body] >= 0} {
         dict lappend regions $body [list pmos $body $device]
     } else {
         dict lappend islands $body $device
@@ -427,12 +437,12 @@ foreach port $ports {
     if {[lsearch -exact $up_nets $port] < 0 && [lsearch -exact $low_nets $port] < 0} { lappend up_nets $port }
 }
 
-# The flying nodes take the tracks nearest the row, A and B apart with an empty track after
-# each group, so that a flying track runs beside tracks that swing with it and not beside a
-# static line.
+# The switch gates, which swing up to 3 Vin, and then the flying nodes take the tracks nearest
+# the row, grouped by phase with an empty track after each group, so that a switching track
+# runs beside tracks that swing with it and not beside a static line.
 proc flying_first {nets gap} {
     set order {}
-    foreach group {{a1 a2 a3} {b1 b2 b3}} {
+    foreach group {{ga1 ga2 ga3 b1 b2 b3} {gb1 gb2 gb3 a1 a2 a3}} {
         foreach net $group {
             if {[lsearch -exact $nets $net] >= 0} { lappend order $net }
         }

@@ -14,7 +14,7 @@ module lift_ctrl (
     output logic       sense_charge,
     output logic       sense_clear,
     output logic       sense_strobe,
-    output logic [1:0] seg_dis,
+    output logic [1:0] seg_en,
     output logic [1:0] code,
     output logic [1:0] strength,
     output logic       str_slow,
@@ -23,6 +23,8 @@ module lift_ctrl (
     output logic       str_typ_n,
     output logic       str_fast,
     output logic       str_fast_n,
+    output logic       core_fast,        // pump wells at fast, from pgood on
+    output logic       core_start,       // pump start switches, until pgood and at slow
     output logic       pgood
 );
 
@@ -119,7 +121,7 @@ module lift_ctrl (
 
     // CODES
     assign code         = {below_mid, below_second} | {2{~done}};
-    assign seg_dis      = ~code;
+    assign seg_en       = code;
     assign pgood        = done;
 
     // STRENGTH LINES
@@ -133,5 +135,13 @@ module lift_ctrl (
     assign str_typ_n    = ~strength[0];
     assign str_fast     = strength[1];
     assign str_fast_n   = ~strength[1];
+
+    // CORE LINES
+    // The pump's wells take the loaded strength, and its start switches open, only with pgood,
+    // so that nothing in the core moves while the drivers sit in the quiet setting. On slow
+    // silicon the start switches stay on, because there they leak little and the latch-gated
+    // switches alone bring the output up too slowly.
+    assign core_fast    = done & measured[1];
+    assign core_start   = ~done | (measured == 2'd0);
 
 endmodule

@@ -1,4 +1,4 @@
-.subckt pump_core vin vout phi1 phi2 seg_dis0 seg_dis1 str_typ str_fast str_fast_n pwa1 dnw1 pwb1 pws1 pwa2 dnw2 pwb2 n1 pws2 pwa3 dnw3 pwb3 n2 pws3 dnw4 nwp1 mxp1 nwp2 mxp2 nwp3 mxp3 vfast vss
+.subckt pump_core vin vout phi1 phi2 seg_en0 seg_en1 core_fast core_start n1 n2 mxp1 mxp2 mxp3 vss
 * FLYING CAPACITORS
 Xca1_1a a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
 Xca1_1b a1 phi1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
@@ -67,259 +67,130 @@ Xcout_7b vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, 
 Xcout_8a vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
 Xcout_8b vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
 
-* STAGE 1 CHARGING SWITCHES
-Xna1_u a1 b2 vin pwa1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ GBB unit, carries the load at tt and ff_hot
-Xna1_s0 a1 gna1_s0 vin pwa1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one-unit segment
-Xna1_s1 a1 gna1_s1 vin pwa1 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two-unit segment
-Xnva1 a1 b1 vin pwa1 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on native for a dead rail, 56 nA at ss_cold and 9 nA off at ff_hot
-Xnva1_slow a1 b1 nsa1 pwa1 sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native segment for slow and typical, 2.4 uA at ss_cold
-Xnea1_slow nsa1 str_fast_n vin pwa1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable off at fast, where the native leaks 112 nA/um
-Xpea1_nat nsa1 str_fast vin dnw1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the native on with a dead rail, when every line is at 0 V
-Xnb1_u b1 a2 vin pwb1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ GBB unit, carries the load at tt and ff_hot
-Xnb1_s0 b1 gnb1_s0 vin pwb1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one-unit segment
-Xnb1_s1 b1 gnb1_s1 vin pwb1 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two-unit segment
-Xnvb1 b1 a1 vin pwb1 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on native for a dead rail, 56 nA at ss_cold and 9 nA off at ff_hot
-Xnvb1_slow b1 a1 nsb1 pwb1 sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native segment for slow and typical, 2.4 uA at ss_cold
-Xneb1_slow nsb1 str_fast_n vin pwb1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable off at fast, where the native leaks 112 nA/um
-Xpeb1_nat nsb1 str_fast vin dnw1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the native on with a dead rail, when every line is at 0 V
+* Each stage's switches take their gates from a latch whose high level is the stage's own
+* plate and whose low level is the phase line (stages 1 and 2) or the stage-1 plate (stage 3).
+* The charging natives then stand at least Vin below their DC node when off, and each
+* delivering PMOS has 2 to 3 Vin of drive when on. No level depends on a later stage or on
+* the DC node below, so the pump starts with its DC nodes bunched. Stage 3 takes the stage-1
+* plate rather than the phase, for a 3 Vin swing in place of 4 Vin.
 
-* STAGE 1 SEGMENT STEERING
-Xsp_na1_s0 gna1_s0 seg_dis0 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_na1_s0 gna1_s0 seg_dis0 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_na1_s1 gna1_s1 seg_dis1 b2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_na1_s1 gna1_s1 seg_dis1 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_nb1_s0 gnb1_s0 seg_dis0 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_nb1_s0 gnb1_s0 seg_dis0 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_nb1_s1 gnb1_s1 seg_dis1 a2 dnw2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_nb1_s1 gnb1_s1 seg_dis1 vin vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
+* STAGE 1 GATE LATCH
+Xlua1 ga1 gb1 b1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ swings ga1 in about 50 ns at ss_cold on 2 Vin of drive
+Xlda1 ga1 gb1 phi2 phi2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 2 Vin of drive on and -Vin off
+Xlub1 gb1 ga1 a1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ swings ga1 in about 50 ns at ss_cold on 2 Vin of drive
+Xldb1 gb1 ga1 phi1 phi1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 2 Vin of drive on and -Vin off
+
+* STAGE 1 CHARGING SWITCHES
+Xna1_u a1 ga1 vin vin sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, Vgs = Vin on and -lo off
+Xna1_s0 a1 ga1 l1_s0 vin sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xna1_s1 a1 ga1 l1_s1 vin sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xnb1_u b1 gb1 vin vin sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, Vgs = Vin on and -lo off
+Xnb1_s0 b1 gb1 l1_s0 vin sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xnb1_s1 b1 gb1 l1_s1 vin sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xel1_s0 l1_s0 seg_en0 vin vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
+Xel1_s1 l1_s1 seg_en1 vin vin sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+
+Xta1 a1 b1 ta1 vin sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start switch, Vgs = Vin from the opposite plate
+Xtb1 b1 a1 tb1 vin sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start switch, Vgs = Vin from the opposite plate
+Xeta1 ta1 core_start vin vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start enable, on until pgood, one a side so the pair never joins a to b
+Xetb1 tb1 core_start vin vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start enable, on until pgood
 
 * STAGE 1 DELIVERING SWITCHES
-Xpa1_u a1 b1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
-Xpa1_s0 a1 b1 h1_s0 nwp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
-Xpa1_s1 a1 b1 h1_s1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpea1_slow a1 str_typ pga1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
-Xpa1_slow pga1 phi2 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
-Xpb1_u b1 a1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
-Xpb1_s0 b1 a1 h1_s0 nwp1 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
-Xpb1_s1 b1 a1 h1_s1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpeb1_slow b1 str_typ pgb1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
-Xpb1_slow pgb1 phi1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
-Xpe1_s0 h1_s0 seg_dis0 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ static segment enable, shared by a and b
-Xpe1_s1 h1_s1 seg_dis1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ static segment enable, shared by a and b
-Xpf1_s0 h1_s0 str_fast_n n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ every segment at fast, where the well bias leaves 7.8 nA/um
-Xpf1_s1 h1_s1 str_fast_n n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ every segment at fast
+Xpa1_u a1 ga1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 2 Vin of drive, two units carry 100 nA at ss_cold
+Xpa1_s0 a1 ga1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one-unit segment
+Xpa1_s1 a1 ga1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two-unit segment
+Xpb1_u b1 gb1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 2 Vin of drive, two units carry 100 nA at ss_cold
+Xpb1_s0 b1 gb1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one-unit segment
+Xpb1_s1 b1 gb1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two-unit segment
+Xeh1_s0 h1_s0 seg_en0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
+Xeh1_s1 h1_s1 seg_en1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+
+* STAGE 1 WELL
+* The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
+* through selectors gated from the latch, whose 2 to 3 Vin of drive charges it at a cold start
+* on slow silicon. At fast the selectors are cut off and the well goes a threshold under the rail.
+Xsa1 s1 ga1 a1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
+Xsb1 s1 gb1 b1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
+Xwp1 mxp1 core_fast s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the selectors off at fast
+Xwn1 core_fast core_fast mxp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges only the well
+
+* STAGE 2 GATE LATCH
+Xlua2 ga2 gb2 b2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 Vin of drive
+Xlda2 ga2 gb2 phi2 phi2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 3 Vin of drive on and -Vin off
+Xlub2 gb2 ga2 a2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 Vin of drive
+Xldb2 gb2 ga2 phi1 phi1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 3 Vin of drive on and -Vin off
 
 * STAGE 2 CHARGING SWITCHES
-Xna2_u a2 b3 n1 pwa2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ GBB unit, carries the load at tt and ff_hot
-Xna2_s0 a2 gna2_s0 n1 pwa2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one-unit segment
-Xna2_s1 a2 gna2_s1 n1 pwa2 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two-unit segment
-Xnva2 a2 b2 n1 pwa2 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on native for a dead rail, 56 nA at ss_cold and 9 nA off at ff_hot
-Xnva2_slow a2 b2 nsa2 pwa2 sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native segment for slow and typical, 2.4 uA at ss_cold
-Xnea2_slow nsa2 str_fast_n n1 pwa2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable off at fast, where the native leaks 112 nA/um
-Xpea2_nat nsa2 str_fast n1 dnw2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the native on with a dead rail, when every line is at 0 V
-Xnb2_u b2 a3 n1 pwb2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ GBB unit, carries the load at tt and ff_hot
-Xnb2_s0 b2 gnb2_s0 n1 pwb2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one-unit segment
-Xnb2_s1 b2 gnb2_s1 n1 pwb2 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two-unit segment
-Xnvb2 b2 a2 n1 pwb2 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on native for a dead rail, 56 nA at ss_cold and 9 nA off at ff_hot
-Xnvb2_slow b2 a2 nsb2 pwb2 sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native segment for slow and typical, 2.4 uA at ss_cold
-Xneb2_slow nsb2 str_fast_n n1 pwb2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable off at fast, where the native leaks 112 nA/um
-Xpeb2_nat nsb2 str_fast n1 dnw2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the native on with a dead rail, when every line is at 0 V
+Xna2_u a2 ga2 n1 n1 sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, Vgs = Vin on and -lo off
+Xna2_s0 a2 ga2 l2_s0 n1 sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xna2_s1 a2 ga2 l2_s1 n1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xnb2_u b2 gb2 n1 n1 sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, Vgs = Vin on and -lo off
+Xnb2_s0 b2 gb2 l2_s0 n1 sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xnb2_s1 b2 gb2 l2_s1 n1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xel2_s0 l2_s0 seg_en0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
+Xel2_s1 l2_s1 seg_en1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
 
-* STAGE 2 SEGMENT STEERING
-Xsp_na2_s0 gna2_s0 seg_dis0 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_na2_s0 gna2_s0 seg_dis0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_na2_s1 gna2_s1 seg_dis1 b3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_na2_s1 gna2_s1 seg_dis1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_nb2_s0 gnb2_s0 seg_dis0 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_nb2_s0 gnb2_s0 seg_dis0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_nb2_s1 gnb2_s1 seg_dis1 a3 dnw3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_nb2_s1 gnb2_s1 seg_dis1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
+Xta2 a2 b2 ta2 n1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start switch, Vgs = Vin from the opposite plate
+Xtb2 b2 a2 tb2 n1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start switch, Vgs = Vin from the opposite plate
+Xeta2 ta2 core_start n1 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start enable, on until pgood, one a side so the pair never joins a to b
+Xetb2 tb2 core_start n1 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start enable, on until pgood
 
 * STAGE 2 DELIVERING SWITCHES
-Xpa2_u a2 b2 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
-Xpa2_s0 a2 b2 h2_s0 nwp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
-Xpa2_s1 a2 b2 h2_s1 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpea2_slow a2 str_typ pga2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
-Xpa2_slow pga2 b1 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
-Xpb2_u b2 a2 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
-Xpb2_s0 b2 a2 h2_s0 nwp2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
-Xpb2_s1 b2 a2 h2_s1 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpeb2_slow b2 str_typ pgb2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
-Xpb2_slow pgb2 a1 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
-Xpe2_s0 h2_s0 seg_dis0 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ static segment enable, shared by a and b
-Xpe2_s1 h2_s1 seg_dis1 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ static segment enable, shared by a and b
-Xpf2_s0 h2_s0 str_fast_n n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ every segment at fast, where the well bias leaves 7.8 nA/um
-Xpf2_s1 h2_s1 str_fast_n n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ every segment at fast
+Xpa2_u a2 ga2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 Vin of drive in steady state
+Xpa2_s0 a2 ga2 h2_s0 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xpa2_s1 a2 ga2 h2_s1 mxp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xpb2_u b2 gb2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 Vin of drive in steady state
+Xpb2_s0 b2 gb2 h2_s0 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xpb2_s1 b2 gb2 h2_s1 mxp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xeh2_s0 h2_s0 seg_en0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
+Xeh2_s1 h2_s1 seg_en1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+
+* STAGE 2 WELL
+* The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
+* through selectors gated from the latch, whose 2 to 3 Vin of drive charges it at a cold start
+* on slow silicon. At fast the selectors are cut off and the well goes a threshold under the rail.
+Xsa2 s2 ga2 a2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
+Xsb2 s2 gb2 b2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
+Xwp2 mxp2 core_fast s2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the selectors off at fast
+Xwn2 core_fast core_fast mxp2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges only the well
+
+* STAGE 3 GATE LATCH
+Xlua3 ga3 gb3 b3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 Vin of drive
+Xlda3 ga3 gb3 b1 phi2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 3 Vin of drive on and -Vin off
+Xlub3 gb3 ga3 a3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 Vin of drive
+Xldb3 gb3 ga3 a1 phi1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 3 Vin of drive on and -Vin off
 
 * STAGE 3 CHARGING SWITCHES
-Xna3_u a3 g4b n2 pwa3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ GBB unit, carries the load at tt and ff_hot
-Xna3_s0 a3 gna3_s0 n2 pwa3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one-unit segment
-Xna3_s1 a3 gna3_s1 n2 pwa3 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two-unit segment
-Xnva3 a3 b3 n2 pwa3 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on native for a dead rail, 56 nA at ss_cold and 9 nA off at ff_hot
-Xnva3_slow a3 b3 nsa3 pwa3 sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native segment for slow and typical, 2.4 uA at ss_cold
-Xnea3_slow nsa3 str_fast_n n2 pwa3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable off at fast, where the native leaks 112 nA/um
-Xpea3_nat nsa3 str_fast n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the native on with a dead rail, when every line is at 0 V
-Xnb3_u b3 g4a n2 pwb3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ GBB unit, carries the load at tt and ff_hot
-Xnb3_s0 b3 gnb3_s0 n2 pwb3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one-unit segment
-Xnb3_s1 b3 gnb3_s1 n2 pwb3 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two-unit segment
-Xnvb3 b3 a3 n2 pwb3 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on native for a dead rail, 56 nA at ss_cold and 9 nA off at ff_hot
-Xnvb3_slow b3 a3 nsb3 pwb3 sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native segment for slow and typical, 2.4 uA at ss_cold
-Xneb3_slow nsb3 str_fast_n n2 pwb3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable off at fast, where the native leaks 112 nA/um
-Xpeb3_nat nsb3 str_fast n2 dnw3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ keeps the native on with a dead rail, when every line is at 0 V
+Xna3_u a3 ga3 n2 n2 sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, Vgs = Vin on and -lo off
+Xna3_s0 a3 ga3 l3_s0 n2 sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xna3_s1 a3 ga3 l3_s1 n2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xnb3_u b3 gb3 n2 n2 sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, Vgs = Vin on and -lo off
+Xnb3_s0 b3 gb3 l3_s0 n2 sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xnb3_s1 b3 gb3 l3_s1 n2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xel3_s0 l3_s0 seg_en0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
+Xel3_s1 l3_s1 seg_en1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
 
-* STAGE 3 SEGMENT STEERING
-Xsp_na3_s0 gna3_s0 seg_dis0 g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_na3_s0 gna3_s0 seg_dis0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_na3_s1 gna3_s1 seg_dis1 g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_na3_s1 gna3_s1 seg_dis1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_nb3_s0 gnb3_s0 seg_dis0 g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_nb3_s0 gnb3_s0 seg_dis0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
-Xsp_nb3_s1 gnb3_s1 seg_dis1 g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass from the GBB node, at least 2 Vin of drive
-Xsn_nb3_s1 gnb3_s1 seg_dis1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, body on its own source
+Xta3 a3 b3 ta3 n2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start switch, Vgs = Vin from the opposite plate
+Xtb3 b3 a3 tb3 n2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start switch, Vgs = Vin from the opposite plate
+Xeta3 ta3 core_start n2 n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start enable, on until pgood, one a side so the pair never joins a to b
+Xetb3 tb3 core_start n2 n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start enable, on until pgood
 
 * STAGE 3 DELIVERING SWITCHES
-Xpa3_u a3 b3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
-Xpa3_s0 a3 b3 h3_s0 nwp3 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
-Xpa3_s1 a3 b3 h3_s1 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpea3_slow a3 str_typ pga3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
-Xpa3_slow pga3 b2 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
-Xpb3_u b3 a3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit, gate on the opposite node
-Xpb3_s0 b3 a3 h3_s0 nwp3 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one-unit segment
-Xpb3_s1 b3 a3 h3_s1 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two-unit segment
-Xpeb3_slow b3 str_typ pgb3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ enable at slow, at fast and with a dead rail, source at the high flying node
-Xpb3_slow pgb3 a2 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ GBB, 2 Vin of drive passes 49 nA/um at ss_cold and 327 at ff_hot with the well at vdd
-Xpe3_s0 h3_s0 seg_dis0 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ static segment enable, shared by a and b
-Xpe3_s1 h3_s1 seg_dis1 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ static segment enable, shared by a and b
-Xpf3_s0 h3_s0 str_fast_n vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ every segment at fast, where the well bias leaves 7.8 nA/um
-Xpf3_s1 h3_s1 str_fast_n vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ every segment at fast
+Xpa3_u a3 ga3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit, 3 Vin of drive in steady state, about 2 Vin at a cold start on slow silicon
+Xpa3_s0 a3 ga3 h3_s0 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one-unit segment
+Xpa3_s1 a3 ga3 h3_s1 mxp3 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two-unit segment
+Xpb3_u b3 gb3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit, 3 Vin of drive in steady state, about 2 Vin at a cold start on slow silicon
+Xpb3_s0 b3 gb3 h3_s0 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one-unit segment
+Xpb3_s1 b3 gb3 h3_s1 mxp3 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two-unit segment
+Xeh3_s0 h3_s0 seg_en0 vout vout sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
+Xeh3_s1 h3_s1 seg_en1 vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
 
-* START PATH
-* Natives carry vin up the DC nodes before the pump delivers. The second and third
-* are gated one node lower, so they sit at Vgs = -Vin once the pump runs.
-Xst1 vin vin n1 pws1 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, 9 nA back from n1 at ff_hot
-Xst2 n1 vin n2 pws2 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel
-Xst3 n2 n1 vout pws3 sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel
-Xss1_x pws1 n1 vin pws1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects the lower terminal, wide enough to follow a falling pin
-Xss1_y pws1 vin n1 pws1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal
-Xss2_x pws2 n2 n1 pws2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal
-Xss2_y pws2 n1 n2 pws2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal
-Xss3_x pws3 vout n2 pws3 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal
-Xss3_y pws3 n2 vout pws3 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ selects the lower terminal
-
-* P-WELL DRIVE
-* Stage 1 wells take the lower of vin and their node. Stage 2 and 3 wells are coupled
-* from the opposite node and reset once a cycle to the DC terminal.
-Xbna1_v pwa1 a2 vin pwa1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects the lower of vin and a1
-Xbna1_f pwa1 vin a1 pwa1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects the lower of vin and a1
-Xbnb1_v pwb1 b2 vin pwb1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects the lower of vin and b1
-Xbnb1_f pwb1 vin b1 pwb1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ selects the lower of vin and b1
-Xcb_na2 b2 pwa2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF coupling
-Xbc_na2 pwa2 a3 n1 pwa2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset to the DC terminal
-Xcb_nb2 a2 pwb2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF coupling
-Xbc_nb2 pwb2 b3 n1 pwb2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset to the DC terminal
-Xcb_na3 b3 pwa3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF coupling
-Xbc_na3 pwa3 g4a n2 pwa3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset to the DC terminal
-Xcb_nb3 a3 pwb3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF coupling
-Xbc_nb3 pwb3 g4b n2 pwb3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset to the DC terminal
-
-* STAGE 3 NMOS GATE BOOST
-* No pump node lies 2 Vin above n2, so g4a and g4b are coupled from the phases and
-* clamped to dnw3. The clamps sit in the p-well of n2, which lies below both boost nodes at
-* every Vin, because a selector of the lower boost node has only the boost swing of gate drive
-* and left its well 0.13 V above that node.
-Xcg4a g4a phi1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF boost
-Xcg4b g4b phi2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF boost
-Xlg4a g4a g4b dnw3 n2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled clamp to dnw3, body on n2 below both boost nodes
-Xlg4b g4b g4a dnw3 n2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cross-coupled clamp to dnw3, body on n2 below both boost nodes
-Xdg4a g4a g4a dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ start diode for the boost node
-Xdg4b g4b g4b dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ start diode for the boost node
-
-* DEEP N-WELL SELECTORS
-Xsdnw1_a1 dnw1 b1 a1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw1_b1 dnw1 a1 b1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw1_vina1 dnw1 a1 vin nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw1_vinb1 dnw1 b1 vin nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw1_n1a1 dnw1 a1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw1_n1b1 dnw1 b1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw2_a2 dnw2 b2 a2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw2_b2 dnw2 a2 b2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw2_n1a2 dnw2 a2 n1 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw2_n1b2 dnw2 b2 n1 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw2_n2a2 dnw2 a2 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw2_n2b2 dnw2 b2 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw3_a3 dnw3 b3 a3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw3_b3 dnw3 a3 b3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw3_n2a3 dnw3 a3 n2 nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw3_n2b3 dnw3 b3 n2 nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw3_vouta3 dnw3 a3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw3_voutb3 dnw3 b3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw4_g4a dnw4 g4b g4a dnw4 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw4_g4b dnw4 g4a g4b dnw4 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw4_dnw3g4a dnw4 g4a dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsdnw4_dnw3g4b dnw4 g4b dnw3 dnw4 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp1_a1 mxp1 b1 a1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp1_b1 mxp1 a1 b1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp1_n1a1 mxp1 a1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp1_n1b1 mxp1 b1 n1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp2_a2 mxp2 b2 a2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp2_b2 mxp2 a2 b2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp2_n2a2 mxp2 a2 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp2_n2b2 mxp2 b2 n2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp3_a3 mxp3 b3 a3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp3_b3 mxp3 a3 b3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp3_vouta3 mxp3 a3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-Xsmxp3_voutb3 mxp3 b3 vout nwp3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body on the delivering well, so vdd cuts its leak at fast
-
-* DELIVERING N-WELLS
-* Each stage's PMOS n-well is the higher of mxp, the maximum of its delivering
-* nodes, and vfast. mxp has a selector of its own, apart from the deep n-well that
-* the stage 3 boost clamps load every cycle. vfast follows the controller's str_fast
-* line through the 1 MOhm ramp below: vdd at fast, which cuts the ff_hot off
-* current 490 times, and vss otherwise. On the rise to the fast setting Xwx*_f, gated
-* from mxp, conducts only once vfast is a threshold above mxp, and until then its vfast
-* diffusion stands up to that far forward of the well (2.0 to 3.6 Vin, row body_bias).
-Xwx1_d nwp1 str_fast wm1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the well to mxp except at fast
-Xwx1_e wm1 str_fast mxp1 nwp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked to cut the vdd leak at fast
-Xwx1_f nwp1 mxp1 vfast nwp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes vfast at fast
-Xwx2_d nwp2 str_fast wm2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the well to mxp except at fast
-Xwx2_e wm2 str_fast mxp2 nwp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked to cut the vdd leak at fast
-Xwx2_f nwp2 mxp2 vfast nwp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes vfast at fast
-Xwx3_d nwp3 str_fast wm3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the well to mxp except at fast
-Xwx3_e wm3 str_fast mxp3 nwp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked to cut the vdd leak at fast
-Xwx3_f nwp3 mxp3 vfast nwp3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes vfast at fast
-
-* FAST-WELL RAMP
-* vfast follows str_fast through about 1 MOhm, so that the three delivering n-wells
-* (about 1 pF with the selectors) rise over about 1 us when the controller switches to
-* the fast setting. With the line wired straight to vfast, the source junctions of
-* Xwx*_f charged the wells within nanoseconds and the ss_cold run stopped at release;
-* with 410 kOhm it still stopped there once. The resistor is the linear res_high_po:
-* the res_xhigh_po model overflowed in its voltage coefficient during the operating point
-* at ff_hot with a dead rail.
-Xrfast1 str_fast rfast1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kOhm unit, 20 in series
-Xrfast2 rfast1 rfast2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast3 rfast2 rfast3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast4 rfast3 rfast4 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast5 rfast4 rfast5 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast6 rfast5 rfast6 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast7 rfast6 rfast7 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast8 rfast7 rfast8 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast9 rfast8 rfast9 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast10 rfast9 rfast10 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast11 rfast10 rfast11 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast12 rfast11 rfast12 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast13 rfast12 rfast13 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast14 rfast13 rfast14 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast15 rfast14 rfast15 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast16 rfast15 rfast16 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast17 rfast16 rfast17 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast18 rfast17 rfast18 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast19 rfast18 rfast19 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-Xrfast20 rfast19 vfast vss sky130_fd_pr__res_high_po w=0.35 l=50 $ same unit as Xrfast1
-
-* WELL JUNCTIONS
-
-* Well junctions use the kit's parameters without its series resistance. The
-* kit's value comes out near 9 pOhm with areas in um^2, which leaves ngspice
-* unable to resolve the forward current or to converge once a well conducts.
+* STAGE 3 WELL
+* The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
+* through selectors gated from the latch, whose 2 to 3 Vin of drive charges it at a cold start
+* on slow silicon. At fast the selectors are cut off and the well goes a threshold under the rail.
+Xsa3 s3 ga3 a3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
+Xsb3 s3 gb3 b3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
+Xwp3 mxp3 core_fast s3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the selectors off at fast
+Xwn3 core_fast core_fast mxp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges only the well
 .ends pump_core

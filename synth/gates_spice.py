@@ -6,8 +6,8 @@ import sys
 
 PORTS = ["clk", "rst_n", "cmp_out", "on_pass", "off_pass", "strobe", "ladder_en",
          "tap_sel2", "tap_sel1", "tap_sel0", "sense_en", "sense_charge", "sense_clear", "sense_strobe",
-         "seg_dis1", "seg_dis0", "code1", "code0", "strength1", "strength0",
-         "str_slow", "str_slow_n", "str_typ", "str_typ_n", "str_fast", "str_fast_n", "pgood", "vdd", "vss"]
+         "seg_en1", "seg_en0", "code1", "code0", "strength1", "strength0",
+         "str_slow", "str_slow_n", "str_typ", "str_typ_n", "str_fast", "str_fast_n", "core_fast", "core_start", "pgood", "vdd", "vss"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 

@@ -366,6 +366,36 @@ def core_figures(waves, text, window=(200e-6, 250e-6)):
     }, {"fwd_at": junction[1], "well_fwd_at": well[1]}
 
 
+def ideal_core_figures(waves, window=(200e-6, 250e-6)):
+    """Efficiency of the core on ideal phases, each phase source counted as a driver from the pin.
+
+    A driver draws from the pin the charge that it pushes into the core and returns nothing
+    to it, so only the current that leaves each source is counted, at the pin's voltage.
+    """
+    start, stop = window
+    t = waves.time
+    # the simulator may stop a rounding step short of the stop time
+    if stop - 1e-9 <= t[-1] < stop:
+        stop = float(t[-1])
+    vpin = average(t, waves["pin"], start, stop)
+    vout = average(t, waves["vout"], start, stop)
+    p_out = average(t, waves["vout"] * waves["i(vload)"], start, stop)
+    p_pin = average(t, waves["pin"] * waves["i(vpin)"], start, stop)
+    # Each probe runs from its source to the phase line, so a positive branch current flows into the core.
+    p_phases = sum(average(t, waves["pin"] * np.maximum(waves[f"i(vphi{k})"], 0.0), start, stop) for k in (1, 2))
+    if p_pin + p_phases <= 0 or p_out < 0:
+        raise MeasureError(f"input power {p_pin + p_phases:g} W and output power {p_out:g} W make no efficiency")
+    return {
+        "vce_pct": 100 * vout / (4 * vpin),
+        "pce_pct": 100 * p_out / (p_pin + p_phases),
+        "vout_v": vout,
+        "vpin_v": vpin,
+        "p_out_nw": 1e9 * p_out,
+        "p_pin_nw": 1e9 * p_pin,
+        "p_phases_nw": 1e9 * p_phases,
+    }, {}
+
+
 def fall_figures(waves, text, fall=40e-6, before=(35e-6, 40e-6), after=(84e-6, 89e-6)):
     """Pin and output before and after the harvester falls, and the forward bias from the fall on."""
     t = waves.time
@@ -465,8 +495,8 @@ def main(argv):
             print(f"error: probes: {error}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) != 2 or argv[1] not in ("lift", "cal", "steady", "core", "pump_fall"):
-        print("usage: python3 -m tools.figures lift|cal|steady|core|pump_fall", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("lift", "cal", "steady", "core", "core_ideal", "pump_fall"):
+        print("usage: python3 -m tools.figures lift|cal|steady|core|core_ideal|pump_fall", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -478,6 +508,8 @@ def main(argv):
             figures, where = cal_figures(waves)
         elif bench == "core":
             figures, where = core_figures(waves, deck_text(folder))
+        elif bench == "core_ideal":
+            figures, where = ideal_core_figures(waves)
         elif bench == "pump_fall":
             figures, where = fall_figures(waves, deck_text(folder))
         else:

@@ -19,8 +19,8 @@ module lift_ctrl_tb;
     logic       strobe, ladder_en, pgood;
     logic       sense_en, sense_charge, sense_clear, sense_strobe;
     logic [2:0] tap_sel;
-    logic [1:0] seg_dis, code, strength;
-    logic       str_slow, str_slow_n, str_typ, str_typ_n, str_fast, str_fast_n;
+    logic [1:0] seg_en, code, strength;
+    logic       str_slow, str_slow_n, str_typ, str_typ_n, str_fast, str_fast_n, core_fast, core_start;
 
     real vin = 0.0;
     real tap = 0.0;
@@ -53,7 +53,7 @@ module lift_ctrl_tb;
         .sense_charge (sense_charge),
         .sense_clear  (sense_clear),
         .sense_strobe (sense_strobe),
-        .seg_dis      (seg_dis),
+        .seg_en       (seg_en),
         .code         (code),
         .strength     (strength),
         .str_slow     (str_slow),
@@ -62,6 +62,8 @@ module lift_ctrl_tb;
         .str_typ_n    (str_typ_n),
         .str_fast     (str_fast),
         .str_fast_n   (str_fast_n),
+        .core_fast    (core_fast),
+        .core_start   (core_start),
         .pgood        (pgood)
     );
 
@@ -120,8 +122,8 @@ module lift_ctrl_tb;
 
     // MONITORS
     wire [17:0] outputs = {strobe, ladder_en, tap_sel, sense_en, sense_charge, sense_clear,
-                           sense_strobe, seg_dis, code, strength, pgood};
-    wire [5:0]  lines = {str_slow, str_slow_n, str_typ, str_typ_n, str_fast, str_fast_n};
+                           sense_strobe, seg_en, code, strength, pgood};
+    wire [7:0]  lines = {str_slow, str_slow_n, str_typ, str_typ_n, str_fast, str_fast_n, core_fast, core_start};
 
     always @(negedge clk or posedge clk)
         if (^{outputs, lines} === 1'bx) begin
@@ -159,12 +161,13 @@ module lift_ctrl_tb;
     endfunction
 
     task automatic expect_strength(input string when, input logic [1:0] level);
-        if (strength !== level || lines !== table_lines(level))
+        // the core's line follows the strength only once pgood is up
+        if (strength !== level || lines !== {table_lines(level), pgood & (level == 2'd2), ~pgood | (level == 2'd0)})
             fail($sformatf("%s: strength %b lines %b, %0d expected", when, strength, lines, level));
     endtask
 
     task automatic expect_reset(input string when);
-        if (outputs !== {1'b0, 1'b0, 3'b000, 1'b0, 1'b0, 1'b1, 1'b0, 2'b00, 2'b11, 2'b00, 1'b0})
+        if (outputs !== {1'b0, 1'b0, 3'b000, 1'b0, 1'b0, 1'b1, 1'b0, 2'b11, 2'b11, 2'b00, 1'b0})
             fail($sformatf("%s: outputs %b, reset values expected", when, outputs));
         expect_strength(when, 2'd0);
     endtask
@@ -215,8 +218,8 @@ module lift_ctrl_tb;
         #(5 * PERIOD);
         if (code !== expected)
             fail($sformatf("code %0d, %0d expected", code, expected));
-        if (seg_dis !== ~expected)
-            fail($sformatf("seg_dis %b with code %b", seg_dis, code));
+        if (seg_en !== expected)
+            fail($sformatf("seg_en %b with code %b", seg_en, code));
         expect_strength("after pgood", level);
         if (strobe !== 1'b0 || ladder_en !== 1'b0 || tap_sel !== 3'b000)
             fail("ladder or comparator still on after pgood");
