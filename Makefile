@@ -78,7 +78,7 @@ define run_records
 	  if [ -z "$$log" ] || grep -qE '^Error|error:|Timestep too small|aborted' $$log; then status=1; fi; \
 	  post=$$(dirname "$$log")/post.log; [ -f "$$post" ] || post=; \
 	  [ -n "$$post" ] && grep -q '^error:' $$post && status=1; \
-	  [ -n "$$log" ] && grep -hE '^[a-z][a-z0-9_]* = |^fwd_[a-z_]*worst:|^# [a-z_]*:' $$log $$post >> build/records/$$name.txt || status=1; \
+	  [ -n "$$log" ] && grep -hE '^[a-z][a-z0-9_]* = |^fwd_[a-z_]*worst:|^# [a-z_]*:|^# .* [|] ' $$log $$post >> build/records/$$name.txt || status=1; \
 	  cat build/records/$$name.txt; \
 	  if [ $$status -ne 0 ]; then echo "$$name failed, see $$log"; failed="$$failed $$name"; fi; \
 	done; \

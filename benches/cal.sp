@@ -1,4 +1,4 @@
-kudu-lift calibration, pump settled at code 3, controller in d_cosim
+kudu-lift calibration from a cold start in reset, controller in d_cosim
 
 .include spice/pump.spice
 .include spice/lift_analog.spice
@@ -23,7 +23,8 @@ rclk18 clk18_src clk18 1k
 vdd vdd 0 {vdd}
 vref vref_src 0 0.3
 rref vref_src vref 100
-vrst rst_src 0 pwl(0 0 3.25u 0 3.251u {vdd})
+* Release a quarter clock after a clk18 edge, once the pump has run for 20 us in reset.
+vrst rst_src 0 pwl(0 0 20.25u 0 20.251u {vdd})
 rrst rst_src rst_n 1k
 
 * LOAD
@@ -44,13 +45,13 @@ cobsh strength1 0 10f
 cobsl strength0 0 10f
 cobsp pgood 0 10f
 
-* SETTLED PUMP AT CODE 3
-* cold=1 starts the pump empty with the pin at Voc, the wake that the settled preset rules out.
-.param cold=0
+* COLD START
+* The pump starts empty with the pin at Voc. cold=0 presets it settled at code 3 instead.
+.param cold=1
 .ic v(pin)={vin-3m*(1-cold)} v(vout)={3.6*vin*(1-cold)} v(xanalog.xpump.n1)={1.95*vin*(1-cold)}
 + v(xanalog.xpump.n2)={2.85*vin*(1-cold)}
 
-.tran 2n 15u 0 10n
+.tran 2n 32u 0 10n
 
 .control
 run
@@ -71,10 +72,10 @@ meas tran half_sense find v(xanalog.half) when v(sense_strobe)=level rise=1
 * RESULT
 meas tran release when v(rst_n)=level rise=1
 meas tran pgood_at when v(pgood)=level rise=1
-meas tran code_high find v(code1) at=14.9u
-meas tran code_low find v(code0) at=14.9u
-meas tran strength_high find v(strength1) at=14.9u
-meas tran strength_low find v(strength0) at=14.9u
+meas tran code_high find v(code1) at=31.9u
+meas tran code_low find v(code0) at=31.9u
+meas tran strength_high find v(strength1) at=31.9u
+meas tran strength_low find v(strength0) at=31.9u
 let code = 2*(code_high gt level) + (code_low gt level)
 let strength = 2*(strength_high gt level) + (strength_low gt level)
 let clocks = (pgood_at - release)/1u

@@ -195,8 +195,19 @@ def lift_waves(period=1e-6, stop=250e-6):
             "i(vclk1)": np.full_like(time, -25e-9), "i(vclk2)": np.full_like(time, -25e-9),
             "i(vdd)": np.full_like(time, -1e-9),
             "n1": np.full_like(time, 0.2), "n2": np.full_like(time, 0.4), "pw": np.full_like(time, 0.3),
-            "dn": np.full_like(time, 0.9), "xdut.xi.nw": np.full_like(time, 0.45)}
+            "dn": np.full_like(time, 0.9), "xdut.xi.nw": np.full_like(time, 0.45),
+            "xlift.xanalog.phi1": trapezoid(time, period, 0.194, 100e-9, 40e-9)}
+    # the harvester sags to 150 mV for a while in reset
+    nets["pin"][(time > 20e-6) & (time < 21e-6)] = 0.15
     return figures.Waves(nets)
+
+
+def trapezoid(time, period, top, rise, fall):
+    """A phase from 0 to top that rises linearly in rise and falls in fall, high for half the period."""
+    phase = (time % period) / period
+    up = np.clip(phase * period / rise, 0, 1)
+    down = np.clip((phase * period - period / 2) / fall, 0, 1)
+    return top * np.where(phase < 0.5, up, 1 - down)
 
 
 def test_lift_figures_known_answers():
@@ -211,6 +222,36 @@ def test_lift_figures_known_answers():
     # rising clk18 edges at 41, 42, ..., 48 us
     assert result["pgood_clocks"] == 8
     assert result["fwd_ratio"] == pytest.approx(0.1 / 0.2, rel=1e-6)
+    assert result["phi1_top_pct"] == pytest.approx(97.0, rel=1e-3)
+    # 10 to 90% of a 100 ns linear rise
+    assert result["phi1_rise_ns"] == pytest.approx(80.0, rel=2e-2)
+    assert result["vpin_reset_min_mv"] == pytest.approx(150.0, rel=1e-6)
+
+
+def test_phase_rise_is_read_on_the_rising_edge():
+    time = np.linspace(0, 20e-6, 200001)
+    fast_rise = trapezoid(time, 1e-6, 0.19, 20e-9, 200e-9)
+    top, rise = figures.phase_swing(time, fast_rise, 0.2, 10e-6, 20e-6)
+    assert rise == pytest.approx(16.0, rel=5e-2)
+    slow_rise = trapezoid(time, 1e-6, 0.19, 200e-9, 20e-9)
+    top, rise = figures.phase_swing(time, slow_rise, 0.2, 10e-6, 20e-6)
+    assert rise == pytest.approx(160.0, rel=2e-2)
+    assert top == pytest.approx(95.0, rel=1e-3)
+
+
+def test_phase_without_swing_fails():
+    time = np.linspace(0, 20e-6, 20001)
+    with pytest.raises(MeasureError):
+        figures.phase_swing(time, np.full_like(time, 0.1), 0.2, 10e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        figures.phase_swing(time, trapezoid(time, 1e-6, 0.19, 100e-9, 40e-9), 0.0, 10e-6, 20e-6)
+
+
+def test_lift_release_before_pin_settles_has_no_reset_figure():
+    waves = lift_waves()
+    waves.vectors["rst_n"] = np.where(waves.time > 5e-6, 1.8, 0.0)
+    result, _ = figures.lift_figures(waves, NETLIST)
+    assert "vpin_reset_min_mv" not in result
 
 
 def test_lift_strength_bits_in_order():
@@ -452,3 +493,38 @@ def test_fall_missing_pin_fails():
     del waves.vectors["pin"]
     with pytest.raises(MeasureError):
         figures.fall_figures(waves, NETLIST)
+
+
+def ideal_core_waves(stop=250e-6):
+    time = np.linspace(0, stop, 250001)
+    phase = (time * 1e6) % 1
+    # each source pushes 2 uA for the first 100 ns of its half and takes 1 uA back in the next 100 ns
+    push1 = np.where(phase < 0.1, 2e-6, np.where(phase < 0.2, -1e-6, 0.0))
+    push2 = np.where((phase >= 0.5) & (phase < 0.6), 2e-6, np.where((phase >= 0.6) & (phase < 0.7), -1e-6, 0.0))
+    return figures.Waves({"time": time, "pin": np.full_like(time, 0.2), "vout": np.full_like(time, 0.7),
+                          "i(vload)": np.full_like(time, 1e-7), "i(vpin)": np.full_like(time, 1e-7),
+                          "i(vphi1)": push1, "i(vphi2)": push2})
+
+
+def test_ideal_core_counts_only_the_charge_pushed_into_the_core():
+    result, _ = figures.ideal_core_figures(ideal_core_waves())
+    # 0.2 pC pushed a cycle by each source at 200 mV is 40 nW each; the returned 0.1 pC earns nothing
+    assert result["p_phases_nw"] == pytest.approx(80.0, rel=1e-2)
+    assert result["p_pin_nw"] == pytest.approx(20.0, rel=1e-6)
+    assert result["pce_pct"] == pytest.approx(100 * 70 / 100, rel=1e-2)
+    assert result["vce_pct"] == pytest.approx(87.5, rel=1e-6)
+
+
+def test_ideal_core_with_the_sources_reversed_counts_the_other_pulses():
+    waves = ideal_core_waves()
+    for name in ("i(vphi1)", "i(vphi2)"):
+        waves.vectors[name] = -waves.vectors[name]
+    result, _ = figures.ideal_core_figures(waves)
+    assert result["p_phases_nw"] == pytest.approx(40.0, rel=1e-2)
+
+
+def test_ideal_core_missing_phase_current_fails():
+    waves = ideal_core_waves()
+    del waves.vectors["i(vphi2)"]
+    with pytest.raises(MeasureError):
+        figures.ideal_core_figures(waves)

@@ -235,6 +235,10 @@ def forward_bias(waves, devices):
 
 # BENCH FIGURES
 
+# The harvester charges the pin through 5 kOhm into 200 pF, so by 10 us the pin stands at Voc
+# less whatever the circuit draws.
+RESET_SETTLED = 10e-6
+
 # The well junctions of the core sit in its wrapper, beside the drawn devices.
 PUMP_CELLS = ("pump", "pump_core", "phase_driver")
 
@@ -270,6 +274,37 @@ def power_figures(waves, start, stop, vdd_nodes):
     return p_out, p_pin, p_clk, p_rail
 
 
+def phase_swing(time, phase, vpin, start, stop, period=1e-6):
+    """Top of the phase as a share of the pin, and its 10 to 90% rise, averaged over the cycles in the window.
+
+    Each cycle's levels are its own lowest and highest values, and the rise is read on the
+    edge where the phase climbs through both marks.
+    """
+    cycles = int(round((stop - start) / period))
+    if cycles < 1 or vpin <= 0:
+        raise MeasureError(f"{cycles} cycles and a pin of {vpin:g} V give no phase figures")
+    tops, rises = [], []
+    for index in range(cycles):
+        begin = start + index * period
+        inside = (time >= begin) & (time <= begin + period)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError("a cycle of the phase holds too few points")
+        t, v = time[inside], phase[inside]
+        low, top = float(np.min(v)), float(np.max(v))
+        if top - low <= 0.1 * vpin:
+            raise MeasureError(f"the phase swings {top - low:g} V, so it has no edge")
+        up10 = crossings(t, v, low + 0.1 * (top - low))
+        up90 = crossings(t, v, low + 0.9 * (top - low))
+        if len(up10) == 0 or len(up90) == 0:
+            raise MeasureError("a cycle of the phase holds no whole rising edge")
+        after = up90[up90 > up10[0]]
+        if len(after) == 0:
+            raise MeasureError("the phase does not reach 90% after its 10% mark")
+        tops.append(top)
+        rises.append(float(after[0] - up10[0]))
+    return 100 * float(np.mean(tops)) / vpin, 1e9 * float(np.mean(rises))
+
+
 def lift_figures(waves, text, window=None, span=50e-6):
     """Figures of a whole-circuit run, with power and output taken over its last span unless a window is given."""
     t = waves.time
@@ -285,9 +320,12 @@ def lift_figures(waves, text, window=None, span=50e-6):
     junction, well = forward_bias(waves, flat_devices(text, PUMP_CELLS))
     in_window = (t >= start) & (t <= stop)
     where = {"fwd_at": junction[1], "well_fwd_at": well[1]}
+    phi1_top, phi1_rise = phase_swing(t, waves["xlift.xanalog.phi1"], vpin, start, stop)
     figures = {
         "vce_pct": 100 * vout / (4 * vpin),
         "pce_pct": 100 * p_out / (p_pin + p_clk + p_rail),
+        "phi1_top_pct": phi1_top,
+        "phi1_rise_ns": phi1_rise,
         "fwd_ratio": junction[0] / vpin,
         "well_fwd_ratio": well[0] / vpin,
         "p_rail_nw": 1e9 * p_rail,
@@ -299,6 +337,13 @@ def lift_figures(waves, text, window=None, span=50e-6):
     }
     # The rail draw and PCE count the rail after pgood, so a run that never calibrated has neither.
     # With the rail held at 0 V nothing calibrates, and the code lines carry no level to read.
+    # The pin's lowest level in reset, once the harvester's own RC has charged it, shows
+    # whether the reset setting loads the harvester.
+    released = crossings(t, waves["rst_n"], vdd / 2) if vdd > 0.5 else np.array([])
+    reset_end = float(released[0]) if len(released) else stop
+    if reset_end > RESET_SETTLED:
+        in_reset = (t >= RESET_SETTLED) & (t <= reset_end)
+        figures["vpin_reset_min_mv"] = 1e3 * float(np.min(waves["pin"][in_reset]))
     if calibrated:
         figures.update(loaded_codes(waves, vdd / 2))
         figures["pgood_us"] = 1e6 * float(pgood_rise[0])

@@ -168,10 +168,12 @@ def split_charge(time, current, window=WINDOW, period=1e-6):
     cycles = int(round((stop - start) / period))
     if cycles < 1:
         raise MeasureError("the window holds no whole cycle")
-    grid = np.linspace(start, start + cycles * period, cycles * 2000 + 1)
-    values = np.interp(grid, time, current)
-    step = grid[1] - grid[0]
-    phase = (grid - start) % period
+    points = 2000
+    step = period / points
+    # midpoints of equal steps, so that every step falls in exactly one slice
+    index = np.arange(cycles * points)
+    values = np.interp(start + (index + 0.5) * step, time, current)
+    phase = (index % points + 0.5) * step
     result = {}
     for name, low, high in SLICES:
         inside = (phase >= low) & (phase < high)
