@@ -43,6 +43,13 @@ cw_fast_n str_fast_n 0 15f
 xdriver clk phi vin_driver clk_same str_slow str_slow_n str_typ str_fast str_fast_n vdd_driver 0 phase_driver
 cwire phi 0 30f
 
+* PUMP DRAW
+* rdraw from phi to half the pin stands in for the stage current of a pump that has not
+* separated its stages (166k draws about 0.5 uA each way). It is open by default.
+.param rdraw=1t
+rdraw phi half_pin {rdraw}
+vhalf_pin half_pin 0 {vin / 2}
+
 * BOTTOM PLATES
 * Each top plate sits on Ct with 1 GOhm to ground, so it settles at no DC level of its own.
 xcap1_1 top1 phi sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
@@ -70,25 +77,25 @@ rtop3 top3 0 1g
 .tran 1n 30u 0 5n
 
 .control
-save time v(pin) v(phi) v(clk) v(clk_src) v(clk_same_src) v(vin_driver) v(vdd_driver)
+save time v(pin) v(phi) v(clk) v(clk_same) v(clk_src) v(clk_same_src) v(vin_driver) v(vdd_driver)
 save i(vsupply) i(vclk) i(vclk_same) i(vrail)
-save v(xdriver.nwell) v(xdriver.follow_drain) v(xdriver.typ_source) v(xdriver.slow_source)
-save v(xdriver.up_source) v(xdriver.slow_up_source) v(xdriver.slow_gate) v(xdriver.slow_clamp) v(xdriver.slow_drive) v(xdriver.follow_gate) v(xdriver.down_gate) v(xdriver.down_clamp) v(xdriver.fast_down_source) v(xdriver.dead_gate) v(xdriver.dead_pump) v(xdriver.dead_well)
-save @m.xdriver.xup.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdriver.xup_slow.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdriver.xfollow.msky130_fd_pr__nfet_05v0_nvt[id]
-save @m.xdriver.xdn_unit.msky130_fd_pr__nfet_05v0_nvt[id] @m.xdriver.xdn_typ.msky130_fd_pr__nfet_05v0_nvt[id]
-save @m.xdriver.xdn_slow.msky130_fd_pr__nfet_05v0_nvt[id] @m.xdriver.xdn_fast.msky130_fd_pr__nfet_05v0_nvt[id]
+save v(xdriver.up_gate) v(xdriver.down_gate) v(xdriver.boost_clk) v(xdriver.boost_same) v(xdriver.neg_clk) v(xdriver.neg_same)
+save @m.xdriver.xup.msky130_fd_pr__nfet_05v0_nvt[id] @m.xdriver.xdown.msky130_fd_pr__nfet_05v0_nvt[id]
 run
 
 * LEVELS
 meas tran phi_low min v(phi) from=20u to=30u
 meas tran phi_high max v(phi) from=20u to=30u
+meas tran pin_avg avg v(pin) from=20u to=30u
 let swing = phi_high - phi_low
 let v10 = phi_low + 0.1 * swing
 let v90 = phi_low + 0.9 * swing
 let low_mv = phi_low * 1000
 let high_mv = phi_high * 1000
+let high_pct = 100 * phi_high / pin_avg
 echo "phi_low_mv = $&low_mv"
 echo "phi_high_mv = $&high_mv"
+echo "phi_high_pct = $&high_pct"
 
 * EDGES
 * phi rises on the falling clock edge at 20.5 us and falls on the rising one at 21 us
@@ -103,7 +110,6 @@ echo "phi_fall_ns = $&fall_ns"
 
 * SUPPLY, CLOCK AND RAIL POWER
 meas tran supply_avg avg i(vsupply) from=20u to=30u
-meas tran pin_avg avg v(pin) from=20u to=30u
 let clock_power = -v(clk_src) * i(vclk) - v(clk_same_src) * i(vclk_same)
 let same_power = -v(clk_same_src) * i(vclk_same)
 meas tran clock_avg avg clock_power from=20u to=30u
@@ -113,96 +119,98 @@ meas tran rail_avg avg rail_power from=20u to=30u
 let supply_na = supply_avg * 1e9
 let supply_nw = supply_avg * pin_avg * 1e9
 let clock_nw = clock_avg * 1e9
+let same_nw = same_avg * 1e9
 let rail_nw = rail_avg * 1e9
 echo "vin_current_na = $&supply_na"
 echo "vin_power_nw = $&supply_nw"
-let same_nw = same_avg * 1e9
 echo "clock_power_nw = $&clock_nw"
 echo "clk_same_power_nw = $&same_nw"
 echo "rail_power_nw = $&rail_nw"
 
-* CROWBAR
-* Through current is the smaller of the pull-up and pull-down totals at each instant. Within
-* 100 ns of a clock edge it counts as crowbar, elsewhere as off leakage. Every id vector is
-* positive in normal conduction (the PMOS one flows out of its drain).
-let up = @m.xdriver.xup.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdriver.xup_slow.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdriver.xfollow.msky130_fd_pr__nfet_05v0_nvt[id]
-let down = @m.xdriver.xdn_unit.msky130_fd_pr__nfet_05v0_nvt[id] + @m.xdriver.xdn_typ.msky130_fd_pr__nfet_05v0_nvt[id] + @m.xdriver.xdn_slow.msky130_fd_pr__nfet_05v0_nvt[id] + @m.xdriver.xdn_fast.msky130_fd_pr__nfet_05v0_nvt[id]
+* LOSS SPLIT
+* Through current is the smaller of the two output currents at each instant. Within 100 ns of a
+* clock edge it counts as crowbar, elsewhere as off leakage. The pin current that does not pass
+* the pull-up charges the boosted gate nodes.
+let up = @m.xdriver.xup.msky130_fd_pr__nfet_05v0_nvt[id]
+let down = @m.xdriver.xdown.msky130_fd_pr__nfet_05v0_nvt[id]
+let up = (up gt 0) * up
+let down = (down gt 0) * down
 let through = (up lt down) * up + (up ge down) * down
 let phase = time * 1e6 - floor(time * 1e6)
 let edge = (phase lt 0.1) + (phase ge 0.5) * (phase lt 0.6)
 let edge_through = through * edge
 meas tran through_avg avg through from=20u to=30u
 meas tran edge_avg avg edge_through from=20u to=30u
+meas tran up_avg avg up from=20u to=30u
 let crowbar_nw = edge_avg * pin_avg * 1e9
 let leakage_nw = (through_avg - edge_avg) * pin_avg * 1e9
-let load_nw = (supply_avg - through_avg) * pin_avg * 1e9
-let driver_loss_nw = clock_nw + crowbar_nw + leakage_nw
+let gate_drive_nw = (supply_avg - up_avg) * pin_avg * 1e9
+let load_nw = (up_avg - through_avg) * pin_avg * 1e9
+let own_nw = crowbar_nw + leakage_nw + gate_drive_nw
+let driver_loss_nw = clock_nw + own_nw
 echo "crowbar_nw = $&crowbar_nw"
 echo "off_leakage_nw = $&leakage_nw"
+echo "gate_drive_nw = $&gate_drive_nw"
 echo "load_charge_nw = $&load_nw"
+echo "own_loss_nw = $&own_nw"
 echo "driver_loss_nw = $&driver_loss_nw"
 
-* FORWARD BIAS
-* PMOS source, drain and n-well junctions, the vdd switch drain, every n+ node in the vss
-* p-well, and the n+ nodes in the p-wells of the two clamped gates. The deep n-well sits on vin,
-* so its junctions never conduct.
-let nwell = v(xdriver.nwell)
-let fwd = v(vin_driver) - nwell
-let fwd = (fwd gt (v(phi) - nwell)) * fwd + (fwd le (v(phi) - nwell)) * (v(phi) - nwell)
-let fwd = (fwd gt -nwell) * fwd + (fwd le -nwell) * (-nwell)
-let fwd = (fwd gt (nwell - v(vdd_driver))) * fwd + (fwd le (nwell - v(vdd_driver))) * (nwell - v(vdd_driver))
-let fwd = (fwd gt (v(xdriver.up_source) - nwell)) * fwd + (fwd le (v(xdriver.up_source) - nwell)) * (v(xdriver.up_source) - nwell)
-let fwd = (fwd gt -v(phi)) * fwd + (fwd le -v(phi)) * (-v(phi))
-let fwd = (fwd gt -v(xdriver.typ_source)) * fwd + (fwd le -v(xdriver.typ_source)) * (-v(xdriver.typ_source))
-let fwd = (fwd gt -v(xdriver.slow_source)) * fwd + (fwd le -v(xdriver.slow_source)) * (-v(xdriver.slow_source))
-let fwd = (fwd gt -v(xdriver.fast_down_source)) * fwd + (fwd le -v(xdriver.fast_down_source)) * (-v(xdriver.fast_down_source))
-let fwd = (fwd gt -v(xdriver.up_source)) * fwd + (fwd le -v(xdriver.up_source)) * (-v(xdriver.up_source))
-let fwd = (fwd gt -v(xdriver.follow_drain)) * fwd + (fwd le -v(xdriver.follow_drain)) * (-v(xdriver.follow_drain))
-let fwd = (fwd gt -v(xdriver.down_clamp)) * fwd + (fwd le -v(xdriver.down_clamp)) * (-v(xdriver.down_clamp))
-let fwd = (fwd gt -v(xdriver.follow_gate)) * fwd + (fwd le -v(xdriver.follow_gate)) * (-v(xdriver.follow_gate))
-let fwd = (fwd gt (v(phi) - v(xdriver.follow_drain))) * fwd + (fwd le (v(phi) - v(xdriver.follow_drain))) * (v(phi) - v(xdriver.follow_drain))
-let fwd = (fwd gt (v(xdriver.follow_drain) - v(vin_driver))) * fwd + (fwd le (v(xdriver.follow_drain) - v(vin_driver))) * (v(xdriver.follow_drain) - v(vin_driver))
-let dead_well = v(xdriver.dead_well)
-let fwd = (fwd gt (dead_well - v(xdriver.dead_gate))) * fwd + (fwd le (dead_well - v(xdriver.dead_gate))) * (dead_well - v(xdriver.dead_gate))
-let fwd = (fwd gt (dead_well - v(xdriver.dead_pump))) * fwd + (fwd le (dead_well - v(xdriver.dead_pump))) * (dead_well - v(xdriver.dead_pump))
-let fwd = (fwd gt (dead_well - v(vdd_driver))) * fwd + (fwd le (dead_well - v(vdd_driver))) * (dead_well - v(vdd_driver))
-let fwd = (fwd gt (v(xdriver.slow_up_source) - nwell)) * fwd + (fwd le (v(xdriver.slow_up_source) - nwell)) * (v(xdriver.slow_up_source) - nwell)
-let fwd = (fwd gt -v(xdriver.slow_up_source)) * fwd + (fwd le -v(xdriver.slow_up_source)) * (-v(xdriver.slow_up_source))
-let fwd = (fwd gt -v(xdriver.slow_drive)) * fwd + (fwd le -v(xdriver.slow_drive)) * (-v(xdriver.slow_drive))
-let fwd = (fwd gt -v(xdriver.slow_clamp)) * fwd + (fwd le -v(xdriver.slow_clamp)) * (-v(xdriver.slow_clamp))
-let slow_well = v(xdriver.slow_gate)
-let fwd = (fwd gt (slow_well - v(vin_driver))) * fwd + (fwd le (slow_well - v(vin_driver))) * (slow_well - v(vin_driver))
-let fwd = (fwd gt (slow_well - v(xdriver.slow_clamp))) * fwd + (fwd le (slow_well - v(xdriver.slow_clamp))) * (slow_well - v(xdriver.slow_clamp))
-let down_well = v(xdriver.down_gate)
-let fwd = (fwd gt (down_well - v(clk))) * fwd + (fwd le (down_well - v(clk))) * (down_well - v(clk))
-let fwd = (fwd gt (down_well - v(xdriver.down_clamp))) * fwd + (fwd le (down_well - v(xdriver.down_clamp))) * (down_well - v(xdriver.down_clamp))
-meas tran fwd_max max fwd from=1u to=30u
-meas tran nwell_avg avg v(xdriver.nwell) from=20u to=30u
-meas tran nwell_min min v(xdriver.nwell) from=20u to=30u
-meas tran nwell_max max v(xdriver.nwell) from=20u to=30u
-let fwd_ratio = fwd_max / pin_avg
-let nwell_mv = nwell_avg * 1000
-let nwell_ripple_mv = (nwell_max - nwell_min) * 1000
-echo "fwd_ratio = $&fwd_ratio"
-echo "nwell_mv = $&nwell_mv"
-echo "nwell_ripple_mv = $&nwell_ripple_mv"
+* GATE LEVELS
+meas tran up_gate_min min v(xdriver.up_gate) from=20u to=30u
+meas tran up_gate_max max v(xdriver.up_gate) from=20u to=30u
 meas tran down_gate_min min v(xdriver.down_gate) from=20u to=30u
 meas tran down_gate_max max v(xdriver.down_gate) from=20u to=30u
-meas tran slow_gate_min min v(xdriver.slow_gate) from=20u to=30u
-let slow_gate_low_mv = slow_gate_min * 1000
-echo "slow_gate_low_mv = $&slow_gate_low_mv"
-meas tran follow_gate_max max v(xdriver.follow_gate) from=20u to=30u
-meas tran dead_gate_avg avg v(xdriver.dead_gate) from=20u to=30u
+meas tran boost_min min v(xdriver.boost_same) from=20u to=30u
+meas tran boost_max max v(xdriver.boost_same) from=20u to=30u
+meas tran neg_min min v(xdriver.neg_same) from=20u to=30u
+meas tran neg_max max v(xdriver.neg_same) from=20u to=30u
+let up_gate_low_mv = up_gate_min * 1000
+let up_gate_high_mv = up_gate_max * 1000
 let down_gate_low_mv = down_gate_min * 1000
 let down_gate_high_mv = down_gate_max * 1000
-let follow_gate_high_mv = follow_gate_max * 1000
-let dead_gate_mv = dead_gate_avg * 1000
+let boost_low_mv = boost_min * 1000
+let boost_high_mv = boost_max * 1000
+let neg_low_mv = neg_min * 1000
+let neg_high_mv = neg_max * 1000
+echo "up_gate_low_mv = $&up_gate_low_mv"
+echo "up_gate_high_mv = $&up_gate_high_mv"
 echo "down_gate_low_mv = $&down_gate_low_mv"
 echo "down_gate_high_mv = $&down_gate_high_mv"
-echo "follow_gate_high_mv = $&follow_gate_high_mv"
-echo "dead_gate_mv = $&dead_gate_mv"
+echo "boost_low_mv = $&boost_low_mv"
+echo "boost_high_mv = $&boost_high_mv"
+echo "neg_low_mv = $&neg_low_mv"
+echo "neg_high_mv = $&neg_high_mv"
+
+* FORWARD BIAS
+* Every MOSFET source and drain against its body, and every well junction. The p-wells sit
+* on vss, phi and the two negative nodes over a deep n-well on vin, and the PMOS n-wells on
+* the boosted nodes. The first microsecond is left out, because the bench starts from an
+* operating point with the coupling caps uncharged. The core bench covers the wake.
+let vin = v(vin_driver)
+let up_gate = v(xdriver.up_gate)
+let down_gate = v(xdriver.down_gate)
+let boost_clk = v(xdriver.boost_clk)
+let boost_same = v(xdriver.boost_same)
+let neg_clk = v(xdriver.neg_clk)
+let neg_same = v(xdriver.neg_same)
+let fwd = v(phi) - vin
+let fwd = (fwd gt -v(phi)) * fwd + (fwd le -v(phi)) * (-v(phi))
+let fwd = (fwd gt -vin) * fwd + (fwd le -vin) * (-vin)
+let fwd = (fwd gt -boost_clk) * fwd + (fwd le -boost_clk) * (-boost_clk)
+let fwd = (fwd gt -boost_same) * fwd + (fwd le -boost_same) * (-boost_same)
+let fwd = (fwd gt (down_gate - boost_clk)) * fwd + (fwd le (down_gate - boost_clk)) * (down_gate - boost_clk)
+let fwd = (fwd gt (up_gate - boost_same)) * fwd + (fwd le (up_gate - boost_same)) * (up_gate - boost_same)
+let fwd = (fwd gt (neg_clk - down_gate)) * fwd + (fwd le (neg_clk - down_gate)) * (neg_clk - down_gate)
+let fwd = (fwd gt (neg_same - up_gate)) * fwd + (fwd le (neg_same - up_gate)) * (neg_same - up_gate)
+let fwd = (fwd gt neg_clk) * fwd + (fwd le neg_clk) * neg_clk
+let fwd = (fwd gt neg_same) * fwd + (fwd le neg_same) * neg_same
+let fwd = (fwd gt (neg_clk - vin)) * fwd + (fwd le (neg_clk - vin)) * (neg_clk - vin)
+let fwd = (fwd gt (neg_same - vin)) * fwd + (fwd le (neg_same - vin)) * (neg_same - vin)
+meas tran fwd_max max fwd from=1u to=30u
+let fwd_ratio = fwd_max / pin_avg
+echo "fwd_ratio = $&fwd_ratio"
 
 * WAVEFORMS
-wrdata driver_waves.txt v(phi) v(clk) v(xdriver.down_gate) v(xdriver.follow_gate) v(xdriver.nwell) v(xdriver.follow_drain) v(xdriver.dead_gate) v(xdriver.dead_pump)
+wrdata driver_waves.txt v(phi) v(clk) v(xdriver.up_gate) v(xdriver.down_gate) v(xdriver.boost_clk) v(xdriver.boost_same) v(xdriver.neg_clk) v(xdriver.neg_same)
 .endc
 .end
