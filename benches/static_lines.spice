@@ -3,8 +3,8 @@
 * The default of -1 takes the setting that the strength sense reads on each locked corner's silicon
 * (slow at 0 C, fast at 70 C, typical between), so a crossing run must pass str. code is the loaded
 * width code. Until wake, the time of pgood, the lines hold the reset state: drivers slow, width
-* code 3, the core's start switches on and its wells off the rail. The start switches stay on
-* in the slow setting. wake = 0 loads the lines at once.
+* code 3, the core's start switches on and its wells off the rail. The start switches and every
+* segment stay on in the slow setting. wake = 0 loads the lines at once.
 .param str=-1
 .param wake=0
 bloaded_slow loaded_slow 0 v = ({str} == 0 || ({str} < 0 && temper < 10)) ? 1 : 0
@@ -21,8 +21,8 @@ rfast fast_src str_fast 1k
 rfast_n fast_n_src str_fast_n 1k
 rcore_fast fast_src core_fast 1k
 bstart start_src 0 v = {vdd} * (time < {wake} ? 1 : v(loaded_slow))
-ben1 en1_src 0 v = {vdd} * (time < {wake} ? 1 : floor({code} / 2))
-ben0 en0_src 0 v = {vdd} * (time < {wake} ? 1 : {code} - 2 * floor({code} / 2))
+ben1 en1_src 0 v = {vdd} * (time < {wake} || v(loaded_slow) > 0.5 ? 1 : floor({code} / 2))
+ben0 en0_src 0 v = {vdd} * (time < {wake} || v(loaded_slow) > 0.5 ? 1 : {code} - 2 * floor({code} / 2))
 rstart start_src core_start 1k
 ren1 en1_src seg_en1 1k
 ren0 en0_src seg_en0 1k

@@ -121,7 +121,8 @@ module lift_ctrl (
 
     // CODES
     assign code         = {below_mid, below_second} | {2{~done}};
-    assign seg_en       = code;
+    // Slow silicon takes every segment, since there the switches are weakest and leak least.
+    assign seg_en       = code | {2{measured == 2'd0}};
     assign pgood        = done;
 
     // STRENGTH LINES

@@ -14,6 +14,8 @@ Ddpw_phi1_2 phi1 mxp2 dj_pw2dn area=12 pj=14
 Ddpw_phi2_2 phi2 mxp2 dj_pw2dn area=12 pj=14
 Ddpw_phi1_3 phi1 mxp3 dj_pw2dn area=12 pj=14
 Ddpw_phi2_3 phi2 mxp3 dj_pw2dn area=12 pj=14
+Ddpw_low1 low1 mxp1 dj_pw2dn area=10 pj=13
+Ddpw_low2 low2 mxp1 dj_pw2dn area=10 pj=13
 Ddpw_vss vss mxp1 dj_pw2dn area=20 pj=24
 Ddpw_n1 n1 mxp2 dj_pw2dn area=60 pj=40
 Ddpw_n2 n2 mxp3 dj_pw2dn area=60 pj=40

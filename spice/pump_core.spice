@@ -68,17 +68,27 @@ Xcout_8a vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, 
 Xcout_8b vout vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ half of a 2.5 pF unit, inside the generator's 30 um limit
 
 * Each stage's switches take their gates from a latch whose high level is the stage's own
-* plate and whose low level is the phase line (stages 1 and 2) or the stage-1 plate (stage 3).
-* The charging natives then stand at least Vin below their DC node when off, and each
-* delivering PMOS has 2 to 3 Vin of drive when on. No level depends on a later stage or on
-* the DC node below, so the pump starts with its DC nodes bunched. Stage 3 takes the stage-1
-* plate rather than the phase, for a 3 Vin swing in place of 4 Vin.
+* plate and whose low level is a rail Vin below ground (stage 1), the phase line (stage 2) or
+* the stage-1 plate (stage 3). The charging natives then stand at least Vin below their DC
+* node when off, and every delivering PMOS has 3 Vin of drive when on. No level depends on a
+* later stage or on the DC node below, so the pump starts with its DC nodes bunched. Stage 3
+* takes the stage-1 plate rather than the phase, for a 3 Vin swing in place of 4 Vin.
 
 * STAGE 1 GATE LATCH
 Xlua1 ga1 gb1 b1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ swings ga1 in about 50 ns at ss_cold on 2 Vin of drive
-Xlda1 ga1 gb1 phi2 phi2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 2 Vin of drive on and -Vin off
+Xlda1 ga1 gb1 low2 low2 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 3 Vin of drive on and -Vin off
 Xlub1 gb1 ga1 a1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ swings ga1 in about 50 ns at ss_cold on 2 Vin of drive
-Xldb1 gb1 ga1 phi1 phi1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 2 Vin of drive on and -Vin off
+Xldb1 gb1 ga1 low1 low1 sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flips the latch within about 100 ns at ss_cold, 3 Vin of drive on and -Vin off
+
+* STAGE 1 LOW RAILS
+* The stage-1 latch pulls its low level to a node coupled from the phase and clamped with its
+* top at ground, so the delivering PMOS sees 3 Vin when on.
+Xclow1 low1 phi1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, several times the latch charge
+Xclow2 low2 phi2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+Xklow1 low1 gb1 vss low1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps the top while gb1 is high, long for little leak at ff_hot
+Xklow2 low2 ga1 vss low2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps the top while ga1 is high
+Xslow1 low1 low1 vss low1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps at wake, before the latch swings
+Xslow2 low2 low2 vss low2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps at wake
 
 * STAGE 1 CHARGING SWITCHES
 Xna1_u a1 ga1 vin vin sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, Vgs = Vin on and -lo off
@@ -96,12 +106,12 @@ Xeta1 ta1 core_start vin vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29
 Xetb1 tb1 core_start vin vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start enable, on until pgood
 
 * STAGE 1 DELIVERING SWITCHES
-Xpa1_u a1 ga1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 2 Vin of drive, two units carry 100 nA at ss_cold
-Xpa1_s0 a1 ga1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one-unit segment
-Xpa1_s1 a1 ga1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two-unit segment
-Xpb1_u b1 gb1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 2 Vin of drive, two units carry 100 nA at ss_cold
-Xpb1_s0 b1 gb1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one-unit segment
-Xpb1_s1 b1 gb1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two-unit segment
+Xpa1_u a1 ga1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 3 Vin of drive from the low rail
+Xpa1_s0 a1 ga1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one-unit segment
+Xpa1_s1 a1 ga1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-unit segment
+Xpb1_u b1 gb1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 3 Vin of drive from the low rail
+Xpb1_s0 b1 gb1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one-unit segment
+Xpb1_s1 b1 gb1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-unit segment
 Xeh1_s0 h1_s0 seg_en0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
 Xeh1_s1 h1_s1 seg_en1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
 

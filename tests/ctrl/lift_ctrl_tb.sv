@@ -218,7 +218,7 @@ module lift_ctrl_tb;
         #(5 * PERIOD);
         if (code !== expected)
             fail($sformatf("code %0d, %0d expected", code, expected));
-        if (seg_en !== expected)
+        if (seg_en !== (level == 2'd0 ? 2'b11 : expected))
             fail($sformatf("seg_en %b with code %b", seg_en, code));
         expect_strength("after pgood", level);
         if (strobe !== 1'b0 || ladder_en !== 1'b0 || tap_sel !== 3'b000)
