@@ -52,6 +52,11 @@ cobsh strength1 0 10f
 cobsl strength0 0 10f
 cobsp pgood 0 10f
 
+* KLU solves this bench's matrix, which the controller's kit cells make large, about 30% faster
+* than the default solver with the same figures, and a relative tolerance of 3e-3 halves the
+* time again. At tt the pair moved VCE by 0.17 and PCE by 0.09 points (79.25 to 79.43%, 16.46 to
+* 16.55%). Both are set here alone, because KLU cannot take the .ic lines of the preset benches.
+.option klu reltol=3e-3
 .include build/probes/lift_save.spice
 * A late wake runs 200 us past the ramp, so that the pump settles on its calibrated code.
 .tran 2n {wake_at > 0 ? wake_at+200u : 250u} 0 20n

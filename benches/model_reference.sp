@@ -42,7 +42,7 @@ cobsp pgood 0 10f
 * PRESET
 * The same fractions of Vin at every corner and load, near the settled levels of the lift run
 * at tt, 200 mV and 100 nA.
-.ic v(pin)={vin} v(vout)={2.5*vin} v(xlift.xanalog.xpump.n1)={1.5*vin} v(xlift.xanalog.xpump.n2)={2*vin}
+.ic v(pin)={vin} v(vout)={3.1*vin} v(xlift.xanalog.xpump.n1)={1.55*vin} v(xlift.xanalog.xpump.n2)={2.3*vin}
 
 .save v(pin) v(vout) v(vdd) v(clk1_src) v(clk2_src) v(pgood) v(code1) v(code0) v(strength1) v(strength0)
 .save v(xlift.xanalog.xpump.n1) v(xlift.xanalog.xpump.n2) v(xlift.xanalog.phi1)

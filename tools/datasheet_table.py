@@ -49,6 +49,7 @@ ROWS = [
 ]
 CORE_ROWS = [
     ("core_vce", "pump core alone, VCE at 200 mV, 10 nA", "at least 60%", "least", "%", "core, drawn core extracted, drivers on the schematic"),
+    ("core_ideal_pce", "pump core alone on ideal phases, PCE at 200 mV, 100 nA", "at least 30%", "least", "%", "core_ideal, drawn core extracted", ("tt",)),
 ]
 
 

@@ -211,9 +211,16 @@ def summary(table, waves, window=WINDOW):
         figures[f"{label}_back_fc"] = 1e15 * back
         if forward > 0:
             figures[f"{label}_back_pct"] = 100 * back / forward
+    # Charge the drivers push into the phase lines, at the edges (the plates' capacitive load)
+    # and through the flat phases (the pumped charge), both drivers together.
+    drivers = [(name, row) for (cell, name, _), row in table.items() if cell != "pump_core"]
+    if drivers:
+        figures["phase_edge_fc"] = 1e15 * sum(row[s][0] for _, row in drivers for s in ("edge1", "edge2"))
+        figures["phase_flat_fc"] = 1e15 * sum(row[s][0] for _, row in drivers for s in ("flat1", "flat2"))
     t = waves.time
     figures["vout_v"] = average(t, waves["vout"], *window)
-    figures["p_pump_nw"] = 1e9 * average(t, waves["pin"] * waves["i(vpin)"], *window)
+    figures["vpin_v"] = average(t, waves["pin"], *window)
+    figures["p_pin_nw"] = 1e9 * average(t, waves["pin"] * waves["i(vpin)"], *window)
     return figures
 
 

@@ -17,9 +17,7 @@ LOADED_CODE = 1
 STAGE_STOP = 41e-6
 STAGE_WINDOW = (30e-6, 40e-6)
 REFERENCE_SPAN = 10e-6
-# In the fast setting (ff_hot) the whole circuit climbs for about 165 us after release, so its
-# reference runs longer.
-REFERENCE_STOP = {0: 61e-6, 1: 61e-6, 2: 301e-6}
+REFERENCE_STOP = {0: 61e-6, 1: 61e-6, 2: 61e-6}
 FAILED_RUN = re.compile(r"^Error|error:|Timestep too small|aborted", re.M)
 PRINTED = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.M)
 MODEL_SOURCES = ("model/lift_model.sv", "model/lift_model_run.sv")
