@@ -10,10 +10,16 @@ Xdown phi down_gate vss vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 nf=2 ad=0.29 a
 * GATE SWITCHES
 * Each high-side switch is gated from the other output gate, so an output turns on only after
 * the other has turned off.
-Xdown_high down_gate up_gate boost_clk boost_clk sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 3 Vin of drive when on
+Xdown_high down_gate up_gate boost_clk boost_clk sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 Vin of drive when on; at 0.42 um its gate lagged the falling boosted node by 115 mV at ss_cold and 250 mV
 Xdown_low down_gate neg_same neg_clk neg_clk sky130_fd_pr__nfet_05v0_nvt w=0.7 l=0.9 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ outruns Xdown_high at the crossing
-Xup_high up_gate down_gate boost_same boost_same sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 3 Vin of drive when on
+Xup_high up_gate down_gate boost_same boost_same sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xdown_high
 Xup_low up_gate neg_clk neg_same neg_same sky130_fd_pr__nfet_05v0_nvt w=0.7 l=0.9 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ outruns Xup_high at the crossing
+* Each follower holds its output gate on its negative node while the other output gate stands
+* high. When the clock edge lifts the negative node, the gate is carried up with it through the
+* channel until the other gate falls; without them the gate lagged the node and its p-well by
+* 159 mV at tt and 210 mV at ss_cold at 250 mV, every cycle.
+Xup_follow up_gate down_gate neg_same neg_same sky130_fd_pr__nfet_05v0_nvt w=0.7 l=0.9 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as Xup_low, so it adds no more leakage than Xup_low when off
+Xdown_follow down_gate up_gate neg_clk neg_clk sky130_fd_pr__nfet_05v0_nvt w=0.7 l=0.9 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as Xdown_low
 
 * BOOSTED CLOCKS
 Xboost_clk_couple boost_clk clk sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, about 20 times the down_gate load
@@ -33,8 +39,8 @@ Xneg_same_couple neg_same clk_same sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 p
 * clamp at L = 0.9 um leaked at Vgs = 0 at ff_hot and lifted the low level to +30 mV.
 Xneg_clk_clamp neg_clk down_gate vss neg_clk sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, little leakage at ff_hot
 Xneg_same_clamp neg_same up_gate vss neg_same sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, little leakage at ff_hot
-Xneg_clk_start neg_clk neg_clk vss neg_clk sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps at wake, before the output gates swing
-Xneg_same_start neg_same neg_same vss neg_same sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps at wake, before the output gates swing
+Xneg_clk_start neg_clk neg_clk vss neg_clk sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps at wake, and holds the top where the gates stop swinging (ss_cold at 100 mV): at L = 4 um the node stood 107 mV above ground there, and at 0.84/2 um it cost 2.5 nW a driver at ff_hot
+Xneg_same_start neg_same neg_same vss neg_same sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as Xneg_clk_start
 
 * WELL JUNCTIONS
 * The p-wells sit on vss, phi and the two negative nodes over one deep n-well on vin. Each PMOS

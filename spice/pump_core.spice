@@ -112,8 +112,8 @@ Xpa1_s1 a1 ga1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as
 Xpb1_u b1 gb1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 3 Vin of drive from the low rail
 Xpb1_s0 b1 gb1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one-unit segment
 Xpb1_s1 b1 gb1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-unit segment
-Xeh1_s0 h1_s0 seg_en0 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
-Xeh1_s1 h1_s1 seg_en1 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+Xeh1_s0 h1_s0 seg_en0 n1 vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail; body on the stage's lower node, which a cut segment's floating drain stays above
+Xeh1_s1 h1_s1 seg_en1 n1 vin sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
 
 * STAGE 1 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
@@ -152,8 +152,8 @@ Xpa2_s1 a2 ga2 h2_s1 mxp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as
 Xpb2_u b2 gb2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 Vin of drive in steady state
 Xpb2_s0 b2 gb2 h2_s0 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
 Xpb2_s1 b2 gb2 h2_s1 mxp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
-Xeh2_s0 h2_s0 seg_en0 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
-Xeh2_s1 h2_s1 seg_en1 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+Xeh2_s0 h2_s0 seg_en0 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail; body on the stage's lower node, which a cut segment's floating drain stays above
+Xeh2_s1 h2_s1 seg_en1 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
 
 * STAGE 2 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
@@ -192,8 +192,8 @@ Xpa3_s1 a3 ga3 h3_s1 mxp3 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as
 Xpb3_u b3 gb3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit, 3 Vin of drive in steady state, about 2 Vin at a cold start on slow silicon
 Xpb3_s0 b3 gb3 h3_s0 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one-unit segment
 Xpb3_s1 b3 gb3 h3_s1 mxp3 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two-unit segment
-Xeh3_s0 h3_s0 seg_en0 vout vout sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail
-Xeh3_s1 h3_s1 seg_en1 vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+Xeh3_s0 h3_s0 seg_en0 vout n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail; body on the stage's lower node, which a cut segment's floating drain stays above
+Xeh3_s1 h3_s1 seg_en1 vout n2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
 
 * STAGE 3 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
