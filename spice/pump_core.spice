@@ -107,13 +107,15 @@ Xetb1 tb1 core_start vin vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29
 
 * STAGE 1 DELIVERING SWITCHES
 Xpa1_u a1 ga1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 3 Vin of drive from the low rail
-Xpa1_s0 a1 ga1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one-unit segment
-Xpa1_s1 a1 ga1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-unit segment
+Xpa1_s0 ha1_s0 ga1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one-unit segment
+Xpa1_s1 ha1_s1 ga1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-unit segment
 Xpb1_u b1 gb1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 3 Vin of drive from the low rail
-Xpb1_s0 b1 gb1 h1_s0 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one-unit segment
-Xpb1_s1 b1 gb1 h1_s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-unit segment
-Xeh1_s0 h1_s0 seg_en0 n1 vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail; body on the stage's lower node, which a cut segment's floating drain stays above
-Xeh1_s1 h1_s1 seg_en1 n1 vin sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+Xpb1_s0 hb1_s0 gb1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one-unit segment
+Xpb1_s1 hb1_s1 gb1 n1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-unit segment
+Xeha1_s0 a1 seg_en0 ha1_s0 vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable between the plate and its segment, so a cut segment leaves the plate; body on the plate's lower DC node, as its charging native
+Xeha1_s1 a1 seg_en1 ha1_s1 vin sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xeha1_s0, for the two-unit segment
+Xehb1_s0 b1 seg_en0 hb1_s0 vin sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xeha1_s0
+Xehb1_s1 b1 seg_en1 hb1_s1 vin sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xeha1_s1
 
 * STAGE 1 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
@@ -147,13 +149,15 @@ Xetb2 tb2 core_start n1 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 a
 
 * STAGE 2 DELIVERING SWITCHES
 Xpa2_u a2 ga2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 Vin of drive in steady state
-Xpa2_s0 a2 ga2 h2_s0 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
-Xpa2_s1 a2 ga2 h2_s1 mxp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xpa2_s0 ha2_s0 ga2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xpa2_s1 ha2_s1 ga2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
 Xpb2_u b2 gb2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 3 Vin of drive in steady state
-Xpb2_s0 b2 gb2 h2_s0 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
-Xpb2_s1 b2 gb2 h2_s1 mxp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
-Xeh2_s0 h2_s0 seg_en0 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail; body on the stage's lower node, which a cut segment's floating drain stays above
-Xeh2_s1 h2_s1 seg_en1 n2 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+Xpb2_s0 hb2_s0 gb2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one-unit segment
+Xpb2_s1 hb2_s1 gb2 n2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-unit segment
+Xeha2_s0 a2 seg_en0 ha2_s0 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable between the plate and its segment, so a cut segment leaves the plate; body on the plate's lower DC node, as its charging native
+Xeha2_s1 a2 seg_en1 ha2_s1 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xeha2_s0, for the two-unit segment
+Xehb2_s0 b2 seg_en0 hb2_s0 n1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xeha2_s0
+Xehb2_s1 b2 seg_en1 hb2_s1 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xeha2_s1
 
 * STAGE 2 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
@@ -187,13 +191,15 @@ Xetb3 tb3 core_start n2 n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 a
 
 * STAGE 3 DELIVERING SWITCHES
 Xpa3_u a3 ga3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit, 3 Vin of drive in steady state, about 2 Vin at a cold start on slow silicon
-Xpa3_s0 a3 ga3 h3_s0 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one-unit segment
-Xpa3_s1 a3 ga3 h3_s1 mxp3 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two-unit segment
+Xpa3_s0 ha3_s0 ga3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one-unit segment
+Xpa3_s1 ha3_s1 ga3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two-unit segment
 Xpb3_u b3 gb3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit, 3 Vin of drive in steady state, about 2 Vin at a cold start on slow silicon
-Xpb3_s0 b3 gb3 h3_s0 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one-unit segment
-Xpb3_s1 b3 gb3 h3_s1 mxp3 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two-unit segment
-Xeh3_s0 h3_s0 seg_en0 vout n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable, gate on the rail; body on the stage's lower node, which a cut segment's floating drain stays above
-Xeh3_s1 h3_s1 seg_en1 vout n2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment enable, gate on the rail
+Xpb3_s0 hb3_s0 gb3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one-unit segment
+Xpb3_s1 hb3_s1 gb3 vout mxp3 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two-unit segment
+Xeha3_s0 a3 seg_en0 ha3_s0 n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment enable between the plate and its segment, so a cut segment leaves the plate; body on the plate's lower DC node, as its charging native
+Xeha3_s1 a3 seg_en1 ha3_s1 n2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xeha3_s0, for the two-unit segment
+Xehb3_s0 b3 seg_en0 hb3_s0 n2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xeha3_s0
+Xehb3_s1 b3 seg_en1 hb3_s1 n2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xeha3_s1
 
 * STAGE 3 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
