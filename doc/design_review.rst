@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. R3 records the departures of the first cut from the plan, which have not been through a review. The last column names the test or run that covers the finding, and says where that is not built yet.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. R3 records the departures of the first cut from the plan, which have not been through a review. D1 to D8 come from the review of the corner step, which measured the landed circuit. The last column names the test or run that covers the finding, and says where that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +35,13 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F5
      - First wake with vdd at 0 V. Active-high enables give one unit and floating segment gates.
      - medium
-     - Disable lines (0 V enables), and steering driven from pump nodes so that no gate floats with vdd at 0 V.
-     - Dead-rail records at 105 mV and 10 nA (``make dead-rail-records``, rail at 0 V throughout, three corners) and the late wake with the rail ramped after vout settles (``make late-wake-records``, lift parameter wake_at, 105 mV at three corners and 200 mV at ss_cold and ff_hot). Calibration is right in every case, and every case misses VCE.
+     - The core's segment and start lines come from the controller on vdd, so with the rail dead the pump runs on its always-on units and latches alone, and no segment gate floats. The drivers take no rail.
+     - dead_rail_vce and dead_rail_body_bias at every corner (lift, rail at 0 V throughout): VCE met at tt and ff_hot, 0.31% at ss_cold (pending); forward bias met at ss_cold and ff_hot, 1.08 at tt (pending). Three attempts each in the design notes.
    * - F6
      - Calibration at 142 mV with the pump starting cold pulls the pin under the 125 mV tap.
      - medium
-     - Wake order rail, settled pump, clk18, rst_n. The cal bench presets the pump at code 3.
-     - ``cal`` prints the pin at each strobe. The record at 142 mV with the pump cold (``make cal-cold-records``, cal parameter cold) loads code 2 at tt and ff_hot. At ff_hot the second strobe sees only 4.3 mV above the 125 mV tap, and the ss_cold run stops just after pgood.
+     - Wake order rail, clk18, rst_n; the drivers draw no more in reset than after it, and the pin in reset stays at 172 mV or more at 200 mV (ff_hot).
+     - ``cal`` starts from the reset state with a cold pump at every corner and prints the pin at each strobe (cal_code_142 met at every corner); the lift bench prints vpin_reset_min_mv.
    * - F7
      - rst_n released on a clk18 edge skips a comparison or enters an unused state.
      - medium
@@ -105,13 +105,13 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - C4
      - PCE 20% at tt from top-plate and driver charge.
      - medium
-     - Not met. The flying nodes carry 0.35 to 0.49 pF on the extracted core. The delivering PMOS islands now sit beside their stages and each net's tracks are linked inside its own span, and the flying tracks take the tracks next to the device row, grouped by phase, which took the worst node from 0.58 to 0.44 pF at tt. On the joined circuit at tt each driver draws 957 nA from the pin, mostly through its native pull-down at Vgs = 0 while phi is high. PCE is now 12.8% at tt and 12.6% at ff_hot.
-     - pce row at every corner (pending, three attempts in the design notes), and the top_plate bench with its row top_plate_ct (pending: 0.17 to 0.22 pF a node on the schematic, 0.35 to 0.49 pF extracted).
+     - Not met. The latch-gated core of the plates and drivers step cut the devices on a flying node to 10 to 14 fF and the drivers' own loss to 3.8 nW at tt; the present layout's wiring (28 to 44 fF a latch node, 121 to 137 fF a flying node) is what remains. PCE is 20.4% at tt, 18.1% at ss_cold and 18.2% at ff_hot.
+     - pce at every corner and core_ideal_pce at tt (pending, attempts in the design notes), the loss record and top_plate_ct (met).
    * - C5
      - Cold-start forward bias of pB1 and of a steering clamp.
      - medium
-     - Steering clamps with their bodies on their own sources. The delivering n-wells follow the higher of their nodes. On the joined circuit the worst junction is the vfast diffusion of the delivering-well switches as the wells rise to the fast setting at release: 3.38, 3.82 and 2.46·Vin at tt, ss_cold and ff_hot.
-     - body_bias row at 200 and 250 mV (pending, three attempts in the design notes).
+     - The steering is gone: each delivering PMOS takes its gate from its stage's latch and its n-well from the stage's deep n-well, held at the higher flying node. At ss_cold the stage-3 flying node still runs ahead of its well during the cold start.
+     - body_bias at 200 and 250 mV at every corner: met at tt and ff_hot, 1.53 at ss_cold (pending, attempts in the design notes).
    * - C6
      - Stage-3 boost clamps forward-biased in every cycle.
      - medium
@@ -140,15 +140,55 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - S3
      - A dead rail leaves the weakest driver.
      - high
-     - Always-on follower enabled through a PMOS on a line pumped below ground when the rail is dead. phi swings 76% of the pin at ss_cold, short of the 80% wanted.
-     - dead_rail_vce and dead_rail_body_bias rows at every corner (VCE pending: 37.9% at tt, 1.13% at ss_cold and 31.9% at ff_hot, three attempts in the design notes; forward bias met: 0.97, 0.93 and 0.95·Vin, at the drivers' stack with the rail dead). With the rail dead the drivers' PMOS n-well is held on the pin by an LVT device gated from the dead-rail line.
+     - The driver takes no rail and no strength line: both outputs are natives driven from -Vin to 2 Vin by clock-coupled nodes, so a dead rail changes nothing in it.
+     - driver bench with the rail dead (phi top 99.97% of the pin at ss_cold), dead_rail_vce and dead_rail_body_bias rows (see F5).
    * - S4
      - A slow n-well at vss forward-biases the driver by Vin.
      - medium
-     - The slow n-well sits on vin, with the slow drive taken from a gate coupled below ground. This departs from the plan's level near vin/2 and is listed for review.
-     - driver bench fwd_ratio (0.53 at ss_cold), body_bias row.
+     - The driver has no slow setting. Its high-side PMOS have their n-wells on their own boosted sources, and its NMOS sit in p-wells on vss, phi and the two negative nodes over a deep n-well on vin.
+     - Every lift, core and pump_fall figure counts the driver's junctions (fwd_at names a driver device at tt and ff_hot, within 1·Vin).
    * - S5
      - Four decisions do not fit in 8 clocks.
      - medium
      - The strength decisions run on two comparators of their own, with their own divider node, beside the first Vin decision.
      - cal_clocks at every corner, ctrl bench (6 to 7 clocks).
+   * - D1
+     - Every wake, the core took the drivers' fast line from release to pgood, so a well switch gated from mxp turned on a threshold late and its diffusion stood 0.64 to 0.74 V forward of its n-well.
+     - high
+     - The core has its own lines from the controller, seg_en1 and seg_en0 (the width code, every segment in reset and calibration and on slow silicon), core_fast and core_start, and each changes only at pgood. The calibration-time fast setting, the fast-well ramp and the delivering-well switches are gone. At fast the stage-3 well is cut from its selectors by a PMOS on core_fast in series with them, whose diffusions never stand above the well.
+     - ``ctrl`` bench (every line in reset, in calibration and after pgood), body_bias at every corner with the junction named (fwd_at): met at tt (0.96) and ff_hot (0.91); at ss_cold (1.53) it is the stage-3 flying node at a cold start, not a well switch (pending, attempts in the design notes).
+   * - D2
+     - Reset in the slow setting loaded a 200 mV harvester on fast silicon (pin at 119 mV), and the cal bench started from a preset settled pump.
+     - high
+     - The drivers take no strength line: both outputs are natives driven from -Vin to 2 Vin by clock-coupled gate nodes, so the reset state is the same at every corner. The cal bench starts from the reset state with a cold pump at every corner.
+     - The lift bench prints the pin's lowest level in reset (vpin_reset_min_mv) and the cal rows run from a cold start at every corner (every code met, 142 mV included); settle at ff_hot is met.
+   * - D3
+     - The plates carried about 2.8 pF a phase, and even ideal phases gave the extracted core 18.1% PCE.
+     - high
+     - A latch-gated core of 94 MOSFETs and 66 MIMs in place of 198 and 74, with the removals in the design notes (section Plates and drivers). The devices on a flying node come to 10 to 14 fF (schematic). A delivering segment is cut by an LVT enable between its plate and the segment, so only the enable's drain stays on the plate; a charging segment is cut at its DC terminal, so its gate and drain stay on the plate (about 1.4 fF for the two-unit one).
+     - Bench core_ideal with its row core_ideal_pce (pending: 21.5% at tt on the extracted core, 40.5% on the schematic core, from the present layout's latch and flying-node wiring), the record bench plate_items (``make plate-records``), top_plate_ct (met, 121 to 137 fF), pce (pending).
+   * - D4
+     - The native charging segments at Vgs = 0 returned 390 of 804 fC a cycle.
+     - high
+     - Each charging native is gated from a latch node whose low lies Vin below its DC terminal or lower, so it is off at -Vin or less at every corner and conducts at Vin of drive at every strength. The back charge that remains flows in the 100 ns after each phase edge, before the latch has turned the switch off.
+     - Record bench loss (``make loss-records``): the charging back share is 22.3% of the forward charge at tt against the 10% wanted (listed in ``signoff/pending``). The dead-rail start works at tt and ff_hot (dead_rail_vce met) and not at ss_cold (pending).
+   * - D5
+     - At ss_cold the slow driver's phase topped out 18 mV under the pin and rose in 214 ns, and stage 3's GBB device had no drive while the DC nodes were bunched.
+     - high
+     - The new driver (D2) swings the plates at every corner with one sizing. The latch low rails of stages 2 and 3 are the phases and the stage-1 plates, not a DC node below, so their drive does not wait for the stages to separate.
+     - The lift bench prints phi1's top and rise at every corner: at ss_cold 96.3% of the pin (3.7% under it, against 3% wanted, listed in ``signoff/pending``) and 36 ns. function and vce are met at ss_cold, settle is not (pending). The driver bench gives the drivers' own loss and clock charge at tt (3.8 and 10.9 nW for both) within the Budgets table.
+   * - D6
+     - The layout script is a schematic-driven placer and router with no matching, and its wiring loads the latch and flying nodes.
+     - medium
+     - None in this step: the present script draws the new core with a clean DRC and LVS, and the redraw of the core stage by stage is its own step.
+     - For the redraw: top_plate_ct and core_ideal_pce on the extracted core.
+   * - D7
+     - The model's stage runs hold the neighbouring DC node from an ideal controlled source.
+     - medium
+     - None in this step: the stage runs still hold the node through 1 kOhm from a controlled source. It is for the open model step.
+     - model_vout at every corner (met, 0.98 to 2.15%).
+   * - D8
+     - The PCE pending reason named the wrong terms.
+     - low
+     - The reason of lift:spec:pce now comes from the loss record: the edge term (plate, latch and well charge and the edge backflow) is the one over its budget, and the schematic core gives twice the extracted core's PCE.
+     - Record bench loss with its table and command in the design notes (section Plates and drivers).

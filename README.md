@@ -9,59 +9,61 @@ The rows of the specification and the project's own rows, at the three corners, 
 <!-- specification table: written by tools/datasheet_table.py -->
 | Row | Specification's limit | tt | ss_cold | ff_hot | Bench and source |
 |---|---|---|---|---|---|
-| VCE at 200 mV, 100 nA, cold start | at least 60% | 65.6% | 6.65% | 65.6% | lift, blocks on the schematic, core extracted |
-| VCE at 200 mV, 10 nA | at least 60% | 82.6% | 22.8% | 79.0% | lift, blocks on the schematic, core extracted |
-| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 12.8% | 1.32% | 12.6% | lift, blocks on the schematic, core extracted |
-| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 25.6 us | none | 164.4 us | lift, blocks on the schematic, core extracted |
-| body-source forward bias / Vin, 200 and 250 mV | at most 1 | 3.38, 2.47 | 3.82, 3.13 | 2.46, 1.98 | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 100 nA, cold start | at least 60% | 85.6% | 70.3% | 86.9% | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA | at least 60% | 89.4% | 86.9% | 90.0% | lift, blocks on the schematic, core extracted |
+| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 20.4% | 18.1% | 18.2% | lift, blocks on the schematic, core extracted |
+| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 50.8 us | 194.5 us | 58.1 us | lift, blocks on the schematic, core extracted |
+| body-source forward bias / Vin, 200 and 250 mV | at most 1 | 0.96, 0.93 | 1.53, 1.45 | 0.91, 0.85 | lift, blocks on the schematic, core extracted |
 | width code at 105 mV | 3 | 3 | 3 | 3 | cal, controller RTL in d_cosim, core extracted |
 | width code at 142 mV | 2 | 2 | 2 | 2 | cal, controller RTL in d_cosim, core extracted |
 | width code at 185 mV | 1 | 1 | 1 | 1 | cal, controller RTL in d_cosim, core extracted |
 | width code at 235 mV | 0 | 0 | 0 | 0 | cal, controller RTL in d_cosim, core extracted |
 | clocks from release to pgood | at most 8 | 7 | 7 | 7 | cal, controller RTL in d_cosim, core extracted |
 | comparator offset, mean ± 3 sigma, 30 samples | within ±15 mV | -5.49, 4.76 mV |  |  | offset, schematic |
-| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 1.76 nW |  |  | lift, blocks on the schematic, core extracted |
-| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 4.82% | 22.2% | 5.80% | model, against the extracted core |
-| PCE at 100 mV, 10 nA (stretch) | at least 10% | 2.07% |  |  | steady, blocks on the schematic, core extracted |
-| VCE at 100 mV, 10 nA (stretch) | at least 70% | 62.4% |  |  | steady, blocks on the schematic, core extracted |
+| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 2.16 nW |  |  | lift, blocks on the schematic, core extracted |
+| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 1.22% | 0.98% | 2.15% | model, against the extracted core |
+| PCE at 100 mV, 10 nA (stretch) | at least 10% | 4.94% |  |  | steady, blocks on the schematic, core extracted |
+| VCE at 100 mV, 10 nA (stretch) | at least 70% | 65.0% |  |  | steady, blocks on the schematic, core extracted |
 | strength code at 200 mV, typical | 1 | 1 |  |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, slow and cold | 0 |  | 0 |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, fast and hot | 2 |  |  | 2 | lift, blocks on the schematic, core extracted |
 | clocks from release to pgood, gate-level controller | at most 8 | 7 | 7 | 7 | lift, blocks on the schematic, core extracted |
-| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 37.9% | 1.13% | 31.9% | lift, blocks on the schematic, core extracted |
-| forward bias / Vin, rail at 0 V | at most 1 | 0.97 | 0.93 | 0.95 | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 90.1% | 0.31% | 84.4% | lift, blocks on the schematic, core extracted |
+| forward bias / Vin, rail at 0 V | at most 1 | 1.08 | 0.98 | 0.91 | lift, blocks on the schematic, core extracted |
 | width code at 142 mV over 10 mismatch samples | 2 | 2 |  |  | cal, controller RTL in d_cosim, core extracted |
-| forward bias / Vin after a fall from 250 to 100 mV | at most 1 | 0.62 | 0.88 | 0.71 | pump_fall, drivers on the schematic, core extracted |
-| top-plate parasitic of the worst flying node | plan: at most 250 fF | 442.2 fF | 457.1 fF | 489.9 fF | top_plate, core extracted |
+| forward bias / Vin after a fall from 250 to 100 mV | at most 1 | 0.94 | 0.97 | 0.95 | pump_fall, drivers on the schematic, core extracted |
+| top-plate parasitic of the worst flying node | plan: at most 250 fF | 121.4 fF | 124.7 fF | 137.4 fF | top_plate, core extracted |
 | controller bench failures | 0 | 0 |  |  | ctrl, RTL in Icarus |
 | unknown outputs after reset | 0 | 0 |  |  | ctrl, RTL in Icarus |
 | controller setup slack, slow and fast, 5% derate | at least 0 ns | 497.7 ns |  |  | flow, routed controller |
-| controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.25 ns |  |  | flow, routed controller |
+| controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.24 ns |  |  | flow, routed controller |
 | controller routing and DRC violations | 0 | 0 |  |  | flow, routed controller |
-| pump core alone, VCE at 200 mV, 10 nA | at least 60% | 79.3% | 62.0% | 76.6% | core, drawn core extracted, drivers on the schematic |
+| pump core alone, VCE at 200 mV, 10 nA | at least 60% | 89.5% | 86.9% | 90.1% | core, drawn core extracted, drivers on the schematic |
+| pump core alone on ideal phases, PCE at 200 mV, 100 nA | at least 30% | 21.5% |  |  | core_ideal, drawn core extracted |
 <!-- end of specification table -->
 
-The table comes from `.ci/run` on a clean clone of commit 1d9d1c1, which passed in 2739 s on 8 cores with signoff/lift.toml SIGNOFF OPEN (spec and faults open, every failure in signoff/pending) and signoff/lift_core.toml SIGNOFF PASS. Every lift, cal, steady, pump_fall, top_plate and core figure is the extracted pump core with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller.
+The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 8 jobs) on commit 9a0da94, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
 
 ```
  harvester ─ vin ─┬──────────── phase_driver ×2 (supply vin) ─ phi1, phi2 ─┐
- Voc, 5 kΩ, 200 pF│   clk1, clk2 (Vin amplitude) ─┘                        v
-                  ├─────────────────────────────────────────────────► pump_core ─► vout ─ 20 pF, load
-                  │                                          seg_dis[1:0] ▲
-                  └─► sense_rc ─► comparator ◄── ladder ◄── vref (300 mV) │
-                                   │  ▲          ▲ ladder_en, tap_sel     │
-                                   v  │ strobe   │                        │
-                               lift_ctrl (sky130_fd_sc_hd on vdd) ────────┘─► code[1:0], pgood
+ Voc, 5 kΩ, 200 pF│   clk1, clk2 (Vin amplitude)                           v
+                  ├──────────────────────────────────────────────────► pump_core ─► vout ─ 20 pF, load
+                  │                      seg_en[1:0], core_fast, core_start ▲
+                  ├─► sense_rc ─► comparator ◄── ladder ◄── vref (300 mV)   │
+                  └─► strength_sense (replicas) ─► comparators              │
+                                   │  ▲ strobe        ▲ ladder_en, tap_sel   │
+                                   v  │               │                      │
+                               lift_ctrl (sky130_fd_sc_hd on vdd) ───────────┘─► code[1:0], strength[1:0], pgood
                                    ▲ clk18, rst_n
 ```
 
 ## Results
 
-The design reads device strength at wake (a strength code beside the width code) and sets its drivers and the pump's delivering wells from it, so that one sizing serves slow, cold and fast, hot silicon. Every NMOS of the pump core and the drivers sits in a p-well over a deep n-well. The pump core is drawn in Magic from the kit's generators by `layout/pump_core.tcl`, and passes Magic's full DRC, the kit's KLayout deck and LVS. `signoff run signoff/lift_core.toml` (DRC, LVS, the layout fault and the core row at every corner) ends in SIGNOFF PASS.
+Each stage of the pump core is a cross-coupled pair of 10 pF flying capacitors with a latch of its own: the latch takes its high level from the stage's plates and its low level from a rail below the stage's DC node, so every charging native is off at -Vin or less and every delivering PMOS has 3 Vin of drive, at every corner and with one sizing. The phase drivers are natives driven from -Vin to 2 Vin by clock-coupled nodes; they take no rail and no strength line. The controller reads Vin and the strength of the silicon at wake and sets the core's segment, start and well lines, which change only at pgood. Every NMOS of the pump core and the drivers sits in a p-well over a deep n-well. The pump core is drawn in Magic from the kit's generators by `layout/pump_core.tcl` and passes DRC and LVS; `signoff run signoff/lift_core.toml` ends in SIGNOFF OPEN, with the core's PCE on ideal phases (21.5% against the project's 30%) as its only open row.
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as a netlist of kit cells, the pump core extracted) runs at every corner. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot) and meets the VCE rows at tt and ff_hot. Every figure in this paragraph comes from the clean-clone runs named under the table. It misses PCE everywhere (about 13% against 25%, because the drivers' native pull-down conducts at Vgs = 0 while phi is high and each flying node carries 0.35 to 0.49 pF of top-plate parasitic on the extracted core), the start at ss_cold and 200 mV (the pump reaches 90.9% at 250 mV, lift with the core extracted, in the run of aa50ba8 of the design notes' section Third pass at three corners), the settling time at ff_hot, the body-bias row, the dead-rail VCE row and the model's agreement at ss_cold and ff_hot. The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and is compared with the whole circuit by the model bench. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the budget per corner, the crossings, the mismatch records and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as the routed netlist of kit cells, the pump core extracted) runs at every corner, in the run named under the table. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks, strength 1, 0, 2 at tt, ss_cold and ff_hot from a cold start in reset), meets both VCE rows at every corner (70.3% to 90.0%), settles in 51 and 58 us at tt and ff_hot, and keeps every junction within Vin after a fall from 250 to 100 mV. It misses PCE at every corner (20.4%, 18.1% and 18.2% against 25%: the drivers' charge at the phase edges, of which the present layout's wiring on the latch and flying nodes is the largest part; the schematic core gave about 40% on the core bench earlier in this step), the settling time at ss_cold (194 us), the body-bias row at ss_cold (1.53·Vin during the cold start), the dead-rail VCE at ss_cold (0.31%), where the pump does not start without its segments and start switches, and the dead-rail body bias at tt (1.08·Vin). On slow, cold silicon the drivers do not run at 100 mV. The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and lies within 2.2% of the whole circuit. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the loss record, the budget per corner and the attempts on every missed row.
 
 What is not met or not measured, and why, is in `signoff/pending`.
 
@@ -77,7 +79,9 @@ What is not met or not measured, and why, is in `signoff/pending`.
 | vref | in | 300 mV | ladder reference, used during calibration only |
 | vdd | supply | 1.62 to 1.98 V, or 0 V | tag storage rail, charged downstream from vout |
 | vss | supply | 0 | ground |
-| code[1:0], pgood | out | 0 to vdd | width code and power-good, for observation |
+| code[1:0] | out | 0 to vdd | width code, for observation |
+| strength[1:0] | out | 0 to vdd | strength code, for observation |
+| pgood | out | 0 to vdd | high once both codes are loaded |
 
 The IP needs a harvester that holds at least 200 pF at its output. The benches model it as Voc behind 5 kΩ with 200 pF.
 
@@ -110,4 +114,4 @@ make check    # unit tests, controller testbench, and signoff run on every confi
 ```
 
 `make records` runs the block records that are kept outside CI, the crossings among them (`make crossings`), and writes them to build/records/.
-`make mismatch-records` runs the mismatch, cold-calibration and dead-rail records in the same way, in about two hours, and `make model-records` the model's records. `make datasheet` writes the specification table of the datasheet and of this file, and the datasheet's plots, from a whole sign-off run in build/signoff (it installs matplotlib).
+`make mismatch-records` runs the mismatch, cold-calibration and dead-rail records in the same way, in about two hours, and `make model-records` the model's records, and `make loss-records` and `make plate-records` the pump core's branch-charge record and its top-plate items. `make datasheet` writes the specification table of the datasheet and of this file, and the datasheet's plots, from a whole sign-off run in build/signoff (it installs matplotlib).
