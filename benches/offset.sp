@@ -38,6 +38,9 @@ Cout out 0 5f ; controller input and wire, estimated
 
 .control
 save v(pin) v(tap) v(out) v(strobe) v(vdd)
+* Past the first strobe the run stops once out has fallen through the flip, the last point
+* that the measures below read (four samples gave the offsets of a full run in half the time).
+stop when time > 3u when v(out) < 0.1
 tran 10n 256u 0 20n
 
 * The flip is the first 1 to 0 step of out. Strobe k fired at 2 us + k us, and the trip lies

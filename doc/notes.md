@@ -196,6 +196,9 @@ Each attempt is one run of the named bench at 200 mV on the tree of its time, wi
 | dead_rail_body_bias | 3. Enables between the plate and the segment, bodies on the lower DC node (kept) | 1.08 at tt, 0.98 at ss_cold, 0.91 at ff_hot; fall_body_bias met | With the rail dead a cut segment's middle node follows vout, which lags n2 by up to 0.21 V during the start |
 | phase top at ss_cold | 1. Driver follower at 12 um in place of 8 um (lift and pump_fall at each corner, driver bench) | phi1 top at ss_cold 96.3% to 97.4% (met), VCE 75.8%, PCE 19.1%, t90 186 us; tt PCE 20.4%, ff_hot 18.0% | fall_body_bias 1.04 at ss_cold (the larger gate load brings back the high-side lag and the stalled negative node), clock charge 12.0 nW for both drivers at tt against the 12 nW budget, own loss 13.7 nW a driver at ff_hot; not kept |
 | phase top at ss_cold | 2. Follower at 10 um with 1.5 um high-side switches (pump_fall at ss_cold) | fall_body_bias 1.007 at ss_cold | Not kept; the lift run was not made |
+| phase top at ss_cold | 3. Follower at 12 um, 1.5 um high-side switches and 0.84/2 um start clamps (pump_fall and lift at ss_cold) | phi1 top 97.7% (met), VCE 75.4%, PCE 19.0%, t90 187 us; fall_body_bias 0.98 at ss_cold | Meets at ss_cold, but neither tt nor ff_hot was run, and each part of it cost clock charge and own loss at ff_hot in attempts 1 and 2 of fall_body_bias and attempt 1 here; not taken in this step |
+| dead_rail_vce at ss_cold | 1. Always-on charging units at 2 um in place of 1 um (lift, rail at 0 V, 10 nA, core extracted) | 0.20% | The charging side is not what holds the dead-rail start |
+| dead_rail_vce at ss_cold | 2. Start switches without their enables, so that they conduct with the rail dead (lift, rail at 0 V, 10 nA, schematic core, since the layout script would not draw the then unused core_start port) | 93.1% against 75.0% for the present core on the schematic (0.31% extracted); forward bias 1.35 against 1.29 | On the schematic the present core starts with the rail dead at ss_cold, so what stops it on the extracted core is the present layout's load on the latch and flying nodes; start switches without enables would also conduct at Vgs = 0 after pgood at tt and ff_hot (not run); not kept |
 
 ### Design failures
 
