@@ -208,6 +208,7 @@ Each attempt is one run of the named bench at 200 mV on the tree of its time, wi
 - **Gate nodes lagging their wells, and cut segments below their enables, after a falling Vin.** See section Falling Vin and the drivers' gate nodes: found by the first whole run of this step (fall_body_bias 1.66, 2.11 and 1.25), mended by the followers, the wider high-side switches, the shorter start clamps and the enables at the plate side (0.94, 0.97 and 0.95).
 - **Enable bodies on the lower node at the upper terminal.** Moving the delivering enables' bodies to the lower DC node without moving the enables put vout's diffusion under n2's p-well at every cold start (body_bias 1.15 at tt, x21). Mended by moving the enables to the plate side.
 - **Planted faults on the old files.** The code-reset patch no longer applied to the controller once its lines changed, and the widened native segment of the model fault no longer fitted the new core's row height, so its build failed DRC, which counts as no catch. The code-reset patch was made again on the present controller, and the model fault replaced (section Planted model fault).
+- **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). The margin is thin; the next CPU saving is still to find.
 - **Drivers stall at 100 mV on ss_cold.** Not mended. The driver's high-side PMOS have 3 Vin of drive, which at 100 mV lies under their threshold on slow, cold silicon, so the drivers neither start there (driver bench: phi at 42 to 44 mV) nor keep running after a fall from 250 mV (pump_fall). The specification's rows at 100 mV are judged at tt only; the datasheet states the limit.
 
 ## Corner step: strength code, new drivers and pump core, drawn core
