@@ -48,7 +48,7 @@ kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 
 
 The pump runs from the harvester alone. The phase drivers take no rail and no strength line: their outputs are natives driven from -Vin to 2 Vin by nodes that the clocks couple above the pin and below ground, so they swing the plates in the same way in reset, during calibration, after pgood and with the rail at 0 V. With the rail at 0 V the controller's lines sit at 0 V and the pump runs on its always-on switch units and its latches. In reset with the rail up the core's lines hold every segment and the start switches on, for a cold start. Once the tag's storage rail is charged, the tag starts clk18 and releases rst_n. The controller then takes two steps.
 
-1. Strength. Two replica PMOS devices, one at Vsg = Vin and one at Vsg = 0, each charge a small capacitor for one clk18 period, and two comparators hold them against half the pin from a divider that is on only during calibration. The answer sets the strength code: 0 for slow silicon (the on replica below half the pin), 2 for fast silicon (the off replica above it), and 1 otherwise.
+1. Strength. Two replica PMOS devices, one at Vsg = Vin and one at Vsg = 0, each charge a small capacitor for one clk18 period, and two comparators hold them against half the pin from a divider that is on only during calibration. The answer sets the strength code: 0 for slow silicon, and for typical silicon at the low end of the Vin range (the on replica below half the pin), 2 for fast silicon (the off replica above it), and 1 otherwise.
 2. Width. The main comparator compares a matched RC copy of the pin with the ladder's 160 mV tap, then with the 125 mV or the 210 mV tap. The two answers give the width code, 3 below 125 mV (four switch units), 2 from 125 to 160 mV, 1 from 160 to 210 mV and 0 above 210 mV (one unit).
 
 Both codes and pgood load together 6 to 7 clk18 periods after release. The specification allows 8. The core's lines change only at pgood. After pgood the ladder, the divider and the comparators are off, the controller's clock is stopped, and the rail supplies only static lines and leakage.
@@ -56,11 +56,13 @@ Both codes and pgood load together 6 to 7 clk18 periods after release. The speci
 | Strength code | Read on | Segments (seg_en) | Start switches (core_start) | Stage-3 well (core_fast) |
 |---|---|---|---|---|
 | in reset and calibration | | all | on | follows its flying nodes |
-| 0 | slow silicon | all, whatever the width code | on | follows its flying nodes |
+| 0 | slow silicon, and typical silicon at the low end of the Vin range | all, whatever the width code | on | follows its flying nodes |
 | 1 | typical silicon | the width code | off | follows its flying nodes |
 | 2 | fast silicon | the width code | off | lifted a threshold under vdd, selectors cut |
 
-On slow, cold silicon the drivers need more than 100 mV: at 100 mV their high-side gate switches stay under threshold and the phases do not swing (driver bench at ss_cold), so the pump neither starts there nor keeps running after the harvester falls to 100 mV. At 200 and 250 mV they swing at every corner.
+On slow, cold silicon the drivers need more than 100 mV: at 100 mV their high-side gate switches stay under threshold and the phases do not swing (driver bench at ss_cold), so the pump does not start there. At 200 and 250 mV they swing at every corner.
+
+The codes are loaded only at wake. After the harvester falls below the level that they were loaded at, a narrower width code may not hold the output under load: with the code of a wake at 250 mV, vout runs down at 100 nA after a fall to 150 or 100 mV at tt and ff_hot.
 
 ## Specification
 
@@ -112,7 +114,7 @@ Each plot is written by `make datasheet` (tools/datasheet_plots.py).
 
 ![cold start](cold_start.png)
 
-Cold start from a Vin step to 200 mV with a 100 nA load, at the three corners, from the lift runs of the run named under the table (blocks on the schematic, pump core extracted). The controller is released at 40 us and loads its codes about 7 us later. At ss_cold vout settles in 194 us, against the 100 us of the specification.
+Cold start from a Vin step to 200 mV with a 100 nA load, at the three corners, from the lift runs of the run named under the table (blocks on the schematic, pump core extracted). The controller is released at 40 us and loads its codes about 7 us later. At ss_cold vout is still rising at the end of the run, and crosses 90% of its level there after 194 us, against the 100 us of the specification.
 
 ![load curves](load_curves.png)
 
