@@ -43,7 +43,9 @@ cw_phi1 phi1 0 30f
 cw_phi2 phi2 0 30f
 
 .include build/probes/core_save.spice
-.tran 2n 250u 0 10n
+* tstop lengthens the run for a slow start; the figures read its last 50 us.
+.param tstop=250u
+.tran 2n {tstop} 0 10n
 
 .control
 run

@@ -416,6 +416,34 @@ def test_core_figures_known_answers():
     assert where["fwd_at"] == "xdut.xi.xn n1"
 
 
+def test_core_settling_time_known_answer():
+    waves = lift_waves()
+    waves.vectors["i(vpump)"] = np.full_like(waves.time, 0.4e-6)
+    result, _ = figures.core_figures(waves, NETLIST)
+    # vout = 0.64 (1 - exp(-t / 10 us)) reaches 90% of its settled level after 10 us ln(10)
+    assert result["t90_us"] == pytest.approx(10 * math.log(10), rel=1e-2)
+
+
+def test_core_long_run_reads_its_last_span():
+    waves = lift_waves(stop=600e-6)
+    waves.vectors["i(vpump)"] = np.full_like(waves.time, 0.4e-6)
+    # the output sags to 0.1 V until 400 us and stands at 0.64 V in the last 50 us
+    waves.vectors["vout"] = np.where(waves.time < 400e-6, 0.1, 0.64)
+    result, _ = figures.core_figures(waves, NETLIST)
+    assert result["vce_pct"] == pytest.approx(80.0, rel=1e-3)
+    assert result["t90_us"] == pytest.approx(400.0, rel=1e-3)
+
+
+def test_core_output_below_pin_has_no_settling_time():
+    waves = lift_waves()
+    waves.vectors["i(vpump)"] = np.full_like(waves.time, 0.4e-6)
+    waves.vectors["vout"] = 0.15 * (1 - np.exp(-waves.time / 10e-6))
+    result, where = figures.core_figures(waves, NETLIST)
+    assert "t90_us" not in result
+    assert "never rose above the pin" in where["t90"]
+    assert result["vce_pct"] == pytest.approx(18.75, rel=1e-3)
+
+
 def test_core_missing_output_fails():
     waves = lift_waves()
     waves.vectors["i(vpump)"] = np.full_like(waves.time, 0.4e-6)

@@ -383,9 +383,10 @@ def release_clocks(waves, level):
     return edges_between(t, waves["clk18"], level, release[0], pgood[0]), release[0], pgood[0]
 
 
-def core_figures(waves, text, window=(200e-6, 250e-6)):
-    start, stop = window
+def core_figures(waves, text, span=50e-6):
+    """Figures of a pump-and-drivers run over its last span, with the settling time from the Voc step."""
     t = waves.time
+    start, stop = float(t[-1]) - span, float(t[-1])
     vpin = average(t, waves["pin"], start, stop)
     vout = average(t, waves["vout"], start, stop)
     junction, well = forward_bias(waves, flat_devices(text, PUMP_CELLS))
@@ -395,7 +396,7 @@ def core_figures(waves, text, window=(200e-6, 250e-6)):
     # The pump's own input is the pin current that does not enter the drivers.
     p_pump = average(t, waves["pin"] * waves["i(vpump)"], start, stop)
     p_in = p_pin + p_clk + p_rail
-    return {
+    figures = {
         "vce_pct": 100 * vout / (4 * vpin),
         "vout_v": vout,
         "vpin_v": vpin,
@@ -408,7 +409,16 @@ def core_figures(waves, text, window=(200e-6, 250e-6)):
         "p_clk_nw": 1e9 * p_clk,
         "p_rail_nw": 1e9 * p_rail,
         "pce_pct": 100 * p_out / p_in,
-    }, {"fwd_at": junction[1], "well_fwd_at": well[1]}
+    }
+    where = {"fwd_at": junction[1], "well_fwd_at": well[1]}
+    # As in the lift bench, an output that never rose above the pin has no settling time.
+    try:
+        if vout <= vpin:
+            raise MeasureError("the output never rose above the pin")
+        figures["t90_us"] = 1e6 * settling_time(t, waves["vout"], vout)
+    except MeasureError as error:
+        where["t90"] = str(error)
+    return figures, where
 
 
 def ideal_core_figures(waves, window=(200e-6, 250e-6)):
