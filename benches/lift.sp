@@ -25,6 +25,14 @@ rclk2 clk2_src clk2 10k
 vclk18 clk18_src 0 pulse(0 {vdd*rail} {wake_at > 0 ? wake_at+15u : 36u} 1n 1n 499n 1u)
 rclk18 clk18_src clk18 1k
 
+* CLOCK-EDGE BREAKPOINTS
+* A step of up to 20 ns that ended on a clk18 edge flipped a flop of the controller with no clock
+* (ff_hot, 200 mV, 100 nA), and the calibration came out a clock early with both codes 0. This
+* source drives nothing: its corners fall 6, 4, 2 and 0.5 ns before every clk18 edge of the
+* calibration, so that the step into each edge is short.
+vclk18_steps clk18_steps 0 pulse(0 1 {(wake_at > 0 ? wake_at+19.5u : 39.5u) - 6n} 2n 1.5n 2n 500n 20)
+rclk18_steps clk18_steps 0 1k
+
 * RAIL AND REFERENCE
 * rail=0 holds the rail and every line from it at 0 V, the first wake of a tag.
 * Without a late wake the rail is flat, and its corners fall at and after the stop time.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. R3 records the departures of the first cut from the plan, which have not been through a review. D1 to D8 come from the review of the corner step, which measured the landed circuit. The last column names the test or run that covers the finding, and says where that is not built yet.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. R3 records the departures of the first cut from the plan, which have not been through a review. D1 to D8 come from the review of the corner step, which measured the landed circuit. H1 is a held-setting case found after the plates and drivers step. The last column names the test or run that covers the finding, and says where that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ The plan was reviewed before design by reviewers who had only the specification 
      - low
      - The reason of lift:spec:pce now comes from the loss record: the edge term (plate, latch and well charge and the edge backflow) is the one over its budget, and the schematic core gives twice the extracted core's PCE.
      - Record bench loss with its table and command in the design notes (section Plates and drivers).
+   * - H1
+     - Fast silicon woken hot and restarted empty at 0 C in the held fast setting: wells at 1.7 V, t90 144 us.
+     - high
+     - Three stacked LVT diodes lift each well, and their drop grows as the die cools.
+     - settle_fast_held_cold, ``make restart-records``.

@@ -120,11 +120,15 @@ Xehb1_s1 b1 seg_en1 hb1_s1 vin sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.
 * STAGE 1 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
 * through selectors gated from the latch, whose 2 to 3 Vin of drive charges it at a cold start
-* on slow silicon. At fast the selectors are cut off and the well goes a threshold under the rail.
+* on slow silicon. At fast the selectors are cut off and three diodes in series lift the well
+* under the rail. Their drop grows by about 0.3 V from 70 to 0 C, so fast silicon that cools
+* after a hot wake keeps the drive to start the pump.
 Xsa1 s1 ga1 a1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
 Xsb1 s1 gb1 b1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
 Xwp1 mxp1 core_fast s1 mxp1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the selectors off at fast
-Xwn1 core_fast core_fast mxp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges only the well
+Xwn1_a core_fast core_fast lift1a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the well draws only leakage
+Xwn1_b lift1a lift1a lift1b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xwn1_a
+Xwn1_c lift1b lift1b mxp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xwn1_a
 
 * STAGE 2 GATE LATCH
 Xlua2 ga2 gb2 b2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 Vin of drive
@@ -162,11 +166,15 @@ Xehb2_s1 b2 seg_en1 hb2_s1 n1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.5
 * STAGE 2 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
 * through selectors gated from the latch, whose 2 to 3 Vin of drive charges it at a cold start
-* on slow silicon. At fast the selectors are cut off and the well goes a threshold under the rail.
+* on slow silicon. At fast the selectors are cut off and three diodes in series lift the well
+* under the rail. Their drop grows by about 0.3 V from 70 to 0 C, so fast silicon that cools
+* after a hot wake keeps the drive to start the pump.
 Xsa2 s2 ga2 a2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
 Xsb2 s2 gb2 b2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
 Xwp2 mxp2 core_fast s2 mxp2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the selectors off at fast
-Xwn2 core_fast core_fast mxp2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges only the well
+Xwn2_a core_fast core_fast lift2a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the well draws only leakage
+Xwn2_b lift2a lift2a lift2b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xwn2_a
+Xwn2_c lift2b lift2b mxp2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xwn2_a
 
 * STAGE 3 GATE LATCH
 Xlua3 ga3 gb3 b3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 Vin of drive
@@ -204,9 +212,13 @@ Xehb3_s1 b3 seg_en1 hb3_s1 n2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.5
 * STAGE 3 WELL
 * The deep n-well, which is also the stage's PMOS n-well, follows the higher flying node
 * through selectors gated from the latch, whose 2 to 3 Vin of drive charges it at a cold start
-* on slow silicon. At fast the selectors are cut off and the well goes a threshold under the rail.
+* on slow silicon. At fast the selectors are cut off and three diodes in series lift the well
+* under the rail. Their drop grows by about 0.3 V from 70 to 0 C, so fast silicon that cools
+* after a hot wake keeps the drive to start the pump.
 Xsa3 s3 ga3 a3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
 Xsb3 s3 gb3 b3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the well at a cold start
 Xwp3 mxp3 core_fast s3 mxp3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the selectors off at fast
-Xwn3 core_fast core_fast mxp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges only the well
+Xwn3_a core_fast core_fast lift3a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the well draws only leakage
+Xwn3_b lift3a lift3a lift3b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xwn3_a
+Xwn3_c lift3b lift3b mxp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xwn3_a
 .ends pump_core

@@ -114,4 +114,4 @@ make check    # unit tests, controller testbench, and signoff run on every confi
 ```
 
 `make records` runs the block records that are kept outside CI, the crossings among them (`make crossings`), and writes them to build/records/.
-`make mismatch-records` runs the mismatch, cold-calibration and dead-rail records in the same way, in about two hours, and `make model-records` the model's records, and `make loss-records` and `make plate-records` the pump core's branch-charge record and its top-plate items. `make datasheet` writes the specification table of the datasheet and of this file, and the datasheet's plots, from a whole sign-off run in build/signoff (it installs matplotlib).
+`make mismatch-records` runs the mismatch, cold-calibration and dead-rail records in the same way, in about two hours, and `make model-records` the model's records, and `make loss-records` and `make plate-records` the pump core's branch-charge record and its top-plate items. `make restart-records` restarts the core from empty with a strength setting held from a wake at another temperature. `make datasheet` writes the specification table of the datasheet and of this file, and the datasheet's plots, from a whole sign-off run in build/signoff (it installs matplotlib).

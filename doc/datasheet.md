@@ -53,16 +53,18 @@ The pump runs from the harvester alone. The phase drivers take no rail and no st
 
 Both codes and pgood load together 6 to 7 clk18 periods after release. The specification allows 8. The core's lines change only at pgood. After pgood the ladder, the divider and the comparators are off, the controller's clock is stopped, and the rail supplies only static lines and leakage.
 
-| Strength code | Read on | Segments (seg_en) | Start switches (core_start) | Stage-3 well (core_fast) |
+| Strength code | Read on | Segments (seg_en) | Start switches (core_start) | Stage wells (core_fast) |
 |---|---|---|---|---|
 | in reset and calibration | | all | on | follows its flying nodes |
 | 0 | slow silicon, and typical silicon at the low end of the Vin range | all, whatever the width code | on | follows its flying nodes |
 | 1 | typical silicon | the width code | off | follows its flying nodes |
-| 2 | fast silicon | the width code | off | lifted a threshold under vdd, selectors cut |
+| 2 | fast silicon | the width code | off | lifted three diode drops under vdd, selectors cut |
 
 On slow, cold silicon the drivers need more than 100 mV: at 100 mV their high-side gate switches stay under threshold and the phases do not swing (driver bench at ss_cold), so the pump does not start there. At 200 and 250 mV they swing at every corner.
 
 The codes are loaded only at wake. After the harvester falls below the level that they were loaded at, a narrower width code may not hold the output under load: with the code of a wake at 250 mV, vout runs down at 100 nA after a fall to 150 or 100 mV at tt and ff_hot.
+
+A restart of the pump from empty after a dropout also keeps the setting read at wake, which depends on the temperature of the wake. From an empty pump at 200 mV and 100 nA with width code 1 (core bench, extracted core, `make restart-records`), fast silicon woken at 70 C and restarted at 0 C settles in 75.8 us, typical silicon woken at 27 C and restarted at 0 C settles in 104 us, and slow silicon woken at 70 C reads typical and does not start at 0 C.
 
 ## Specification
 

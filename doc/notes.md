@@ -24,6 +24,60 @@ The design failures below belong to the first cut.
 - **A run that never calibrated gave no figures.** The lift figures stopped at the missing pgood, so the VCE of that run was lost too. Now only PCE and the rail draw, which are defined after pgood, are left out.
 - **Forward bias grew with wider native switches.** With 8 um natives the drain of pB1 rises 206 mV above its DBB n-well during the cold start (1.07·Vin at tt), where the 2 um natives gave 0.997. A 5 x 5 um n-well coupling cap in place of 7 x 7 um gave 1.09, so the coupling was kept. The row stays pending.
 
+## Held settings
+
+The controller reads the strength code once at wake and holds it with the width code until the next reset. A restart of the pump from empty after a harvester dropout can therefore meet the die at another temperature than the wake's. Only fast silicon reads the fast setting. Fast silicon at 0 C and slow silicon at 70 C read typical, and typical silicon at 0 C reads slow (section Crossings, and `signoff sim signoff/lift.toml strength_sense --corner tt --at temp=70 --at vin=0.105,0.2,0.25`, which reads typical at all three pins).
+
+### Fast setting on cooled fast silicon
+
+The project row settle_fast_held_cold (signoff/lift_core.toml) runs the core bench at ff_hot moved to 0 C, 200 mV and 100 nA, from an empty pump with width code 1 and the fast setting from the first cycle. The lift bench never runs this case, since the core's lines hold the reset state until pgood. With one diode-connected LVT NMOS from core_fast into each stage's well, the wells stood at 1.70 to 1.80 V, more than a volt above the delivering PMOS sources through the start, and vout took 143.8 us to reach 90% of its level (`signoff sim signoff/lift_core.toml core --corner ff_hot --at temp=0 --at vin=0.2 --at iload=1e-7 --at str=2 --at code=1 --at wake=0`, extracted core).
+
+Each well is now lifted through three diode-connected LVT NMOS in series. The well draws only leakage, so the diodes sit below threshold, and the drop of the stack follows three thresholds, which rise as the die cools. The wells stand at 1.44 to 1.57 V at ff_hot and at 1.13 to 1.27 V at ff and 0 C, and the same run settles in 75.8 us (61.8 us at 1.62 V). A diode stack under threshold also charges the wells slowly: after pgood in the lift bench at ff_hot they rise from about 0.6 V to 1.10 to 1.14 V by 250 us and are still rising, so that run's PCE (16.2% at 200 mV and 100 nA, against 18.2% with one diode) is taken before the lift has settled. The core bench, which starts with the wells at their settled level, gives 18.3% against 19.0%.
+
+The attempts below are core bench runs on the extracted core, at 200 mV and 100 nA from an empty pump, width code 1 and the fast setting held from the first cycle. The PCE column is the same bench at ff_hot. Each was drawn and extracted by the layout script, except the line-level rows, which moved core_fast in a scratch copy of the bench.
+
+| Lift of the stage wells at fast | t90 at ff, 0 C | PCE at ff_hot | Kept |
+|---|---|---|---|
+| one LVT diode from core_fast (before) | 143.8 us | 19.0% | |
+| one LVT diode on stage 3 alone, stages 1 and 2 on their selectors | 77.2 us | 13.8% | no |
+| latch PMOS in n-wells on the selector node, outside the lifted well | 140.3 us | 17.4% | no |
+| every segment on at fast (code 3 in the same bench) | 96.9 us | 15.9% | no |
+| core_fast at 1.6, 1.3 and 1.0 V in place of the rail (bench lines) | 90.4, 71.2, 59.6 us | 17.9, 16.6, 14.9% | no |
+| one regular-Vt diode (nfet_01v8) | 114.2 us | 18.8% | no |
+| two LVT diodes | 97.8 us | 18.7% | no |
+| one LVT and one regular-Vt diode | 84.4 us | 18.4% | no |
+| two regular-Vt diodes | 74.5 us | 17.8% | no |
+| three LVT diodes | 75.8 us | 18.3% | yes |
+
+The lift of stages 1 and 2 is worth about 5 points of PCE at ff_hot and the lift of stage 3 about 1.4, so every stage keeps its lift. The three-diode stack keeps most of it and leaves 24% of margin on the settling time at 0 C.
+
+### Held-setting records
+
+`make restart-records` runs the core bench from an empty pump with width code 1 and a setting held from the first cycle, at 200 mV and 100 nA: each corner's own setting and the setting that a wake at the other end of the temperature range reads on the same silicon (mk/restart.mk, extracted core, after the change above).
+
+| Silicon, temperature | Setting held | t90 | VCE | PCE | fwd_ratio |
+|---|---|---|---|---|---|
+| typical, 27 C | typical (own) | 71.8 us | 85.6% | 20.6% | 1.17 |
+| typical, 27 C | slow (a wake at 0 C) | 46.7 us | 84.2% | 17.0% | 0.96 |
+| typical, 70 C | slow (a wake at 0 C) | 35.2 us | 79.4% | 12.6% | 0.93 |
+| typical, 0 C | typical (a wake at 27 or 70 C) | 104.3 us | 84.8% | 22.3% | 1.26 |
+| slow, 0 C | slow (own) | 195.9 us | 68.8% | 17.8% | 1.55 |
+| slow, 0 C | typical (a wake at 70 C) | none, vout stays under the pin | 0.09% | | 0.98 |
+| slow, 70 C | slow (a wake at 0 C) | 60.5 us | 82.3% | 16.6% | 0.96 |
+| fast, 70 C | fast (own) | 50.6 us | 86.6% | 18.3% | 1.13 |
+| fast, 70 C | typical (a wake at 0 C) | 35.6 us | 79.7% | 12.3% | 0.92 |
+| fast, 0 C | fast (a wake at 70 C) | 75.8 us | 87.7% | 22.7% | 1.43 |
+| fast, 0 C, 1.62 V | fast (a wake at 70 C) | 61.8 us | 87.7% | 22.0% | 1.18 |
+
+Every fwd_ratio over 1 is the middle node of a cut stage-3 delivering segment (hb3_s1), except at slow silicon and 0 C in its own setting, where it is a3 against its well as in the lift bench.
+
+Two held settings miss: typical silicon that wakes warm and restarts at 0 C settles in 104 us, and slow silicon that wakes at 70 C does not start at 0 C. Both come from the typical setting, which turns the start switches off. In a scratch copy of the bench with the start switches left on in the typical setting, the first settled in 81.3 us and the second started (VCE 34.1%, t90 206 us), and PCE at tt fell from 20.6 to 19.6%. That change was not taken, and both cases are listed in `signoff/pending`. A restart with a held code below 3 cuts segments from the first cycle, which is what puts the cut segment's node under the p-well of n2 while vout lags (listed in `signoff/pending`).
+
+### Design failures
+
+- **A controller flop flipped by a long step.** With the three-diode lift drawn, the lift bench at ff_hot (200 mV, 100 nA) loaded codes 0 and 0 with pgood a clock early. In a copy of the run with the controller's nodes saved, a 19.5 ns step ended on a clk18 edge, and in the next step the slave node of the step0 flop fell from 1.98 to 0.2 V while its clock still stood low, so the search skipped a step. A source that drives nothing now puts breakpoints 6, 4, 2 and 0.5 ns before every clk18 edge of the calibration; the same copy then calibrates right and reaches 45 us in 115 s of CPU, as without it (114 s). A 10 ns maximum step also cured it, for a third more CPU time.
+- **A setting read hot and held cold.** The fast setting's lift was sized at ff_hot, where the lift bench reads the setting at the corner it runs at, so no bench held a setting across temperature. The row settle_fast_held_cold and the held-setting records now do.
+
 ## Plates and drivers
 
 This step replaced the pump core's switch network and the phase driver, after a branch-current split and a start study on the corner step's circuit located its losses in the plates' load, in the native charging segments at Vgs = 0 and in a slow driver that could not swing the plates at ss_cold. The core no longer takes the drivers' strength lines, and the drivers take none at all. Unless a line says otherwise, the figures of this section come from `signoff run signoff/lift.toml` and `signoff run signoff/lift_core.toml` on the tree of the commit "Delivering segment enables between the plate and the segment" (blocks on the schematic, pump core extracted from the present layout, controller as the routed netlist of kit cells), and the records from the make targets named beside them on the same tree.
@@ -38,7 +92,7 @@ Each stage k has its two 10 pF flying capacitors (a_k on phi1, b_k on phi2) and 
 | 2 | phi1, phi2 | 0 to 3 Vin | Vgs = -2 Vin | Vsg = 3 Vin |
 | 3 | a1, b1 (low at vin) | Vin to 4 Vin | Vgs = -2 Vin | Vsg = 3 Vin |
 
-The charging switch of each plate is a native (nfet_05v0_nvt, L = 0.9 um) from the lower DC node, gated from the latch node of the opposite phase: Vgs = Vin when on and -Vin or less when off, at every corner. The delivering switch is an LVT PMOS to the upper DC node on the same latch node, with 3 Vin of drive when on and Vsg = 0 when off. Every switch is a unit and segments of one and two units, on the lines seg_en0 and seg_en1, which the controller drives from the width code. A charging segment is cut by an LVT enable at its DC terminal; a delivering segment by an LVT enable between its plate and the segment, one a plate, with its body on the plate's lower DC node (section Falling Vin and the drivers' gate nodes). The deep n-well of each stage is also the n-well of its PMOS and follows the higher flying node through two selectors gated from the latch. At fast, core_fast lifts the stage-3 well a threshold under the rail through a diode-connected NMOS and cuts its selectors off through a PMOS in series with them, because a PMOS at Vsg = 0 passes 22 nA/um at ff_hot. Stages 1 and 2 need no such line.
+The charging switch of each plate is a native (nfet_05v0_nvt, L = 0.9 um) from the lower DC node, gated from the latch node of the opposite phase: Vgs = Vin when on and -Vin or less when off, at every corner. The delivering switch is an LVT PMOS to the upper DC node on the same latch node, with 3 Vin of drive when on and Vsg = 0 when off. Every switch is a unit and segments of one and two units, on the lines seg_en0 and seg_en1, which the controller drives from the width code. A charging segment is cut by an LVT enable at its DC terminal; a delivering segment by an LVT enable between its plate and the segment, one a plate, with its body on the plate's lower DC node (section Falling Vin and the drivers' gate nodes). The deep n-well of each stage is also the n-well of its PMOS and follows the higher flying node through two selectors gated from the latch. At fast, core_fast lifts every stage's well through three diode-connected NMOS in series and cuts its selectors off through a PMOS in series with them, because a PMOS at Vsg = 0 passes 22 nA/um at ff_hot (section Held settings).
 
 Start switches, one native per plate gated from the opposite plate as in a plain cross-coupled pump, sit behind LVT enables on core_start. The controller holds that line up in reset and calibration and, on slow silicon, after pgood. They let the latches start: a latch pulls its nodes apart only once its plates have been charged to the DC node below, and on slow silicon at Vin of drive its PMOS cannot do that from a cold start.
 
@@ -101,7 +155,7 @@ Figures before the change in brackets. At ff_hot the followers and the wider hig
 
 ### Controller lines
 
-The core takes its own lines, which move only at pgood: seg_en1 and seg_en0 (the width code, every segment in reset and calibration and on slow silicon), core_fast (the stage-3 well at fast, from pgood) and core_start (the start switches in reset and calibration, and on slow silicon). Slow silicon keeps every segment because its switches are weakest there and leak least. The drivers ignore the strength lines, so the quiet setting between release and pgood no longer moves anything, and the reset state is the same at every corner. The controller bench checks every line in reset, in calibration and after pgood (`make ctrl-test`, row ctrl_bench).
+The core takes its own lines, which move only at pgood: seg_en1 and seg_en0 (the width code, every segment in reset and calibration and on slow silicon), core_fast (the stage wells at fast, from pgood) and core_start (the start switches in reset and calibration, and on slow silicon). Slow silicon keeps every segment because its switches are weakest there and leak least. The drivers ignore the strength lines, so the quiet setting between release and pgood no longer moves anything, and the reset state is the same at every corner. The controller bench checks every line in reset, in calibration and after pgood (`make ctrl-test`, row ctrl_bench).
 
 ### Ideal-phase core bench
 
