@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. R3 records the departures of the first cut from the plan, which have not been through a review. D1 to D8 come from the review of the corner step, which measured the landed circuit. H1 is a held-setting case found after the plates and drivers step. The last column names the test or run that covers the finding, and says where that is not built yet.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Each finding below came with a failing case worked by hand. A second review of the plan added R1 and R2. R3 records the departures of the first cut from the plan, which have not been through a review. D1 to D8 come from the review of the corner step, which measured the landed circuit. H1 and L1 are cases found after the plates and drivers step. The last column names the test or run that covers the finding, and says where that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan was reviewed before design by reviewers who had only the specification 
      - high
      - Three stacked LVT diodes lift each well, and their drop grows as the die cools.
      - settle_fast_held_cold, ``make restart-records``.
+   * - L1
+     - Cold start at 100 mV and 10 nA on typical silicon at 0 C: the pump stalls with vout under the pin.
+     - high
+     - None yet. The layout's load on the latch and flying nodes holds the start, so the redraw is the mend.
+     - cold_start_100mv (pending).

@@ -78,6 +78,31 @@ Two held settings miss: typical silicon that wakes warm and restarts at 0 C sett
 - **A controller flop flipped by a long step.** With the three-diode lift drawn, the lift bench at ff_hot (200 mV, 100 nA) loaded codes 0 and 0 with pgood a clock early. In a copy of the run with the controller's nodes saved, a 19.5 ns step ended on a clk18 edge, and in the next step the slave node of the step0 flop fell from 1.98 to 0.2 V while its clock still stood low, so the search skipped a step. A source that drives nothing now puts breakpoints 6, 4, 2 and 0.5 ns before every clk18 edge of the calibration; the same copy then calibrates right and reaches 45 us in 115 s of CPU, as without it (114 s). A 10 ns maximum step also cured it, for a third more CPU time.
 - **A setting read hot and held cold.** The fast setting's lift was sized at ff_hot, where the lift bench reads the setting at the corner it runs at, so no bench held a setting across temperature. The row settle_fast_held_cold and the held-setting records now do.
 
+## Cold start at 100 mV on typical silicon
+
+The project row cold_start_100mv (signoff/lift_core.toml) runs the core bench on typical silicon at 0 C from an empty pump at 100 mV and 10 nA for 1 ms, with width code 3 and the slow setting, which the whole circuit loads there. At 25% VCE vout stands at the pin. The pump ends the run at VCE 6.0% (vout 24 mV, `signoff sim signoff/lift_core.toml core --corner tt --at temp=0 --at vin=0.1 --at iload=1e-8 --at code=3 --at str=0 --at tstop=1e-3`, extracted core), and the row stands in `signoff/pending`.
+
+### What holds the start
+
+- **The core, not the drivers.** Bench core_ideal, with ideal phases at the pin, gives VCE 7.8% after 250 us at the same point. The real drivers swing the phases from 7 to 90 mV on a 98 mV pin, with edges of about 250 ns at 0 C.
+- **A second, stalled state.** The steady bench, which presets vout, n1 and n2 near their settled levels, holds VCE 69.1% at tt, 0 C, 100 mV and 10 nA on the extracted core. From empty, the pump settles instead with the stage-1 latch swinging only between about -25 and 80 mV and lagging its phase by most of a half period, its low rails above ground (about 16 to 86 mV), the plates a1 and b1 falling only to about 75 mV, and every stage's switches at 1 to 1.5 Vin of drive, where the LVT PMOS at 0 C carry a few nA/um.
+- **The layout's wiring.** With its wiring capacitors removed from the extracted netlist (ngspice on a copy of the run folder, the sign-off command's own settings), the same core starts and reaches vout 272 mV (VCE 69%) after 1.2 ms, against 26 mV with them. Removing every wiring capacitor but those of ga1 and gb1 still leaves the pump stalled, and so does keeping all of them with those of ga1 and gb1 cut to 30%. The latch nodes carry 45 to 75 fF of wiring and the low rails about 160 fF, so no single node is the cause: the present layout's load on the latches and plates as a whole sets the stall. The schematic core starts too (VCE 10.8% after 250 us and rising), but slowly.
+
+### Attempts
+
+Each attempt is a core bench run at tt, 0 C, 100 mV and 10 nA with width code 3 and the slow setting, on the extracted core drawn by the layout script, for 250 us unless it says otherwise.
+
+| Attempt | Result | Why it fell short |
+|---|---|---|
+| 1. Low-rail clamps Xklow1 and Xklow2 at 1/0.9 um in place of 0.42/2 um | low1 from -25 to 43 mV (16 to 86 before); vout 46 mV after 1.5 ms | the latch stays slow; its charge, returned into the low rails every cycle, keeps their tops above ground |
+| 2. Attempt 1 with a 2/0.9 um native diode clamp on each low rail, enabled by core_start | low1 tops at 34 mV; VCE 1.7% | a native diode at 30 mV of forward bias and 0 C passes too little |
+| 3. Latch PMOS at twice the width, latch natives at twice the width, both (with attempt 1) | VCE 1.4%, 2.4%, 2.1% | in the kit's models a 4 um LVT PMOS passes about the current of a 2 um one at these biases |
+| 4. Latch PMOS as 0.42 um devices in parallel (12 a side in stage 1, 6 in stages 2 and 3), latch natives doubled, attempt 1, 1.2 ms | vout 13 mV | the stronger latch draws more charge from a1 and b1, which fall to 68 mV |
+| 5. Start switches at 6 um (attempt 1), 1.2 ms | VCE 1.6% | the charging side is not what holds the start |
+| 6. A 2/0.9 um native diode from each plate to the upper DC node behind an LVT enable on core_start, 1.2 ms | vout 167 mV (VCE 42%); 172 mV with attempts 1 and 5; 174 mV with 8 um diodes | the diodes lift vout above the pin as a Dickson chain, but the latch-gated switches stay in the stalled state; the diodes add plate load at every corner and leak in reset at ff_hot; not taken |
+
+The mend at the cause is the load of the layout on the latch and flying nodes, which the redraw of the core stage by stage is to remove; a circuit that only bypasses the stall was not taken.
+
 ## Plates and drivers
 
 This step replaced the pump core's switch network and the phase driver, after a branch-current split and a start study on the corner step's circuit located its losses in the plates' load, in the native charging segments at Vgs = 0 and in a slow driver that could not swing the plates at ss_cold. The core no longer takes the drivers' strength lines, and the drivers take none at all. Unless a line says otherwise, the figures of this section come from `signoff run signoff/lift.toml` and `signoff run signoff/lift_core.toml` on the tree of the commit "Delivering segment enables between the plate and the segment" (blocks on the schematic, pump core extracted from the present layout, controller as the routed netlist of kit cells), and the records from the make targets named beside them on the same tree.
