@@ -50,6 +50,8 @@ ROWS = [
 CORE_ROWS = [
     ("core_vce", "pump core alone, VCE at 200 mV, 10 nA", "at least 60%", "least", "%", "core, drawn core extracted, drivers on the schematic"),
     ("core_ideal_pce", "pump core alone on ideal phases, PCE at 200 mV, 100 nA", "at least 30%", "least", "%", "core_ideal, drawn core extracted", ("tt",)),
+    ("settle_fast_held_cold", "t90 from empty at 200 mV, 100 nA, fast setting held on fast silicon at 0 C", "at most 100 us", "greatest", " us", "core, drawn core extracted, drivers on the schematic", ("ff_hot",)),
+    ("cold_start_100mv", "VCE from empty at 100 mV, 10 nA after 1 ms, typical silicon at 0 C", "at least 25%", "least", "%", "core, drawn core extracted, drivers on the schematic", ("tt",)),
 ]
 
 

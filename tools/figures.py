@@ -352,15 +352,22 @@ def lift_figures(waves, text, window=None, span=50e-6):
         for name in ("pce_pct", "p_rail_nw", "p_in_nw"):
             del figures[name]
         where["pgood"] = "pgood did not rise before the power window"
-    # A pump that never settles still reports its other figures, and the settle row then has no figure.
-    # An output that stays below the pin has not pumped, and its 90% point would mean nothing.
+    add_settling(figures, where, waves, vout, vpin)
+    return figures, where
+
+
+def add_settling(figures, where, waves, vout, vpin):
+    """t90_us from the start of the run, or the reason for none in where.
+
+    A pump that never settles still reports its other figures, and the settle row then has no
+    figure. An output that stays below the pin has not pumped, and its 90% point would mean nothing.
+    """
     try:
         if vout <= vpin:
             raise MeasureError("the output never rose above the pin")
-        figures["t90_us"] = 1e6 * settling_time(t, waves["vout"], vout)
+        figures["t90_us"] = 1e6 * settling_time(waves.time, waves["vout"], vout)
     except MeasureError as error:
         where["t90"] = str(error)
-    return figures, where
 
 
 def loaded_codes(waves, level):
@@ -411,13 +418,7 @@ def core_figures(waves, text, span=50e-6):
         "pce_pct": 100 * p_out / p_in,
     }
     where = {"fwd_at": junction[1], "well_fwd_at": well[1]}
-    # As in the lift bench, an output that never rose above the pin has no settling time.
-    try:
-        if vout <= vpin:
-            raise MeasureError("the output never rose above the pin")
-        figures["t90_us"] = 1e6 * settling_time(t, waves["vout"], vout)
-    except MeasureError as error:
-        where["t90"] = str(error)
+    add_settling(figures, where, waves, vout, vpin)
     return figures, where
 
 
