@@ -66,8 +66,11 @@ cobsp pgood 0 10f
 * 16.55%). Both are set here alone, because KLU cannot take the .ic lines of the preset benches.
 .option klu reltol=3e-3
 .include build/probes/lift_save.spice
-* A late wake runs 200 us past the ramp, so that the pump settles on its calibrated code.
-.tran 2n {wake_at > 0 ? wake_at+200u : 250u} 0 20n
+* A late wake runs 200 us past the ramp, so that the pump settles on its calibrated code. Only the
+* runs at 200 mV and 100 nA, which carry the settling and efficiency rows, take 250 us. The 250 mV
+* runs serve the forward-bias row alone, whose worst junction falls within 100 us of the Voc step
+* at every corner, and stop at 150 us; the 10 nA runs stop at 200 us.
+.tran 2n {wake_at > 0 ? wake_at+200u : (vin > 0.225 ? 150u : (iload < 5e-8 ? 200u : 250u))} 0 20n
 
 .control
 run

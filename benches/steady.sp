@@ -43,7 +43,7 @@ cobsp pgood 0 10f
 .ic v(pin)={vin} v(vout)={3.8*vin} v(xlift.xanalog.xpump.n1)={1.95*vin} v(xlift.xanalog.xpump.n2)={2.9*vin}
 
 .include build/probes/lift_save.spice
-.tran 2n 150u 0 10n
+.tran 2n 150u 0 20n
 
 .control
 run
