@@ -63,7 +63,7 @@ Each stage of the pump core is a cross-coupled pair of 10 pF flying capacitors w
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as the routed netlist of kit cells, the pump core extracted) runs at every corner, in the run named under the table. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks from a cold start in reset, strength 1, 0, 2 at tt, ss_cold and ff_hot at 200 mV; typical silicon reads 0 at 105 and 142 mV), meets both VCE rows at every corner (70.3% to 90.0%), settles in 51 and 58 us at tt and ff_hot, and keeps every junction within Vin after a fall from 250 to 100 mV. It misses PCE at every corner (20.4%, 18.1% and 18.2% against 25%: the drivers' charge at the phase edges, of which the present layout's wiring on the latch and flying nodes is the largest part; the schematic core gave about 40% on the core bench earlier in this step), the settling time at ss_cold (194 us), the body-bias row at ss_cold (1.53·Vin during the cold start) and at 0 C on typical silicon, where the sense reads slow, the dead-rail VCE at ss_cold (0.31% on the extracted core; the schematic core starts there, at 75.0%, in a lift run recorded among the design notes' attempts), and the dead-rail body bias at tt (1.08·Vin). On slow, cold silicon the drivers do not run at 100 mV. The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and lies within 2.2% of the whole circuit. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the loss record, the budget per corner and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as the routed netlist of kit cells, the pump core extracted) runs at every corner, in the run named under the table. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks from a cold start in reset, strength 1, 0, 2 at tt, ss_cold and ff_hot at 200 mV; typical silicon reads 0 at 105 and 142 mV), meets both VCE rows at every corner (70.3% to 90.0%), settles in 51 and 58 us at tt and ff_hot, and keeps every junction within Vin after a fall from 250 to 100 mV. It misses PCE at every corner (20.4%, 18.1% and 16.2% against 25%: the drivers' charge at the phase edges, of which the present layout's wiring on the latch and flying nodes is the largest part; the schematic core gave about 40% on the core bench earlier in this step), the settling time at ss_cold (194 us), the body-bias row at ss_cold (1.53·Vin during the cold start) and at 0 C on typical silicon, where the sense reads slow, the dead-rail VCE at ss_cold (0.31% on the extracted core; the schematic core starts there, at 75.0%, in a lift run recorded among the design notes' attempts), and the dead-rail body bias at tt (1.08·Vin). On slow, cold silicon the drivers do not run at 100 mV, and on typical silicon at 0 C the pump stalls there from empty (VCE 6.0% at 10 nA after 1 ms). The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and lies within 2.2% of the whole circuit. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the loss record, the budget per corner and the attempts on every missed row.
 
 What is not met or not measured, and why, is in `signoff/pending`.
 

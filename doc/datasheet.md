@@ -35,9 +35,9 @@ kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 
 
 | Condition | Range |
 |---|---|
-| Vin, harvester output | 100 to 250 mV |
+| Vin, harvester output | 100 to 250 mV. At 100 mV the pump does not start on slow or on typical silicon at 0 C (Wake sequence). |
 | harvester | a source with at least 200 pF at its output; the benches use Voc behind 5 kΩ with 200 pF |
-| clk1, clk2 | 1 MHz, two non-overlapping phases of 0 to Vin, 10 ns edges through 10 kΩ in the benches |
+| clk1, clk2 | 1 MHz, two phases of 0 to Vin, each 490 ns high, one falling while the other rises, 10 ns edges through 10 kΩ in the benches. The rows are not shown for phases with a time where both are low. |
 | clk18 | 1 MHz, 0 to vdd, needed from before reset release until pgood |
 | vdd, storage rail | 1.62 to 1.98 V, or 0 V before the rail is charged |
 | vref | 300 mV, needed during calibration only |
@@ -61,6 +61,10 @@ Both codes and pgood load together 6 to 7 clk18 periods after release. The speci
 | 2 | fast silicon | the width code | off | lifted three diode drops under vdd, selectors cut |
 
 On slow, cold silicon the drivers need more than 100 mV: at 100 mV their high-side gate switches stay under threshold and the phases do not swing (driver bench at ss_cold), so the pump does not start there. At 200 and 250 mV they swing at every corner.
+
+On typical silicon at 0 C the phases swing at 100 mV, but from an empty pump the stage-1 latch stalls and vout stays under the pin (VCE 6.0% after 1 ms at 10 nA, core bench, extracted core). A pump preset near its settled levels holds VCE 69.1% there (steady bench, extracted core), so it is the start that fails (row cold_start_100mv, listed in `signoff/pending`).
+
+On other silicon the pump starts slowly at 100 mV. From an empty pump at 100 mV and 10 nA, with width code 3 and the setting that the sense reads at 105 mV, VCE after 1 ms is 55.6% on typical silicon at 27 C, 62.7% at 70 C, 66.1% on fast silicon at 0 C and 45.8% at 70 C (core bench, extracted core, `make start100-records`).
 
 The codes are loaded only at wake. After the harvester falls below the level that they were loaded at, a narrower width code may not hold the output under load: with the code of a wake at 250 mV, vout runs down at 100 nA after a fall to 150 or 100 mV at tt and ff_hot.
 
@@ -107,6 +111,8 @@ Every row below is measured by `signoff run signoff/lift.toml` and `signoff run 
 <!-- end of specification table -->
 
 The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 8 jobs) on commit 9a0da94, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
+
+The ff_hot PCE of the table predates the three-diode lift of the stage wells, after which the lift bench gives 16.2%.
 
 The comparator offset at ss_cold and ff_hot is a record outside CI (−5.4 and +4.8 mV, −6.1 and +5.3 mV, 30 samples each, schematic). The model's own figures and its records at other loads and pins are in the design notes, section Real-number model.
 

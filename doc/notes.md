@@ -86,7 +86,7 @@ The project row cold_start_100mv (signoff/lift_core.toml) runs the core bench on
 
 - **The core, not the drivers.** Bench core_ideal, with ideal phases at the pin, gives VCE 7.8% after 250 us at the same point. The real drivers swing the phases from 7 to 90 mV on a 98 mV pin, with edges of about 250 ns at 0 C.
 - **A second, stalled state.** The steady bench, which presets vout, n1 and n2 near their settled levels, holds VCE 69.1% at tt, 0 C, 100 mV and 10 nA on the extracted core. From empty, the pump settles instead with the stage-1 latch swinging only between about -25 and 80 mV and lagging its phase by most of a half period, its low rails above ground (about 16 to 86 mV), the plates a1 and b1 falling only to about 75 mV, and every stage's switches at 1 to 1.5 Vin of drive, where the LVT PMOS at 0 C carry a few nA/um.
-- **The layout's wiring.** With its wiring capacitors removed from the extracted netlist (ngspice on a copy of the run folder, the sign-off command's own settings), the same core starts and reaches vout 272 mV (VCE 69%) after 1.2 ms, against 26 mV with them. Removing every wiring capacitor but those of ga1 and gb1 still leaves the pump stalled, and so does keeping all of them with those of ga1 and gb1 cut to 30%. The latch nodes carry 45 to 75 fF of wiring and the low rails about 160 fF, so no single node is the cause: the present layout's load on the latches and plates as a whole sets the stall. The schematic core starts too (VCE 10.8% after 250 us and rising), but slowly.
+- **The layout's wiring.** With its wiring capacitors removed from the extracted netlist (ngspice on a copy of the run folder, the sign-off command's own settings), the same core starts and reaches vout 272 mV (VCE 69%) after 1.2 ms, against 26 mV with them. Removing every wiring capacitor but those of ga1 and gb1 still leaves the pump stalled, and so does keeping all of them with those of ga1 and gb1 cut to 30%. The stage-1 latch nodes carry 49 and 57 fF of wiring, those of stages 2 and 3 28 to 34 fF, and the low rails about 160 fF, so no single node is the cause: the present layout's load on the latches and plates as a whole sets the stall. The schematic core starts too (VCE 10.8% after 250 us and rising), but slowly.
 
 ### Attempts
 
@@ -102,6 +102,18 @@ Each attempt is a core bench run at tt, 0 C, 100 mV and 10 nA with width code 3 
 | 6. A 2/0.9 um native diode from each plate to the upper DC node behind an LVT enable on core_start, 1.2 ms | vout 167 mV (VCE 42%); 172 mV with attempts 1 and 5; 174 mV with 8 um diodes | the diodes lift vout above the pin as a Dickson chain, but the latch-gated switches stay in the stalled state; the diodes add plate load at every corner and leak in reset at ff_hot; not taken |
 
 The mend at the cause is the load of the layout on the latch and flying nodes, which the redraw of the core stage by stage is to remove; a circuit that only bypasses the stall was not taken.
+
+### Starts at 100 mV elsewhere
+
+`make start100-records` runs the same start on typical and fast silicon at both ends of the temperature range, each in the setting that the sense reads at 105 mV there (mk/start100.mk, extracted core, after the three-diode lift of section Held settings). Only typical silicon at 0 C stalls.
+
+| Silicon, temperature | Setting | VCE after 1 ms |
+|---|---|---|
+| typical, 0 C | slow | 6.0% |
+| typical, 27 C | slow | 55.6% |
+| typical, 70 C | typical | 62.7% |
+| fast, 0 C | slow | 66.1% |
+| fast, 70 C | fast | 45.8% |
 
 ## Plates and drivers
 
