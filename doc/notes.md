@@ -71,7 +71,15 @@ The lift of stages 1 and 2 is worth about 5 points of PCE at ff_hot and the lift
 
 Every fwd_ratio over 1 is the middle node of a cut stage-3 delivering segment (hb3_s1), except at slow silicon and 0 C in its own setting, where it is a3 against its well as in the lift bench.
 
-Two held settings miss: typical silicon that wakes warm and restarts at 0 C settles in 104 us, and slow silicon that wakes at 70 C does not start at 0 C. Both come from the typical setting, which turns the start switches off. In a scratch copy of the bench with the start switches left on in the typical setting, the first settled in 81.3 us and the second started (VCE 34.1%, t90 206 us), and PCE at tt fell from 20.6 to 19.6%. That change was not taken, and both cases are listed in `signoff/pending`. A restart with a held code below 3 cuts segments from the first cycle, which is what puts the cut segment's node under the p-well of n2 while vout lags (listed in `signoff/pending`).
+Two held settings miss: typical silicon that wakes warm and restarts at 0 C settles in 104 us, and slow silicon that wakes at 70 C does not start at 0 C. Both come from the typical setting, which turns the start switches off. Three attempts keep the start switches on in the typical setting, each in a copy of the tree with the controller's core_start on at slow and typical (`core_start = ~done | ~measured[1]`) and the bench lines to match; none was taken, and both cases are listed in `signoff/pending`.
+
+| Attempt | Held restarts (core bench) | Other rows at tt | Kept |
+|---|---|---|---|
+| 1. Start switches on in the typical setting | typical silicon at 0 C settles in 81.3 us; slow silicon at 0 C starts (VCE 34.1% at 250 us and 73.9% after 1 ms); typical silicon at 27 C settles in 58.9 us with PCE 19.6% against 20.6%, fast silicon at 70 C in the typical setting in 30.2 us | fall_body_bias 1.17 against 0.94 (b3 over the stage-3 well during the fall: the latch lags the shrinking phases and its selectors pass the well to the lower plate); core_ideal_pce 20.1% against 21.4%; lift bench (200 mV, 100 nA) PCE 16.7% against 20.4%, t90 46.8 us | no |
+| 2. As 1, with the stage-3 selectors and the fast cut switch at 2 um | not run | fall_body_bias 1.24, same node | no |
+| 3. As 1, with the stage-3 selectors gated from the opposite plate in place of the latch | not run | fall_body_bias 1.09: the stage-3 well now follows (0.38), and the worst node moves to the cut stage-2 segment's middle node hb2_s1 under the p-well of n1 | no |
+
+The runs are `signoff sim signoff/lift_core.toml core` at 200 mV, 100 nA, code 1, wake 0 with str and temp set, `signoff sim signoff/lift.toml pump_fall --corner tt`, `signoff sim signoff/lift.toml lift --corner tt --at vin=0.2 --at iload=1e-7` and `signoff sim signoff/lift_core.toml core_ideal --corner tt`, on the extracted core drawn by the layout script from each copy. The start switches in the typical setting mend both held restarts, but a fall of the harvester then forward-biases the stage-3 plate or, with the selectors changed, a cut segment's node; a mend needs the cut segments' middle nodes held, which is also what the restart's forward bias below asks. A restart with a held code below 3 cuts segments from the first cycle, which is what puts the cut segment's node under the p-well of n2 while vout lags (listed in `signoff/pending`).
 
 ### Design failures
 
