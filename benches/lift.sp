@@ -22,16 +22,28 @@ vclk1 clk1_src 0 pulse(0 {vin} 0 10n 10n 490n 1u)
 rclk1 clk1_src clk1 10k
 vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
 rclk2 clk2_src clk2 10k
-vclk18 clk18_src 0 pulse(0 {vdd*rail} {wake_at > 0 ? wake_at+15u : 36u} 1n 1n 499n 1u)
+* clk18 is given during calibration only, as the specification's bench gives it: 20 periods
+* from 4.25 us before release, where pgood rises within 8 periods of release. The controller's
+* clock gate is closed after pgood, so a running clk18 would add only its input buffers' rail
+* power and the simulator's steps at its 1 ns edges.
+vclk18 clk18_src 0 pulse(0 {vdd*rail} {wake_at > 0 ? wake_at+15u : 36u} 1n 1n 499n 1u 20)
 rclk18 clk18_src clk18 1k
 
 * CLOCK-EDGE BREAKPOINTS
 * A step of up to 20 ns that ended on a clk18 edge flipped a flop of the controller with no clock
-* (ff_hot, 200 mV, 100 nA), and the calibration came out a clock early with both codes 0. This
-* source drives nothing: its corners fall 6, 4, 2 and 0.5 ns before every clk18 edge of the
-* calibration, so that the step into each edge is short.
+* (ff_hot, 200 mV, 100 nA), and the calibration came out a clock early with both codes 0. These
+* sources drive nothing: their corners fall 6, 4, 2 and 0.5 ns before and 0.5, 1, 2, 3, 4, 6, 8
+* and 10 ns after every clk18 edge of the calibration, so that the steps through each edge are
+* short. With them the bench runs at a truncation tolerance of 3 rather than the configuration's
+* 1: at 200 mV and 100 nA that moved VCE by +0.19 and PCE by +0.28 points at tt (85.46 to 85.65%,
+* 20.31 to 20.59%) and by +0.14 and +0.32 at ff_hot, with the same codes and clocks, for about a
+* quarter fewer steps. A tolerance of 7 moved them by about +0.5 and +0.6, and was not taken.
 vclk18_steps clk18_steps 0 pulse(0 1 {(wake_at > 0 ? wake_at+19.5u : 39.5u) - 6n} 2n 1.5n 2n 500n 20)
 rclk18_steps clk18_steps 0 1k
+vclk18_after clk18_after 0 pulse(0 1 {(wake_at > 0 ? wake_at+19.5u : 39.5u) + 0.5n} 0.5n 1n 1n 500n 20)
+rclk18_after clk18_after 0 1k
+vclk18_late clk18_late 0 pulse(0 1 {(wake_at > 0 ? wake_at+19.5u : 39.5u) + 4n} 2n 2n 2n 500n 20)
+rclk18_late clk18_late 0 1k
 
 * RAIL AND REFERENCE
 * rail=0 holds the rail and every line from it at 0 V, the first wake of a tag.
@@ -64,13 +76,14 @@ cobsp pgood 0 10f
 * than the default solver with the same figures, and a relative tolerance of 3e-3 halves the
 * time again. At tt the pair moved VCE by 0.17 and PCE by 0.09 points (79.25 to 79.43%, 16.46 to
 * 16.55%). Both are set here alone, because KLU cannot take the .ic lines of the preset benches.
-.option klu reltol=3e-3
+.option klu reltol=3e-3 trtol=3
 .include build/probes/lift_save.spice
 * A late wake runs 200 us past the ramp, so that the pump settles on its calibrated code. Only the
 * runs at 200 mV and 100 nA, which carry the settling and efficiency rows, take 250 us. The 250 mV
-* runs serve the forward-bias row alone, whose worst junction falls within 100 us of the Voc step
-* at every corner, and stop at 150 us; the 10 nA runs stop at 200 us.
-.tran 2n {wake_at > 0 ? wake_at+200u : (vin > 0.225 ? 150u : (iload < 5e-8 ? 200u : 250u))} 0 20n
+* runs serve the forward-bias row alone, whose worst junction falls within 20 us of the Voc step
+* at every corner (0.35 Vin at most after 110 us), and stop at 110 us; the 10 nA runs stop at
+* 200 us, where the one at ss_cold has just settled.
+.tran 2n {wake_at > 0 ? wake_at+200u : (vin > 0.225 ? 110u : (iload < 5e-8 ? 200u : 250u))} 0 20n
 
 .control
 run

@@ -16,7 +16,8 @@ vclk1 clk1_src 0 pulse(0 {vin} 0 10n 10n 490n 1u)
 rclk1 clk1_src clk1 10k
 vclk2 clk2_src 0 pulse(0 {vin} 500n 10n 10n 490n 1u)
 rclk2 clk2_src clk2 10k
-vclk18 clk18_src 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+* clk18 during calibration only: 20 periods, where pgood rises within 8 of the release at 3.25 us
+vclk18 clk18_src 0 pulse(0 {vdd} 1u 1n 1n 499n 1u 20)
 rclk18 clk18_src clk18 1k
 
 * RAIL AND REFERENCE
