@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - First wake with vdd at 0 V. Active-high enables give one unit and floating segment gates.
      - medium
      - The core's segment and start lines come from the controller on vdd, so with the rail dead the pump runs on its always-on units and latches alone, and no segment gate floats. The drivers take no rail.
-     - dead_rail_vce and dead_rail_body_bias at every corner (lift, rail at 0 V throughout): VCE met at tt and ff_hot, 0.31% at ss_cold (pending); forward bias met at ss_cold and ff_hot, 1.08 at tt (pending). Three attempts each in the design notes.
+     - dead_rail_vce and dead_rail_body_bias at every corner (lift, rail at 0 V throughout): VCE met at tt and ff_hot, 0.35% at ss_cold (pending); forward bias met at ss_cold and ff_hot, 1.08 at tt (pending). Three attempts each in the design notes.
    * - F6
      - Calibration at 142 mV with the pump starting cold pulls the pin under the 125 mV tap.
      - medium
@@ -111,7 +111,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Cold-start forward bias of pB1 and of a steering clamp.
      - medium
      - The steering is gone: each delivering PMOS takes its gate from its stage's latch and its n-well from the stage's deep n-well, held at the higher flying node. At ss_cold the stage-3 flying node still runs ahead of its well during the cold start.
-     - body_bias at 200 and 250 mV at every corner: met at tt and ff_hot, 1.53 at ss_cold (pending, attempts in the design notes).
+     - body_bias at 200 and 250 mV at every corner: met at tt and ff_hot, 1.55 at ss_cold (pending, attempts in the design notes).
    * - C6
      - Stage-3 boost clamps forward-biased in every cycle.
      - medium
@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Every wake, the core took the drivers' fast line from release to pgood, so a well switch gated from mxp turned on a threshold late and its diffusion stood 0.64 to 0.74 V forward of its n-well.
      - high
      - The core has its own lines from the controller, seg_en1 and seg_en0 (the width code, every segment in reset and calibration and on slow silicon), core_fast and core_start, and each changes only at pgood. The calibration-time fast setting, the fast-well ramp and the delivering-well switches are gone. At fast the stage-3 well is cut from its selectors by a PMOS on core_fast in series with them, whose diffusions never stand above the well.
-     - ``ctrl`` bench (every line in reset, in calibration and after pgood), body_bias at every corner with the junction named (fwd_at): met at tt (0.96) and ff_hot (0.91); at ss_cold (1.53) it is the stage-3 flying node at a cold start, not a well switch (pending, attempts in the design notes).
+     - ``ctrl`` bench (every line in reset, in calibration and after pgood), body_bias at every corner with the junction named (fwd_at): met at tt (0.95) and ff_hot (0.91); at ss_cold (1.55) it is the stage-3 flying node at a cold start, not a well switch (pending, attempts in the design notes).
    * - D2
      - Reset in the slow setting loaded a 200 mV harvester on fast silicon (pin at 119 mV), and the cal bench started from a preset settled pump.
      - high
@@ -166,7 +166,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The plates carried about 2.8 pF a phase, and even ideal phases gave the extracted core 18.1% PCE.
      - high
      - A latch-gated core of 94 MOSFETs and 66 MIMs in place of 198 and 74, with the removals in the design notes (section Plates and drivers). The devices on a flying node come to 10 to 14 fF (schematic). A delivering segment is cut by an LVT enable between its plate and the segment, so only the enable's drain stays on the plate; a charging segment is cut at its DC terminal, so its gate and drain stay on the plate (about 1.4 fF for the two-unit one).
-     - Bench core_ideal with its row core_ideal_pce (pending: 21.5% at tt on the extracted core, 40.5% on the schematic core, from the present layout's latch and flying-node wiring), the record bench plate_items (``make plate-records``), top_plate_ct (met, 121 to 137 fF), pce (pending).
+     - Bench core_ideal with its row core_ideal_pce (pending: 21.4% at tt on the extracted core, 40.5% on the schematic core, from the present layout's latch and flying-node wiring), the record bench plate_items (``make plate-records``), top_plate_ct (met, 121 to 137 fF), pce (pending).
    * - D4
      - The native charging segments at Vgs = 0 returned 390 of 804 fC a cycle.
      - high
@@ -186,7 +186,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The model's stage runs hold the neighbouring DC node from an ideal controlled source.
      - medium
      - None in this step: the stage runs still hold the node through 1 kOhm from a controlled source. It is for the open model step.
-     - model_vout at every corner (met, 0.98 to 2.15%).
+     - model_vout at every corner (met, 1.14 to 4.76%; 4.76% at ff_hot, where the reference's stage wells still rise).
    * - D8
      - The PCE pending reason named the wrong terms.
      - low

@@ -9,40 +9,42 @@ The rows of the specification and the project's own rows, at the three corners, 
 <!-- specification table: written by tools/datasheet_table.py -->
 | Row | Specification's limit | tt | ss_cold | ff_hot | Bench and source |
 |---|---|---|---|---|---|
-| VCE at 200 mV, 100 nA, cold start | at least 60% | 85.6% | 70.3% | 86.9% | lift, blocks on the schematic, core extracted |
-| VCE at 200 mV, 10 nA | at least 60% | 89.4% | 86.9% | 90.0% | lift, blocks on the schematic, core extracted |
-| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 20.4% | 18.1% | 18.2% | lift, blocks on the schematic, core extracted |
-| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 50.8 us | 194.5 us | 58.1 us | lift, blocks on the schematic, core extracted |
-| body-source forward bias / Vin, 200 and 250 mV | at most 1 | 0.96, 0.93 | 1.53, 1.45 | 0.91, 0.85 | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 100 nA, cold start | at least 60% | 85.6% | 69.5% | 85.5% | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA | at least 60% | 89.5% | 81.7% | 88.1% | lift, blocks on the schematic, core extracted |
+| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 20.6% | 17.9% | 16.6% | lift, blocks on the schematic, core extracted |
+| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 50.8 us | 195.3 us | 57.2 us | lift, blocks on the schematic, core extracted |
+| body-source forward bias / Vin, 200 and 250 mV | at most 1 | 0.95, 0.93 | 1.55, 1.48 | 0.91, 0.86 | lift, blocks on the schematic, core extracted |
 | width code at 105 mV | 3 | 3 | 3 | 3 | cal, controller RTL in d_cosim, core extracted |
 | width code at 142 mV | 2 | 2 | 2 | 2 | cal, controller RTL in d_cosim, core extracted |
 | width code at 185 mV | 1 | 1 | 1 | 1 | cal, controller RTL in d_cosim, core extracted |
 | width code at 235 mV | 0 | 0 | 0 | 0 | cal, controller RTL in d_cosim, core extracted |
 | clocks from release to pgood | at most 8 | 7 | 7 | 7 | cal, controller RTL in d_cosim, core extracted |
 | comparator offset, mean ± 3 sigma, 30 samples | within ±15 mV | -5.49, 4.76 mV |  |  | offset, schematic |
-| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 2.16 nW |  |  | lift, blocks on the schematic, core extracted |
-| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 1.22% | 0.98% | 2.15% | model, against the extracted core |
+| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 2.17 nW |  |  | lift, blocks on the schematic, core extracted |
+| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 1.27% | 1.14% | 4.76% | model, against the extracted core |
 | PCE at 100 mV, 10 nA (stretch) | at least 10% | 4.94% |  |  | steady, blocks on the schematic, core extracted |
 | VCE at 100 mV, 10 nA (stretch) | at least 70% | 65.0% |  |  | steady, blocks on the schematic, core extracted |
 | strength code at 200 mV, typical | 1 | 1 |  |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, slow and cold | 0 |  | 0 |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, fast and hot | 2 |  |  | 2 | lift, blocks on the schematic, core extracted |
 | clocks from release to pgood, gate-level controller | at most 8 | 7 | 7 | 7 | lift, blocks on the schematic, core extracted |
-| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 90.1% | 0.31% | 84.4% | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 89.7% | 0.35% | 84.9% | lift, blocks on the schematic, core extracted |
 | forward bias / Vin, rail at 0 V | at most 1 | 1.08 | 0.98 | 0.91 | lift, blocks on the schematic, core extracted |
 | width code at 142 mV over 10 mismatch samples | 2 | 2 |  |  | cal, controller RTL in d_cosim, core extracted |
-| forward bias / Vin after a fall from 250 to 100 mV | at most 1 | 0.94 | 0.97 | 0.95 | pump_fall, drivers on the schematic, core extracted |
-| top-plate parasitic of the worst flying node | plan: at most 250 fF | 121.4 fF | 124.7 fF | 137.4 fF | top_plate, core extracted |
+| forward bias / Vin after a fall from 250 to 100 mV | at most 1 | 0.94 | 0.97 | 0.96 | pump_fall, drivers on the schematic, core extracted |
+| top-plate parasitic of the worst flying node | plan: at most 250 fF | 123.6 fF | 128.7 fF | 141.5 fF | top_plate, core extracted |
 | controller bench failures | 0 | 0 |  |  | ctrl, RTL in Icarus |
 | unknown outputs after reset | 0 | 0 |  |  | ctrl, RTL in Icarus |
 | controller setup slack, slow and fast, 5% derate | at least 0 ns | 497.7 ns |  |  | flow, routed controller |
 | controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.24 ns |  |  | flow, routed controller |
 | controller routing and DRC violations | 0 | 0 |  |  | flow, routed controller |
-| pump core alone, VCE at 200 mV, 10 nA | at least 60% | 89.5% | 86.9% | 90.1% | core, drawn core extracted, drivers on the schematic |
-| pump core alone on ideal phases, PCE at 200 mV, 100 nA | at least 30% | 21.5% |  |  | core_ideal, drawn core extracted |
+| pump core alone, VCE at 200 mV, 10 nA | at least 60% | 89.4% | 86.6% | 88.1% | core, drawn core extracted, drivers on the schematic |
+| pump core alone on ideal phases, PCE at 200 mV, 100 nA | at least 30% | 21.4% |  |  | core_ideal, drawn core extracted |
+| t90 from empty at 200 mV, 100 nA, fast setting held on fast silicon at 0 C | at most 100 us |  |  | 75.8 us | core, drawn core extracted, drivers on the schematic |
+| VCE from empty at 100 mV, 10 nA after 1 ms, typical silicon at 0 C | at least 25% | 5.98% |  |  | core, drawn core extracted, drivers on the schematic |
 <!-- end of specification table -->
 
-The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 8 jobs) on commit 9a0da94, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
+The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 8 jobs) in the clean-clone `.ci/run` of commit b659647, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
 
 ```
  harvester ─ vin ─┬──────────── phase_driver ×2 (supply vin) ─ phi1, phi2 ─┐
@@ -63,7 +65,7 @@ Each stage of the pump core is a cross-coupled pair of 10 pF flying capacitors w
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as the routed netlist of kit cells, the pump core extracted) runs at every corner, in the run named under the table. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks from a cold start in reset, strength 1, 0, 2 at tt, ss_cold and ff_hot at 200 mV; typical silicon reads 0 at 105 and 142 mV), meets both VCE rows at every corner (70.3% to 90.0%), settles in 51 and 58 us at tt and ff_hot, and keeps every junction within Vin after a fall from 250 to 100 mV. It misses PCE at every corner (20.4%, 18.1% and 16.2% against 25%: the drivers' charge at the phase edges, of which the present layout's wiring on the latch and flying nodes is the largest part; the schematic core gave about 40% on the core bench earlier in this step), the settling time at ss_cold (194 us), the body-bias row at ss_cold (1.53·Vin during the cold start) and at 0 C on typical silicon, where the sense reads slow, the dead-rail VCE at ss_cold (0.31% on the extracted core; the schematic core starts there, at 75.0%, in a lift run recorded among the design notes' attempts), and the dead-rail body bias at tt (1.08·Vin). On slow, cold silicon the drivers do not run at 100 mV, and on typical silicon at 0 C the pump stalls there from empty (VCE 6.0% at 10 nA after 1 ms). The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and lies within 2.2% of the whole circuit. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the loss record, the budget per corner and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as the routed netlist of kit cells, the pump core extracted) runs at every corner, in the run named under the table. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks from a cold start in reset, strength 1, 0, 2 at tt, ss_cold and ff_hot at 200 mV; typical silicon reads 0 at 105 and 142 mV), meets both VCE rows at every corner (69.5% to 89.5%), settles in 51 and 57 us at tt and ff_hot, and keeps every junction within Vin after a fall from 250 to 100 mV. It misses PCE at every corner (20.6%, 17.9% and 16.6% against 25%, the last with the stage wells still rising at the end of the run: the drivers' charge at the phase edges, of which the present layout's wiring on the latch and flying nodes is the largest part; the schematic core gave about 40% on the core bench earlier in this step), the settling time at ss_cold (195 us), the body-bias row at ss_cold (1.55·Vin during the cold start) and at 0 C on typical silicon, where the sense reads slow, the dead-rail VCE at ss_cold (0.35% on the extracted core; the schematic core starts there, at 75.0%, in a lift run recorded among the design notes' attempts), and the dead-rail body bias at tt (1.08·Vin). On slow, cold silicon the drivers do not run at 100 mV, and on typical silicon at 0 C the pump stalls there from empty (VCE 6.0% at 10 nA after 1 ms). The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and lies within 1.3% of the whole circuit at tt and ss_cold and 4.8% at ff_hot, where the transistor reference's stage wells are still rising. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the loss record, the budget per corner and the attempts on every missed row.
 
 What is not met or not measured, and why, is in `signoff/pending`.
 

@@ -2,17 +2,17 @@
 
 ## Whole-circuit results
 
-The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, strength_sense, and the controller as the routed netlist of kit cells) pumps and calibrates at every corner. The figures below come from `signoff run signoff/lift.toml` on the tree of section Plates and drivers, bench lift at 200 mV and 100 nA from a cold start, with the blocks on the schematic and the pump core extracted from the present layout.
+The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, strength_sense, and the controller as the routed netlist of kit cells) pumps and calibrates at every corner. The figures below come from the clean-clone `.ci/run` of commit b659647 (`signoff run signoff/lift.toml`), bench lift at 200 mV and 100 nA from a cold start, with the blocks on the schematic and the pump core extracted from the present layout. At ff_hot the stage wells are still rising at the end of the run (section Held settings).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VCE | 85.6% | 70.3% | 86.9% |
-| PCE | 20.4% | 18.1% | 18.2% |
-| input power (pin, both clock sources, rail) | 323 nW | 297 nW | 369 nW |
-| output power | 66.0 nW | 53.8 nW | 67.1 nW |
-| t90 from the Voc step | 50.8 us | 194.5 us | 58.1 us |
-| largest junction forward bias / Vin | 0.96 | 1.53 | 0.91 |
-| rail draw after pgood | 2.2 nW | 1.4 nW | 12.4 nW |
+| VCE | 85.6% | 69.5% | 85.5% |
+| PCE | 20.6% | 17.9% | 16.6% |
+| input power (pin, both clock sources, rail) | 321 nW | 297 nW | 396 nW |
+| output power | 66.1 nW | 53.1 nW | 65.6 nW |
+| t90 from the Voc step | 50.8 us | 195.3 us | 57.2 us |
+| largest junction forward bias / Vin | 0.95 | 1.55 | 0.91 |
+| rail draw after pgood | 2.2 nW | 1.4 nW | 11.8 nW |
 
 The other rows are in section Plates and drivers, in the README table and in `signoff/pending`. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 65.0% and PCE 4.9% at tt.
 
@@ -307,7 +307,7 @@ Each attempt is one run of the named bench at 200 mV on the tree of its time, wi
 - **Gate nodes lagging their wells, and cut segments below their enables, after a falling Vin.** See section Falling Vin and the drivers' gate nodes: found by the first whole run of this step (fall_body_bias 1.66, 2.11 and 1.25), mended by the followers, the wider high-side switches, the shorter start clamps and the enables at the plate side (0.94, 0.97 and 0.95).
 - **Enable bodies on the lower node at the upper terminal.** Moving the delivering enables' bodies to the lower DC node without moving the enables put vout's diffusion under n2's p-well at every cold start (body_bias 1.15 at tt, x21). Mended by moving the enables to the plate side.
 - **Planted faults on the old files.** The code-reset patch no longer applied to the controller once its lines changed, and the widened native segment of the model fault no longer fitted the new core's row height, so its build failed DRC, which counts as no catch. The code-reset patch was made again on the present controller, and the model fault replaced (section Planted model fault).
-- **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). The margin is thin; the next CPU saving is still to find.
+- **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). Two rows later (settle_fast_held_cold and cold_start_100mv, a 1 ms run) and the three-diode well lift took the clean-clone run of 6754296 to 17162 s of user time on this 8-core machine, with other simulations running beside it. Most of the time went to the twelve lift runs, which ran clk18 and its 1 ns edges for the whole run at trtol=1. The lift, steady and model reference decks now give clk18 during calibration only, as the specification's bench does (20 periods); the lift deck puts breakpoints around every clk18 edge of the calibration and runs at trtol=3 (VCE +0.19 and PCE +0.28 points at tt, same codes and clocks at every corner); and the 250 mV runs, which serve only the forward-bias row, stop at 110 us. The sum of the runs' wall times fell from 20318 to 14243 s, and the clean-clone run of b659647 took 12118 s of user time (202 min) and 2333 s of wall time on this machine with no other simulation beside it. That is still over the 150 minutes as this machine counts it, so it stands in `signoff/pending` (ci_cpu_time); no clean run of 6754296 alone was made here to compare with.
 - **Drivers stall at 100 mV on ss_cold.** Not mended. The driver's high-side PMOS have 3 Vin of drive, which at 100 mV lies under their threshold on slow, cold silicon, so the drivers neither start there (driver bench: phi at 42 to 44 mV) nor keep running after a fall from 250 mV (pump_fall). The specification's rows at 100 mV are judged at tt only; the datasheet states the limit.
 
 ## Corner step: strength code, new drivers and pump core, drawn core
