@@ -38,7 +38,7 @@ kudu-lift is a fully integrated three-stage cross-coupled charge pump on SKY130 
 | Vin, harvester output | 100 to 250 mV. At 100 mV the pump does not start on slow or on typical silicon at 0 C (Wake sequence). |
 | harvester | a source with at least 200 pF at its output; the benches use Voc behind 5 kΩ with 200 pF |
 | clk1, clk2 | 1 MHz, two phases of 0 to Vin, each 490 ns high, one falling while the other rises, 10 ns edges through 10 kΩ in the benches. The rows are not shown for phases with a time where both are low. |
-| clk18 | 1 MHz, 0 to vdd, needed from before reset release until pgood |
+| clk18 | 1 MHz, 0 to vdd, needed from before reset release until pgood. The lift bench gives 20 periods, from 4.25 us before release to about 9 periods after pgood, and its rail draw is taken with clk18 stopped; with clk18 running to the end the lift run at tt of commit 6754296 gave 2.14 nW |
 | vdd, storage rail | 1.62 to 1.98 V, or 0 V before the rail is charged |
 | vref | 300 mV, needed during calibration only |
 | load | up to 20 pF on chip plus the load current; the rows use 10 nA and 100 nA |
@@ -62,7 +62,7 @@ Both codes and pgood load together 6 to 7 clk18 periods after release. The speci
 
 On slow, cold silicon the drivers need more than 100 mV: at 100 mV their high-side gate switches stay under threshold and the phases do not swing (driver bench at ss_cold), so the pump does not start there. At 200 and 250 mV they swing at every corner.
 
-On typical silicon at 0 C the phases swing at 100 mV, but from an empty pump the stage-1 latch stalls and vout stays under the pin (VCE 6.0% after 1 ms at 10 nA, core bench, extracted core). A pump preset near its settled levels holds VCE 69.1% there (steady bench, extracted core), so it is the start that fails (row cold_start_100mv, listed in `signoff/pending`).
+On typical silicon at 0 C the phases swing at 100 mV, but from an empty pump the stage-1 latch stalls and vout stays under the pin (VCE 6.0% after 1 ms at 10 nA, core bench, extracted core). A pump preset near its settled levels holds VCE 69.1% there (`signoff sim signoff/lift.toml steady --corner tt --at temp=0` on commit dae3e7a, whole circuit with the core extracted), so it is the start that fails (row cold_start_100mv, listed in `signoff/pending`).
 
 On other silicon the pump starts slowly at 100 mV. From an empty pump at 100 mV and 10 nA, with width code 3 and the setting that the sense reads at 105 mV, VCE after 1 ms is 55.6% on typical silicon at 27 C, 62.7% at 70 C, 66.1% on fast silicon at 0 C and 45.8% at 70 C (core bench, extracted core, `make start100-records`).
 

@@ -93,7 +93,7 @@ The project row cold_start_100mv (signoff/lift_core.toml) runs the core bench on
 ### What holds the start
 
 - **The core, not the drivers.** Bench core_ideal, with ideal phases at the pin, gives VCE 7.8% after 250 us at the same point. The real drivers swing the phases from 7 to 90 mV on a 98 mV pin, with edges of about 250 ns at 0 C.
-- **A second, stalled state.** The steady bench, which presets vout, n1 and n2 near their settled levels, holds VCE 69.1% at tt, 0 C, 100 mV and 10 nA on the extracted core. From empty, the pump settles instead with the stage-1 latch swinging only between about -25 and 80 mV and lagging its phase by most of a half period, its low rails above ground (about 16 to 86 mV), the plates a1 and b1 falling only to about 75 mV, and every stage's switches at 1 to 1.5 Vin of drive, where the LVT PMOS at 0 C carry a few nA/um.
+- **A second, stalled state.** The steady bench, which presets vout, n1 and n2 near their settled levels, holds VCE 69.1% at tt, 0 C, 100 mV and 10 nA on the extracted core (`signoff sim signoff/lift.toml steady --corner tt --at temp=0`, rerun on commit dae3e7a with the same figure). From empty, the pump settles instead with the stage-1 latch swinging only between about -25 and 80 mV and lagging its phase by most of a half period, its low rails above ground (about 16 to 86 mV), the plates a1 and b1 falling only to about 75 mV, and every stage's switches at 1 to 1.5 Vin of drive, where the LVT PMOS at 0 C carry a few nA/um.
 - **The layout's wiring.** With its wiring capacitors removed from the extracted netlist (ngspice on a copy of the run folder, the sign-off command's own settings), the same core starts and reaches vout 272 mV (VCE 69%) after 1.2 ms, against 26 mV with them. Removing every wiring capacitor but those of ga1 and gb1 still leaves the pump stalled, and so does keeping all of them with those of ga1 and gb1 cut to 30%. The stage-1 latch nodes carry 49 and 57 fF of wiring, those of stages 2 and 3 28 to 34 fF, and the low rails about 160 fF, so no single node is the cause: the present layout's load on the latches and plates as a whole sets the stall. The schematic core starts too (VCE 10.8% after 250 us and rising), but slowly.
 
 ### Attempts
@@ -307,7 +307,7 @@ Each attempt is one run of the named bench at 200 mV on the tree of its time, wi
 - **Gate nodes lagging their wells, and cut segments below their enables, after a falling Vin.** See section Falling Vin and the drivers' gate nodes: found by the first whole run of this step (fall_body_bias 1.66, 2.11 and 1.25), mended by the followers, the wider high-side switches, the shorter start clamps and the enables at the plate side (0.94, 0.97 and 0.95).
 - **Enable bodies on the lower node at the upper terminal.** Moving the delivering enables' bodies to the lower DC node without moving the enables put vout's diffusion under n2's p-well at every cold start (body_bias 1.15 at tt, x21). Mended by moving the enables to the plate side.
 - **Planted faults on the old files.** The code-reset patch no longer applied to the controller once its lines changed, and the widened native segment of the model fault no longer fitted the new core's row height, so its build failed DRC, which counts as no catch. The code-reset patch was made again on the present controller, and the model fault replaced (section Planted model fault).
-- **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). Two rows later (settle_fast_held_cold and cold_start_100mv, a 1 ms run) and the three-diode well lift took the clean-clone run of 6754296 to 17162 s of user time on this 8-core machine, with other simulations running beside it. Most of the time went to the twelve lift runs, which ran clk18 and its 1 ns edges for the whole run at trtol=1. The lift, steady and model reference decks now give clk18 during calibration only, as the specification's bench does (20 periods); the lift deck puts breakpoints around every clk18 edge of the calibration and runs at trtol=3 (VCE +0.19 and PCE +0.28 points at tt, same codes and clocks at every corner); and the 250 mV runs, which serve only the forward-bias row, stop at 110 us. The sum of the runs' wall times fell from 20318 to 14243 s, and the clean-clone run of b659647 took 12118 s of user time (202 min) and 2333 s of wall time on this machine with no other simulation beside it. That is still over the 150 minutes as this machine counts it, so it stands in `signoff/pending` (ci_cpu_time); no clean run of 6754296 alone was made here to compare with.
+- **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). Two rows later (settle_fast_held_cold and cold_start_100mv, a 1 ms run) and the three-diode well lift took the clean-clone run of 6754296 to 17162 s of user time on this 8-core machine, with other simulations running beside it. Most of the time went to the twelve lift runs, which ran clk18 and its 1 ns edges for the whole run at trtol=1. The lift, steady and model reference decks now give clk18 during calibration only, as the specification's bench does (20 periods); the lift deck puts breakpoints around every clk18 edge of the calibration and runs at trtol=3 (VCE +0.20 and PCE +0.31 points at tt against trtol=1 with clk18 stopped in both, same codes and clocks at every corner); and the 250 mV runs, which serve only the forward-bias row, stop at 110 us. The sum of the runs' wall times fell from 20318 to 14243 s, and the clean-clone run of b659647 took 12118 s of user time (202 min) and 2333 s of wall time on this machine with no other simulation beside it. That is still over the 150 minutes as this machine counts it, so it stands in `signoff/pending` (ci_cpu_time); no clean run of 6754296 alone was made here to compare with.
 - **Drivers stall at 100 mV on ss_cold.** Not mended. The driver's high-side PMOS have 3 Vin of drive, which at 100 mV lies under their threshold on slow, cold silicon, so the drivers neither start there (driver bench: phi at 42 to 44 mV) nor keep running after a fall from 250 mV (pump_fall). The specification's rows at 100 mV are judged at tt only; the datasheet states the limit.
 
 ## Corner step: strength code, new drivers and pump core, drawn core
