@@ -51,6 +51,9 @@ cobsp pgood 0 10f
 .ic v(pin)={vin-3m*(1-cold)} v(vout)={3.6*vin*(1-cold)} v(xanalog.xpump.n1)={1.95*vin*(1-cold)}
 + v(xanalog.xpump.n2)={2.85*vin*(1-cold)}
 
+* Device bypass took eleven runs at tt and 142 mV (nominal and ten mismatch samples) from 545 to
+* 475 s of CPU, with the same codes and clocks and the pin at each strobe within 0.02 mV.
+.option bypass=1
 .tran 2n 32u 0 10n
 
 .control

@@ -45,6 +45,10 @@ cw_phi2 phi2 0 30f
 .include build/probes/core_save.spice
 * tstop lengthens the run for a slow start; the figures read its last 50 us.
 .param tstop=250u
+* KLU and device bypass took three core runs at tt from 559 to 409 s of CPU. The
+* figures moved by 0.01 points of VCE or less, except a run in the fast setting at 0 C on typical
+* silicon, whose VCE moved by -0.09 points and t90 from 172.0 to 173.3 us.
+.option klu bypass=1
 .tran 2n {tstop} 0 10n
 
 .control

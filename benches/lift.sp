@@ -77,14 +77,19 @@ cobsp pgood 0 10f
 * than the default solver with the same figures, and a relative tolerance of 3e-3 halves the
 * time again. At tt the pair moved VCE by 0.17 and PCE by 0.09 points (79.25 to 79.43%, 16.46 to
 * 16.55%). Both are set here alone, because KLU cannot take the .ic lines of the preset benches.
-.option klu reltol=3e-3 trtol=3
+* Device bypass leaves out a device's evaluation while its terminals stand still, as the
+* controller's do once its clock is gated, and the 50 ns step limit lets the flat half-periods
+* pass in fewer steps. Together they took the run at tt, 200 mV and 100 nA from 672 to 411 s of
+* CPU and moved VCE by +0.01 and PCE by +0.03 points there (85.65 to 85.66%, 20.59 to 20.62%),
+* and by -0.31 and -0.12 points at ss_cold (69.49 to 69.19%, 17.87 to 17.75%).
+.option klu reltol=3e-3 trtol=3 bypass=1
 .include build/probes/lift_save.spice
 * A late wake runs 200 us past the ramp, so that the pump settles on its calibrated code. Only the
 * runs at 200 mV and 100 nA, which carry the settling and efficiency rows, take 250 us. The 250 mV
 * runs serve the forward-bias row alone, whose worst junction falls within 20 us of the Voc step
 * at every corner (0.35 Vin at most after 110 us), and stop at 110 us; the 10 nA runs stop at
 * 200 us, where the one at ss_cold has just settled.
-.tran 2n {wake_at > 0 ? wake_at+200u : (vin > 0.225 ? 110u : (iload < 5e-8 ? 200u : 250u))} 0 20n
+.tran 2n {wake_at > 0 ? wake_at+200u : (vin > 0.225 ? 110u : (iload < 5e-8 ? 200u : 250u))} 0 50n
 
 .control
 run

@@ -44,7 +44,10 @@ cobsp pgood 0 10f
 .ic v(pin)={vin} v(vout)={3.8*vin} v(xlift.xanalog.xpump.n1)={1.95*vin} v(xlift.xanalog.xpump.n2)={2.9*vin}
 
 .include build/probes/lift_save.spice
-.tran 2n 150u 0 20n
+* Device bypass and the 50 ns step limit took the run at tt from 8.1 to 6.0 CPU-minutes, VCE from
+* 64.96 to 64.91% and PCE from 4.936 to 4.937%.
+.option bypass=1
+.tran 2n 150u 0 50n
 
 .control
 run

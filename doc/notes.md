@@ -308,6 +308,7 @@ Each attempt is one run of the named bench at 200 mV on the tree of its time, wi
 - **Enable bodies on the lower node at the upper terminal.** Moving the delivering enables' bodies to the lower DC node without moving the enables put vout's diffusion under n2's p-well at every cold start (body_bias 1.15 at tt, x21). Mended by moving the enables to the plate side.
 - **Planted faults on the old files.** The code-reset patch no longer applied to the controller once its lines changed, and the widened native segment of the model fault no longer fitted the new core's row height, so its build failed DRC, which counts as no catch. The code-reset patch was made again on the present controller, and the model fault replaced (section Planted model fault).
 - **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). Two rows later (settle_fast_held_cold and cold_start_100mv, a 1 ms run) and the three-diode well lift took the clean-clone run of 6754296 to 17162 s of user time on this 8-core machine, with other simulations running beside it. Most of the time went to the twelve lift runs, which ran clk18 and its 1 ns edges for the whole run at trtol=1. The lift, steady and model reference decks now give clk18 during calibration only, as the specification's bench does (20 periods); the lift deck puts breakpoints around every clk18 edge of the calibration and runs at trtol=3 (VCE +0.20 and PCE +0.31 points at tt against trtol=1 with clk18 stopped in both, same codes and clocks at every corner); and the 250 mV runs, which serve only the forward-bias row, stop at 110 us. The sum of the runs' wall times fell from 20318 to 14243 s, and the clean-clone run of b659647 took 12118 s of user time (202 min) and 2333 s of wall time on this machine with no other simulation beside it. That is still over the 150 minutes as this machine counts it, so it stands in `signoff/pending` (ci_cpu_time); no clean run of 6754296 alone was made here to compare with.
+- **CI still over its CPU time.** The decks of the lift, steady, calibration, model reference and both core benches now let the simulator bypass a device whose terminals stand still, as the controller's do once its clock is gated. The lift and steady decks take steps of up to 50 ns rather than 20 ns, the model's reference takes the lift deck's clk18 breakpoints and trtol=3, and the core decks solve with KLU. Single runs of the same tree with one ngspice thread, before and after, took 672 and 411 s of CPU for the lift bench at tt (200 mV, 100 nA), 496 and 331 s for the model bench at ff_hot, 559 and 409 s for three core runs at tt, 486 and 360 s for the steady bench, 107 and 56 s for the ideal-phase core, and 545 and 475 s for eleven calibration runs. No figure moved by more than 0.31 points (VCE of the lift bench at ss_cold, 69.49 to 69.19%), and each deck gives its own.
 - **Drivers stall at 100 mV on ss_cold.** Not mended. The driver's high-side PMOS have 3 Vin of drive, which at 100 mV lies under their threshold on slow, cold silicon, so the drivers neither start there (driver bench: phi at 42 to 44 mV) nor keep running after a fall from 250 mV (pump_fall). The specification's rows at 100 mV are judged at tt only; the datasheet states the limit.
 
 ## Corner step: strength code, new drivers and pump core, drawn core
@@ -730,11 +731,11 @@ The bench `model` in signoff/lift.toml is a command bench (`python3 -m tools.mod
 | plates | benches/model_plates.sp | C of one flying capacitor from its eight MIMs, k of the six flying nodes (as in the top_plate bench), and the plates' input capacitance with both phases in antiphase, which gives alpha once the top plates' series share is taken off |
 | stage 2 under forced current | benches/model_stage2.sp | pump and both drivers from the harvester, code 1, the corner's setting; n1 held halfway between the pin and n2, forced current at n2, stage 3 unloaded. Gives stage 2's drop, stage 1's drop and current, the drivers' and clock sources' energy a cycle and the rail draw |
 | stage 3 under forced current | benches/model_stage3.sp | the same with n2 held halfway between n1 and vout and the forced current at vout |
-| reference | benches/model_reference.sp | the whole circuit (controller, calibration blocks, drivers, extracted core) from preset nodes, as in the steady bench, at 200 mV and 100 nA; vout over the last 10 us of 61 us, or of 301 us in the fast setting (ff_hot), where the settle row gives 165.5 us |
+| reference | benches/model_reference.sp | the whole circuit (controller, calibration blocks, drivers, extracted core) from preset nodes, as in the steady bench, at 200 mV and 100 nA; vout over the last 10 us of 61 us |
 
 A stage's drop is its lower DC node plus k·Vpin less its upper DC node, and its switch resistance is drop/I − 1/(2f·C). The model takes the mean over the three stages. Stage 1 is not forced, since no port lies between it and stage 2, so its current is whatever the n1 hold draws from it. Its resistance joins the mean only where that current lies within a factor of two of the forced one. At 100 mV it carries 4 nA at 100 nA forced and runs backwards at 1 nA. The driver energy is the drivers' draw from the pin less the bottom- and top-plate charge of the model's own terms. The leakage term is the rail's draw in the stage-2 run, which is a fraction of a nanowatt below zero at tt and ss_cold, and the model takes it as it is.
 
-Command: `signoff sim signoff/lift.toml model --corner C -j 1`. A run takes 3.5 CPU-minutes at tt, 3.9 at ss_cold and 12.2 at ff_hot, where the reference runs 301 us. `--at vin=V --at iload=I` moves the bench, `--at reference=0` leaves out the reference, `--at reference_us=T` sets its length, and `--at iforce=I` forces another current through the stages than the model's load.
+Command: `signoff sim signoff/lift.toml model --corner C -j 1`. A run takes 4.6 to 5.9 CPU-minutes, most of it in the reference. `--at vin=V --at iload=I` moves the bench, `--at reference=0` leaves out the reference, `--at reference_us=T` sets its length, and `--at iforce=I` forces another current through the stages than the model's load.
 
 ### Model against transistors
 
