@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - First wake with vdd at 0 V. Active-high enables give one unit and floating segment gates.
      - medium
      - The core's segment and start lines come from the controller on vdd, so with the rail dead the pump runs on its always-on units and latches alone, and no segment gate floats. The drivers take no rail.
-     - dead_rail_vce and dead_rail_body_bias at every corner (lift, rail at 0 V throughout): VCE met at tt and ff_hot, 0.35% at ss_cold (pending); forward bias met at ss_cold and ff_hot, 1.08 at tt (pending). Three attempts each in the design notes.
+     - dead_rail_vce and dead_rail_body_bias at every corner (lift, rail at 0 V throughout): VCE met at tt and ff_hot, 0.34% at ss_cold (pending); forward bias met at ss_cold and ff_hot, 1.08 at tt (pending). Three attempts each in the design notes.
    * - F6
      - Calibration at 142 mV with the pump starting cold pulls the pin under the 125 mV tap.
      - medium
@@ -186,7 +186,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The model's stage runs hold the neighbouring DC node from an ideal controlled source.
      - medium
      - None in this step: the stage runs still hold the node through 1 kOhm from a controlled source. It is for the open model step.
-     - model_vout at every corner (met, 1.14 to 4.76%; 4.76% at ff_hot, where the reference's stage wells still rise).
+     - model_vout at every corner (met, 0.91 to 4.58%; 4.58% at ff_hot, where the reference's stage wells still rise).
    * - D8
      - The PCE pending reason named the wrong terms.
      - low

@@ -9,10 +9,10 @@ The rows of the specification and the project's own rows, at the three corners, 
 <!-- specification table: written by tools/datasheet_table.py -->
 | Row | Specification's limit | tt | ss_cold | ff_hot | Bench and source |
 |---|---|---|---|---|---|
-| VCE at 200 mV, 100 nA, cold start | at least 60% | 85.6% | 69.5% | 85.5% | lift, blocks on the schematic, core extracted |
-| VCE at 200 mV, 10 nA | at least 60% | 89.5% | 81.7% | 88.1% | lift, blocks on the schematic, core extracted |
-| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 20.6% | 17.9% | 16.6% | lift, blocks on the schematic, core extracted |
-| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 50.8 us | 195.3 us | 57.2 us | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 100 nA, cold start | at least 60% | 85.7% | 69.2% | 85.5% | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA | at least 60% | 89.6% | 81.6% | 88.1% | lift, blocks on the schematic, core extracted |
+| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 20.6% | 17.7% | 16.6% | lift, blocks on the schematic, core extracted |
+| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 50.8 us | 195.9 us | 57.1 us | lift, blocks on the schematic, core extracted |
 | body-source forward bias / Vin, 200 and 250 mV | at most 1 | 0.95, 0.93 | 1.55, 1.48 | 0.91, 0.86 | lift, blocks on the schematic, core extracted |
 | width code at 105 mV | 3 | 3 | 3 | 3 | cal, controller RTL in d_cosim, core extracted |
 | width code at 142 mV | 2 | 2 | 2 | 2 | cal, controller RTL in d_cosim, core extracted |
@@ -20,15 +20,15 @@ The rows of the specification and the project's own rows, at the three corners, 
 | width code at 235 mV | 0 | 0 | 0 | 0 | cal, controller RTL in d_cosim, core extracted |
 | clocks from release to pgood | at most 8 | 7 | 7 | 7 | cal, controller RTL in d_cosim, core extracted |
 | comparator offset, mean ± 3 sigma, 30 samples | within ±15 mV | -5.49, 4.76 mV |  |  | offset, schematic |
-| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 2.17 nW |  |  | lift, blocks on the schematic, core extracted |
-| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 1.27% | 1.14% | 4.76% | model, against the extracted core |
+| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 2.15 nW |  |  | lift, blocks on the schematic, core extracted |
+| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 1.18% | 0.91% | 4.58% | model, against the extracted core |
 | PCE at 100 mV, 10 nA (stretch) | at least 10% | 4.94% |  |  | steady, blocks on the schematic, core extracted |
-| VCE at 100 mV, 10 nA (stretch) | at least 70% | 65.0% |  |  | steady, blocks on the schematic, core extracted |
+| VCE at 100 mV, 10 nA (stretch) | at least 70% | 64.9% |  |  | steady, blocks on the schematic, core extracted |
 | strength code at 200 mV, typical | 1 | 1 |  |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, slow and cold | 0 |  | 0 |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, fast and hot | 2 |  |  | 2 | lift, blocks on the schematic, core extracted |
 | clocks from release to pgood, gate-level controller | at most 8 | 7 | 7 | 7 | lift, blocks on the schematic, core extracted |
-| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 89.7% | 0.35% | 84.9% | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 89.7% | 0.34% | 84.9% | lift, blocks on the schematic, core extracted |
 | forward bias / Vin, rail at 0 V | at most 1 | 1.08 | 0.98 | 0.91 | lift, blocks on the schematic, core extracted |
 | width code at 142 mV over 10 mismatch samples | 2 | 2 |  |  | cal, controller RTL in d_cosim, core extracted |
 | forward bias / Vin after a fall from 250 to 100 mV | at most 1 | 0.94 | 0.97 | 0.96 | pump_fall, drivers on the schematic, core extracted |
@@ -44,7 +44,7 @@ The rows of the specification and the project's own rows, at the three corners, 
 | VCE from empty at 100 mV, 10 nA after 1 ms, typical silicon at 0 C | at least 25% | 5.98% |  |  | core, drawn core extracted, drivers on the schematic |
 <!-- end of specification table -->
 
-The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 8 jobs) in the clean-clone `.ci/run` of commit b659647, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
+The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 2 jobs on two cores) in the clean-clone `.ci/run` of commit 24465c4, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
 
 ```
  harvester ─ vin ─┬──────────── phase_driver ×2 (supply vin) ─ phi1, phi2 ─┐
@@ -61,11 +61,11 @@ The table comes from `make signoff` (`signoff run` on signoff/lift.toml and sign
 
 ## Results
 
-Each stage of the pump core is a cross-coupled pair of 10 pF flying capacitors with a latch of its own: the latch takes its high level from the stage's plates and its low level from a rail below the stage's DC node, so every charging native is off at -Vin or less and every delivering PMOS has 3 Vin of drive, at every corner and with one sizing. The phase drivers are natives driven from -Vin to 2 Vin by clock-coupled nodes; they take no rail and no strength line. The controller reads Vin and the strength of the silicon at wake and sets the core's segment, start and well lines, which change only at pgood. Every NMOS of the pump core and the drivers sits in a p-well over a deep n-well. The pump core is drawn in Magic from the kit's generators by `layout/pump_core.tcl` and passes DRC and LVS; `signoff run signoff/lift_core.toml` ends in SIGNOFF OPEN, with the core's PCE on ideal phases (21.5% against the project's 30%) as its only open row.
+Each stage of the pump core is a cross-coupled pair of 10 pF flying capacitors with a latch of its own: the latch takes its high level from the stage's plates and its low level from a rail below the stage's DC node, so every charging native is off at -Vin or less and every delivering PMOS has 3 Vin of drive, at every corner and with one sizing. The phase drivers are natives driven from -Vin to 2 Vin by clock-coupled nodes; they take no rail and no strength line. The controller reads Vin and the strength of the silicon at wake and sets the core's segment, start and well lines, which change only at pgood. Every NMOS of the pump core and the drivers sits in a p-well over a deep n-well. The pump core is drawn in Magic from the kit's generators by `layout/pump_core.tcl` and passes DRC and LVS; `signoff run signoff/lift_core.toml` ends in SIGNOFF OPEN, with two open rows: the core's PCE on ideal phases (21.4% against the project's 30%) and the start from empty at 100 mV on typical silicon at 0 C.
 
 ![pump_core layout](doc/pump_core_layout.png)
 
-The whole circuit (blocks on the schematic, the controller as the routed netlist of kit cells, the pump core extracted) runs at every corner, in the run named under the table. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks from a cold start in reset, strength 1, 0, 2 at tt, ss_cold and ff_hot at 200 mV; typical silicon reads 0 at 105 and 142 mV), meets both VCE rows at every corner (69.5% to 89.5%), settles in 51 and 57 us at tt and ff_hot, and keeps every junction within Vin after a fall from 250 to 100 mV. It misses PCE at every corner (20.6%, 17.9% and 16.6% against 25%, the last with the stage wells still rising at the end of the run: the drivers' charge at the phase edges, of which the present layout's wiring on the latch and flying nodes is the largest part; the schematic core gave about 40% on the core bench earlier in this step), the settling time at ss_cold (195 us), the body-bias row at ss_cold (1.55·Vin during the cold start) and at 0 C on typical silicon, where the sense reads slow, the dead-rail VCE at ss_cold (0.35% on the extracted core; the schematic core starts there, at 75.0%, in a lift run recorded among the design notes' attempts), and the dead-rail body bias at tt (1.08·Vin). On slow, cold silicon the drivers do not run at 100 mV, and on typical silicon at 0 C the pump stalls there from empty (VCE 6.0% at 10 nA after 1 ms). The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and lies within 1.3% of the whole circuit at tt and ss_cold and 4.8% at ff_hot, where the transistor reference's stage wells are still rising. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the loss record, the budget per corner and the attempts on every missed row.
+The whole circuit (blocks on the schematic, the controller as the routed netlist of kit cells, the pump core extracted) runs at every corner, in the run named under the table. It calibrates everywhere (codes 3, 2, 1, 0 at 105, 142, 185 and 235 mV in 7 clocks from a cold start in reset, strength 1, 0, 2 at tt, ss_cold and ff_hot at 200 mV; typical silicon reads 0 at 105 and 142 mV), meets both VCE rows at every corner (69.2% to 89.6%), settles in 51 and 57 us at tt and ff_hot, and keeps every junction within Vin after a fall from 250 to 100 mV. It misses PCE at every corner (20.6%, 17.7% and 16.6% against 25%, the last with the stage wells still rising at the end of the run: the drivers' charge at the phase edges, of which the present layout's wiring on the latch and flying nodes is the largest part; the schematic core gave about 40% on the core bench earlier in this step), the settling time at ss_cold (196 us), the body-bias row at ss_cold (1.55·Vin during the cold start) and at 0 C on typical silicon, where the sense reads slow, the dead-rail VCE at ss_cold (0.34% on the extracted core; the schematic core starts there, at 75.0%, in a lift run recorded among the design notes' attempts), and the dead-rail body bias at tt (1.08·Vin). On slow, cold silicon the drivers do not run at 100 mV, and on typical silicon at 0 C the pump stalls there from empty (VCE 6.0% at 10 nA after 1 ms). The real-number model (model/lift_model.sv) takes its parameters from block runs on the extracted core at each corner and lies within 1.2% of the whole circuit at tt and ss_cold and 4.6% at ff_hot, where the transistor reference's stage wells are still rising. The controller is placed and routed by the kit's stock OpenROAD flow, and every transistor bench simulates its routed netlist. doc/datasheet.md gives the operating conditions and the wake sequence, and doc/notes.md has the commands, the loss record, the budget per corner and the attempts on every missed row.
 
 What is not met or not measured, and why, is in `signoff/pending`.
 

@@ -77,10 +77,10 @@ Every row below is measured by `signoff run signoff/lift.toml` and `signoff run 
 <!-- specification table: written by tools/datasheet_table.py -->
 | Row | Specification's limit | tt | ss_cold | ff_hot | Bench and source |
 |---|---|---|---|---|---|
-| VCE at 200 mV, 100 nA, cold start | at least 60% | 85.6% | 69.5% | 85.5% | lift, blocks on the schematic, core extracted |
-| VCE at 200 mV, 10 nA | at least 60% | 89.5% | 81.7% | 88.1% | lift, blocks on the schematic, core extracted |
-| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 20.6% | 17.9% | 16.6% | lift, blocks on the schematic, core extracted |
-| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 50.8 us | 195.3 us | 57.2 us | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 100 nA, cold start | at least 60% | 85.7% | 69.2% | 85.5% | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA | at least 60% | 89.6% | 81.6% | 88.1% | lift, blocks on the schematic, core extracted |
+| PCE at 200 mV, 100 nA, rail counted after calibration | at least 25% | 20.6% | 17.7% | 16.6% | lift, blocks on the schematic, core extracted |
+| t90 after a Vin step to 200 mV, 100 nA | at most 100 us | 50.8 us | 195.9 us | 57.1 us | lift, blocks on the schematic, core extracted |
 | body-source forward bias / Vin, 200 and 250 mV | at most 1 | 0.95, 0.93 | 1.55, 1.48 | 0.91, 0.86 | lift, blocks on the schematic, core extracted |
 | width code at 105 mV | 3 | 3 | 3 | 3 | cal, controller RTL in d_cosim, core extracted |
 | width code at 142 mV | 2 | 2 | 2 | 2 | cal, controller RTL in d_cosim, core extracted |
@@ -88,15 +88,15 @@ Every row below is measured by `signoff run signoff/lift.toml` and `signoff run 
 | width code at 235 mV | 0 | 0 | 0 | 0 | cal, controller RTL in d_cosim, core extracted |
 | clocks from release to pgood | at most 8 | 7 | 7 | 7 | cal, controller RTL in d_cosim, core extracted |
 | comparator offset, mean ± 3 sigma, 30 samples | within ±15 mV | -5.49, 4.76 mV |  |  | offset, schematic |
-| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 2.17 nW |  |  | lift, blocks on the schematic, core extracted |
-| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 1.27% | 1.14% | 4.76% | model, against the extracted core |
+| rail draw after calibration, 200 mV, 100 nA | at most 10 nW | 2.15 nW |  |  | lift, blocks on the schematic, core extracted |
+| model Vout against the transistors, 200 mV, 100 nA | at most 5% | 1.18% | 0.91% | 4.58% | model, against the extracted core |
 | PCE at 100 mV, 10 nA (stretch) | at least 10% | 4.94% |  |  | steady, blocks on the schematic, core extracted |
-| VCE at 100 mV, 10 nA (stretch) | at least 70% | 65.0% |  |  | steady, blocks on the schematic, core extracted |
+| VCE at 100 mV, 10 nA (stretch) | at least 70% | 64.9% |  |  | steady, blocks on the schematic, core extracted |
 | strength code at 200 mV, typical | 1 | 1 |  |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, slow and cold | 0 |  | 0 |  | lift, blocks on the schematic, core extracted |
 | strength code at 200 mV, fast and hot | 2 |  |  | 2 | lift, blocks on the schematic, core extracted |
 | clocks from release to pgood, gate-level controller | at most 8 | 7 | 7 | 7 | lift, blocks on the schematic, core extracted |
-| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 89.7% | 0.35% | 84.9% | lift, blocks on the schematic, core extracted |
+| VCE at 200 mV, 10 nA, rail at 0 V | at least 60% | 89.7% | 0.34% | 84.9% | lift, blocks on the schematic, core extracted |
 | forward bias / Vin, rail at 0 V | at most 1 | 1.08 | 0.98 | 0.91 | lift, blocks on the schematic, core extracted |
 | width code at 142 mV over 10 mismatch samples | 2 | 2 |  |  | cal, controller RTL in d_cosim, core extracted |
 | forward bias / Vin after a fall from 250 to 100 mV | at most 1 | 0.94 | 0.97 | 0.96 | pump_fall, drivers on the schematic, core extracted |
@@ -112,7 +112,7 @@ Every row below is measured by `signoff run signoff/lift.toml` and `signoff run 
 | VCE from empty at 100 mV, 10 nA after 1 ms, typical silicon at 0 C | at least 25% | 5.98% |  |  | core, drawn core extracted, drivers on the schematic |
 <!-- end of specification table -->
 
-The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 8 jobs) in the clean-clone `.ci/run` of commit b659647, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
+The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 2 jobs on two cores) in the clean-clone `.ci/run` of commit 24465c4, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
 
 At ff_hot the stage wells, lifted through three diodes under the rail from pgood, are still rising at the end of the lift run, so the table's ff_hot PCE is taken before they settle; the core bench, which starts with the wells at their level, gives 18.3% (design notes, section Held settings).
 
@@ -124,11 +124,11 @@ Each plot is written by `make datasheet` (tools/datasheet_plots.py).
 
 ![cold start](cold_start.png)
 
-Cold start from a Vin step to 200 mV with a 100 nA load, at the three corners, from the lift runs of the run named under the table (blocks on the schematic, pump core extracted). The controller is released at 40 us and loads its codes about 7 us later. At ss_cold vout is still rising at the end of the run, and crosses 90% of its level there after 195 us, against the 100 us of the specification.
+Cold start from a Vin step to 200 mV with a 100 nA load, at the three corners, from the lift runs of the run named under the table (blocks on the schematic, pump core extracted). The controller is released at 40 us and loads its codes about 7 us later. At ss_cold vout is still rising at the end of the run, and crosses 90% of its level there after 196 us, against the 100 us of the specification.
 
 ![load curves](load_curves.png)
 
-Vout and PCE against load at the four Vin, from the real-number model at tt (`make model-sweep-records`, reference=0), run on commit 9a0da94. Each point is one model bench run, with the blocks characterised at that Vin and load on the extracted core. The model's output stops at ground where the load exceeds what the pump can hold. The model's figures are the model's, not the transistors': at 200 mV and 100 nA it lies within 1.3% of the whole circuit at tt and ss_cold and 4.8% at ff_hot (row model_vout, run named under the table), where the transistor reference's stage wells are still rising.
+Vout and PCE against load at the four Vin, from the real-number model at tt (`make model-sweep-records`, reference=0), run on commit 9a0da94. Each point is one model bench run, with the blocks characterised at that Vin and load on the extracted core. The model's output stops at ground where the load exceeds what the pump can hold. The model's figures are the model's, not the transistors': at 200 mV and 100 nA it lies within 1.2% of the whole circuit at tt and ss_cold and 4.6% at ff_hot (row model_vout, run named under the table), where the transistor reference's stage wells are still rising.
 
 ![pump_core layout](pump_core_layout.png)
 

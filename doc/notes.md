@@ -2,19 +2,19 @@
 
 ## Whole-circuit results
 
-The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, strength_sense, and the controller as the routed netlist of kit cells) pumps and calibrates at every corner. The figures below come from the clean-clone `.ci/run` of commit b659647 (`signoff run signoff/lift.toml`), bench lift at 200 mV and 100 nA from a cold start, with the blocks on the schematic and the pump core extracted from the present layout. At ff_hot the stage wells are still rising at the end of the run (section Held settings).
+The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, strength_sense, and the controller as the routed netlist of kit cells) pumps and calibrates at every corner. The figures below come from the clean-clone `.ci/run` of commit 24465c4 (`signoff run signoff/lift.toml`), bench lift at 200 mV and 100 nA from a cold start, with the blocks on the schematic and the pump core extracted from the present layout. At ff_hot the stage wells are still rising at the end of the run (section Held settings).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VCE | 85.6% | 69.5% | 85.5% |
-| PCE | 20.6% | 17.9% | 16.6% |
-| input power (pin, both clock sources, rail) | 321 nW | 297 nW | 396 nW |
-| output power | 66.1 nW | 53.1 nW | 65.6 nW |
-| t90 from the Voc step | 50.8 us | 195.3 us | 57.2 us |
+| VCE | 85.7% | 69.2% | 85.5% |
+| PCE | 20.6% | 17.7% | 16.6% |
+| input power (pin, both clock sources, rail) | 321 nW | 298 nW | 396 nW |
+| output power | 66.1 nW | 52.9 nW | 65.6 nW |
+| t90 from the Voc step | 50.8 us | 195.9 us | 57.1 us |
 | largest junction forward bias / Vin | 0.95 | 1.55 | 0.91 |
-| rail draw after pgood | 2.2 nW | 1.4 nW | 11.8 nW |
+| rail draw after pgood | 2.2 nW | 1.0 nW | 11.9 nW |
 
-The other rows are in section Plates and drivers, in the README table and in `signoff/pending`. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 65.0% and PCE 4.9% at tt.
+The other rows are in section Plates and drivers, in the README table and in `signoff/pending`. The steady bench at 100 mV and 10 nA (stretch rows) gives VCE 64.9% and PCE 4.9% at tt.
 
 The design failures below belong to the first cut.
 
@@ -80,6 +80,25 @@ Two held settings miss: typical silicon that wakes warm and restarts at 0 C sett
 | 3. As 1, with the stage-3 selectors gated from the opposite plate in place of the latch | not run | fall_body_bias 1.09: the stage-3 well now follows (0.38), and the worst node moves to the cut stage-2 segment's middle node hb2_s1 under the p-well of n1 | no |
 
 The runs are `signoff sim signoff/lift_core.toml core` at 200 mV, 100 nA, code 1, wake 0 with str and temp set, `signoff sim signoff/lift.toml pump_fall --corner tt`, `signoff sim signoff/lift.toml lift --corner tt --at vin=0.2 --at iload=1e-7` and `signoff sim signoff/lift_core.toml core_ideal --corner tt`, on the extracted core drawn by the layout script from each copy. The start switches in the typical setting mend both held restarts, but a fall of the harvester then forward-biases the stage-3 plate or, with the selectors changed, a cut segment's node; a mend needs the cut segments' middle nodes held, which is also what the restart's forward bias below asks. A restart with a held code below 3 cuts segments from the first cycle, which is what puts the cut segment's node under the p-well of n2 while vout lags (listed in `signoff/pending`).
+
+### Start window after a restart
+
+To size a mend, the start line of the core bench was held high for a fixed window after the Voc step and then dropped to the typical setting's level, in a scratch copy of the bench lines (a start_window parameter, not in the project). The runs start from an empty pump at 200 mV and 100 nA with width code 1 and the typical setting held (`signoff sim signoff/lift_core.toml core --at vin=0.2 --at iload=1e-7 --at code=1 --at wake=0 --at tstop=250e-6 --at temp=0 --at str=1` on the tree of 24465c4, extracted core).
+
+| Silicon at 0 C | Start window | t90 | VCE at 250 us | PCE | fwd_ratio |
+|---|---|---|---|---|---|
+| typical | none | 104.3 us | 84.8% | 22.3% | 1.26 |
+| typical | 10 us | 101.3 us | 84.8% | 22.3% | 1.21 |
+| typical | 20 us | 98.3 us | 84.8% | 22.3% | 1.19 |
+| typical | 40 us | 92.4 us | 84.8% | 22.3% | 1.08 |
+| slow | none | no start | 0.09% | | 0.98 |
+| slow | 40 us | the run stopped at 56.5 us (timestep too small), also with the decks of e1698f0 | | | |
+| slow | 60 us | no start | 0.44% | | 1.84 |
+| slow | 100 us | no start | 0.55% | | 1.81 |
+| slow | 200 us | vout still rising at 250 us | 28.5% | | 1.69 |
+| slow | the whole run | vout still rising at 250 us | 34.1% | 9.3% | 1.53 |
+
+On typical silicon a window of 20 us meets the settling time and leaves PCE where it was, since the start switches are off once the pump runs. Slow silicon in the typical setting starts only while the start switches stay on, for more than 200 us there, so no fixed window serves both. A start line that follows the pump's own state, on while vout stands below a few Vin, is the next step; it needs a detector drawn into the core, and was not built.
 
 ### Design failures
 
@@ -307,8 +326,8 @@ Each attempt is one run of the named bench at 200 mV on the tree of its time, wi
 - **Gate nodes lagging their wells, and cut segments below their enables, after a falling Vin.** See section Falling Vin and the drivers' gate nodes: found by the first whole run of this step (fall_body_bias 1.66, 2.11 and 1.25), mended by the followers, the wider high-side switches, the shorter start clamps and the enables at the plate side (0.94, 0.97 and 0.95).
 - **Enable bodies on the lower node at the upper terminal.** Moving the delivering enables' bodies to the lower DC node without moving the enables put vout's diffusion under n2's p-well at every cold start (body_bias 1.15 at tt, x21). Mended by moving the enables to the plate side.
 - **Planted faults on the old files.** The code-reset patch no longer applied to the controller once its lines changed, and the widened native segment of the model fault no longer fitted the new core's row height, so its build failed DRC, which counts as no catch. The code-reset patch was made again on the present controller, and the model fault replaced (section Planted model fault).
-- **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). Two rows later (settle_fast_held_cold and cold_start_100mv, a 1 ms run) and the three-diode well lift took the clean-clone run of 6754296 to 17162 s of user time on this 8-core machine, with other simulations running beside it. Most of the time went to the twelve lift runs, which ran clk18 and its 1 ns edges for the whole run at trtol=1. The lift, steady and model reference decks now give clk18 during calibration only, as the specification's bench does (20 periods); the lift deck puts breakpoints around every clk18 edge of the calibration and runs at trtol=3 (VCE +0.20 and PCE +0.31 points at tt against trtol=1 with clk18 stopped in both, same codes and clocks at every corner); and the 250 mV runs, which serve only the forward-bias row, stop at 110 us. The sum of the runs' wall times fell from 20318 to 14243 s, and the clean-clone run of b659647 took 12118 s of user time (202 min) and 2333 s of wall time on this machine with no other simulation beside it. That is still over the 150 minutes as this machine counts it, so it stands in `signoff/pending` (ci_cpu_time); no clean run of 6754296 alone was made here to compare with.
-- **CI still over its CPU time.** The decks of the lift, steady, calibration, model reference and both core benches now let the simulator bypass a device whose terminals stand still, as the controller's do once its clock is gated. The lift and steady decks take steps of up to 50 ns rather than 20 ns, the model's reference takes the lift deck's clk18 breakpoints and trtol=3, and the core decks solve with KLU. Single runs of the same tree with one ngspice thread, before and after, took 672 and 411 s of CPU for the lift bench at tt (200 mV, 100 nA), 496 and 331 s for the model bench at ff_hot, 559 and 409 s for three core runs at tt, 486 and 360 s for the steady bench, 107 and 56 s for the ideal-phase core, and 545 and 475 s for eleven calibration runs. No figure moved by more than 0.31 points (VCE of the lift bench at ss_cold, 69.49 to 69.19%), and each deck gives its own.
+- **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). Two rows later (settle_fast_held_cold and cold_start_100mv, a 1 ms run) and the three-diode well lift took the clean-clone run of 6754296 to 17162 s of user time on this 8-core machine, with other simulations running beside it. Most of the time went to the twelve lift runs, which ran clk18 and its 1 ns edges for the whole run at trtol=1. The lift, steady and model reference decks now give clk18 during calibration only, as the specification's bench does (20 periods); the lift deck puts breakpoints around every clk18 edge of the calibration and runs at trtol=3 (VCE +0.20 and PCE +0.31 points at tt against trtol=1 with clk18 stopped in both, same codes and clocks at every corner); and the 250 mV runs, which serve only the forward-bias row, stop at 110 us. The sum of the runs' wall times fell from 20318 to 14243 s, and the clean-clone run of b659647 took 12118 s of user time (202 min) and 2333 s of wall time on this machine with no other simulation beside it. That is still over the 150 minutes as this machine counts it, so it was listed in `signoff/pending` (ci_cpu_time) until the cut below; no clean run of 6754296 alone was made here to compare with.
+- **CI over its CPU time, second cut.** The decks of the lift, steady, calibration, model reference and both core benches now let the simulator bypass a device whose terminals stand still, as the controller's do once its clock is gated. The lift and steady decks take steps of up to 50 ns rather than 20 ns, the model's reference takes the lift deck's clk18 breakpoints and trtol=3, and the core decks solve with KLU. Single runs of the same tree with one ngspice thread, before and after, took 672 and 411 s of CPU for the lift bench at tt (200 mV, 100 nA), 496 and 331 s for the model bench at ff_hot, 559 and 409 s for three core runs at tt, 486 and 360 s for the steady bench, 107 and 56 s for the ideal-phase core, and 545 and 475 s for eleven calibration runs. No figure moved by more than 0.31 points (VCE of the lift bench at ss_cold, 69.49 to 69.19%), and each deck gives its own. The clean-clone `.ci/run` of 24465c4, started under taskset on two of this machine's cores, so that make and signoff ran two jobs a configuration as on a two-core machine, passed with 7624 s of user time (127 min) in 4285 s (71 min). The earlier figures were taken with sixteen jobs on eight cores and are not strictly comparable with it.
 - **Drivers stall at 100 mV on ss_cold.** Not mended. The driver's high-side PMOS have 3 Vin of drive, which at 100 mV lies under their threshold on slow, cold silicon, so the drivers neither start there (driver bench: phi at 42 to 44 mV) nor keep running after a fall from 250 mV (pump_fall). The specification's rows at 100 mV are judged at tt only; the datasheet states the limit.
 
 ## Corner step: strength code, new drivers and pump core, drawn core
