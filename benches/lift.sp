@@ -29,22 +29,13 @@ rclk2 clk2_src clk2 10k
 vclk18 clk18_src 0 pulse(0 {vdd*rail} {wake_at > 0 ? wake_at+15u : 36u} 1n 1n 499n 1u 20)
 rclk18 clk18_src clk18 1k
 
-* CLOCK-EDGE BREAKPOINTS
-* A step of up to 20 ns that ended on a clk18 edge flipped a flop of the controller with no clock
-* (ff_hot, 200 mV, 100 nA), and the calibration came out a clock early with both codes 0. These
-* sources drive nothing: their corners fall 6, 4, 2 and 0.5 ns before and 0.5, 1, 2, 3, 4, 6, 8
-* and 10 ns after every clk18 edge of the calibration, so that the steps through each edge are
-* short. With them the bench runs at a truncation tolerance of 3 rather than the configuration's
-* 1: at tt, 200 mV and 100 nA, with clk18 stopped in both runs, that moved VCE by +0.20 and PCE by
-* +0.31 points (85.45 to 85.65%, 20.28 to 20.59%), with the same codes and clocks, for about a
-* fifth fewer steps; at ff_hot, against the earlier run with clk18 running to the end, +0.14 and
-* +0.32. A tolerance of 7 moved them by about +0.5 and +0.6, and was not taken.
-vclk18_steps clk18_steps 0 pulse(0 1 {(wake_at > 0 ? wake_at+19.5u : 39.5u) - 6n} 2n 1.5n 2n 500n 20)
-rclk18_steps clk18_steps 0 1k
-vclk18_after clk18_after 0 pulse(0 1 {(wake_at > 0 ? wake_at+19.5u : 39.5u) + 0.5n} 0.5n 1n 1n 500n 20)
-rclk18_after clk18_after 0 1k
-vclk18_late clk18_late 0 pulse(0 1 {(wake_at > 0 ? wake_at+19.5u : 39.5u) + 4n} 2n 2n 2n 500n 20)
-rclk18_late clk18_late 0 1k
+* With breakpoints around every clk18 edge of the calibration the bench runs at a truncation
+* tolerance of 3: at tt, 200 mV and 100 nA, with clk18 stopped in both runs, that moved VCE by
+* +0.20 and PCE by +0.31 points (85.45 to 85.65%, 20.28 to 20.59%), with the same codes and
+* clocks, for about a fifth fewer steps; at ff_hot, against the earlier run with clk18 running to
+* the end, +0.14 and +0.32. A tolerance of 7 moved them by about +0.5 and +0.6, and was not taken.
+.param steps_from={wake_at > 0 ? wake_at+19.5u : 39.5u}
+.include benches/clk18_steps.spice
 
 * RAIL AND REFERENCE
 * rail=0 holds the rail and every line from it at 0 V, the first wake of a tag.

@@ -20,18 +20,12 @@ rclk2 clk2_src clk2 10k
 vclk18 clk18_src 0 pulse(0 {vdd} 1u 1n 1n 499n 1u 20)
 rclk18 clk18_src clk18 1k
 
-* CLOCK-EDGE BREAKPOINTS
-* As in the lift bench, sources that drive nothing put corners 6, 4, 2 and 0.5 ns before and 0.5
-* to 10 ns after every clk18 edge from 0.75 us before release, so that the steps through each edge
-* are short and the run can take a truncation tolerance of 3. With device bypass that cut the CPU
-* time of the model bench at ff_hot by a third and raised vout by 0.09 to 0.23% (650.7 to 651.3 mV
-* at tt, 608.5 to 609.9 mV at ss_cold, 636.9 to 638.0 mV at ff_hot).
-vclk18_steps clk18_steps 0 pulse(0 1 {2.5u - 6n} 2n 1.5n 2n 500n 20)
-rclk18_steps clk18_steps 0 1k
-vclk18_after clk18_after 0 pulse(0 1 {2.5u + 0.5n} 0.5n 1n 1n 500n 20)
-rclk18_after clk18_after 0 1k
-vclk18_late clk18_late 0 pulse(0 1 {2.5u + 4n} 2n 2n 2n 500n 20)
-rclk18_late clk18_late 0 1k
+* With breakpoints around every clk18 edge of the calibration, as in the lift bench, the run
+* takes a truncation tolerance of 3. With device bypass that cut the CPU time of the model bench at
+* ff_hot by a third and raised vout by 0.09 to 0.23% (650.7 to 651.3 mV at tt, 608.5 to 609.9 mV
+* at ss_cold, 636.9 to 638.0 mV at ff_hot).
+.param steps_from=2.5u
+.include $ROOT/benches/clk18_steps.spice
 
 * RAIL AND REFERENCE
 vdd vdd 0 {vdd}

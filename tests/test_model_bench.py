@@ -142,11 +142,48 @@ def test_reference_figures_known_answer():
         "i(vpin)": np.full_like(time, 2e-6), "i(vload)": np.full_like(time, 100e-9),
         "clk1_src": np.zeros_like(time), "clk2_src": np.zeros_like(time), "vdd": np.full_like(time, 1.8),
         "i(vclk1)": np.zeros_like(time), "i(vclk2)": np.zeros_like(time), "i(vdd)": np.zeros_like(time),
+        **loaded_lines(time, code=1, strength=2),
     })
     figures = model_bench.reference_figures(waves, model_bench.reference_window(61e-6))
+    assert (figures["code"], figures["strength"]) == (1, 2)
     assert figures["vout"] == pytest.approx(0.5 + 1e3 * 55e-6)
     assert figures["drift"] == pytest.approx(10e-3)
     assert figures["pce"] == pytest.approx(figures["vout"] * 100e-9 / (0.19 * 2e-6))
+
+
+def loaded_lines(time, code, strength, pgood_at=10e-6):
+    """Controller outputs on a 1.8 V rail: pgood from pgood_at, the codes from the start."""
+    high = np.full_like(time, 1.8)
+    low = np.zeros_like(time)
+    return {"pgood": np.where(time >= pgood_at, 1.8, 0.0),
+            "code1": high if code & 2 else low, "code0": high if code & 1 else low,
+            "strength1": high if strength & 2 else low, "strength0": high if strength & 1 else low}
+
+
+def test_reference_setting_reads_both_codes_in_order():
+    time = np.linspace(0, 61e-6, 611)
+    window = model_bench.reference_window(61e-6)
+    waves = Waves({"time": time, "vdd": np.full_like(time, 1.8), **loaded_lines(time, code=2, strength=1)})
+    assert model_bench.loaded_setting(waves, window) == {"code": 2, "strength": 1}
+    waves = Waves({"time": time, "vdd": np.full_like(time, 1.8), **loaded_lines(time, code=1, strength=2)})
+    assert model_bench.loaded_setting(waves, window) == {"code": 1, "strength": 2}
+
+
+def test_reference_without_pgood_in_the_window_fails():
+    time = np.linspace(0, 61e-6, 611)
+    waves = Waves({"time": time, "vdd": np.full_like(time, 1.8), **loaded_lines(time, 1, 1, pgood_at=55e-6)})
+    with pytest.raises(MeasureError):
+        model_bench.loaded_setting(waves, model_bench.reference_window(61e-6))
+
+
+def test_reference_setting_must_match_the_model():
+    model_bench.check_setting({"code": 1, "strength": 2}, 1, 2)
+    with pytest.raises(MeasureError):
+        model_bench.check_setting({"code": 0, "strength": 2}, 1, 2)
+    with pytest.raises(MeasureError):
+        model_bench.check_setting({"code": 1, "strength": 1}, 1, 2)
+    with pytest.raises(MeasureError):
+        model_bench.check_setting({"code": 2, "strength": 1}, 1, 2)
 
 
 def test_reference_without_input_power_fails():

@@ -161,7 +161,33 @@ def reference_figures(waves, window):
         raise MeasureError(f"reference input power {p_in:g} W")
     n1 = average(t, waves["xlift.xanalog.xpump.n1"], start, stop)
     n2 = average(t, waves["xlift.xanalog.xpump.n2"], start, stop)
-    return {"vout": vout, "vpin": vpin, "n1": n1, "n2": n2, "drift": vout - before, "pce": p_out / p_in}
+    figures = {"vout": vout, "vpin": vpin, "n1": n1, "n2": n2, "drift": vout - before, "pce": p_out / p_in}
+    figures.update(loaded_setting(waves, window))
+    return figures
+
+
+def loaded_setting(waves, window):
+    """Width and strength codes that the reference's controller loaded, read over the window.
+
+    The comparison holds only where pgood stands high through the window.
+    """
+    t = waves.time
+    start, stop = window
+    level = average(t, waves["vdd"], start, stop) / 2
+    inside = (t >= start) & (t <= stop)
+    if level <= 0 or not np.any(inside) or np.min(waves["pgood"][inside]) <= level:
+        raise MeasureError("pgood is not high through the reference window")
+
+    def read(high, low):
+        return 2 * int(average(t, waves[high], start, stop) > level) + int(average(t, waves[low], start, stop) > level)
+    return {"code": read("code1", "code0"), "strength": read("strength1", "strength0")}
+
+
+def check_setting(loaded, code, strength):
+    """The reference must run the codes that the model was given."""
+    if (loaded["code"], loaded["strength"]) != (code, strength):
+        raise MeasureError(f"the reference loaded code {loaded['code']} and strength {loaded['strength']}, "
+                           f"the model code {code} and strength {strength}")
 
 
 # MODEL
@@ -271,8 +297,11 @@ def main():
                                     {"vin": vin, "iload": iload, "stop": reference_stop})
         run_deck(reference_deck)
         transistors = reference_figures(Waves(read_raw(folder / "model_reference.raw")), window)
+        check_setting(transistors, LOADED_CODE, strength)
         model_vout = 1e-3 * model["model_vout_mv"]
         figures.update({
+            "reference_code": transistors["code"],
+            "reference_strength": transistors["strength"],
             "vout_mv": 1e3 * transistors["vout"],
             "vpin_mv": 1e3 * transistors["vpin"],
             "n1_mv": 1e3 * transistors["n1"],

@@ -750,7 +750,7 @@ The bench `model` in signoff/lift.toml is a command bench (`python3 -m tools.mod
 | plates | benches/model_plates.sp | C of one flying capacitor from its eight MIMs, k of the six flying nodes (as in the top_plate bench), and the plates' input capacitance with both phases in antiphase, which gives alpha once the top plates' series share is taken off |
 | stage 2 under forced current | benches/model_stage2.sp | pump and both drivers from the harvester, code 1, the corner's setting; n1 held halfway between the pin and n2, forced current at n2, stage 3 unloaded. Gives stage 2's drop, stage 1's drop and current, the drivers' and clock sources' energy a cycle and the rail draw |
 | stage 3 under forced current | benches/model_stage3.sp | the same with n2 held halfway between n1 and vout and the forced current at vout |
-| reference | benches/model_reference.sp | the whole circuit (controller, calibration blocks, drivers, extracted core) from preset nodes, as in the steady bench, at 200 mV and 100 nA; vout over the last 10 us of 61 us |
+| reference | benches/model_reference.sp | the whole circuit (controller, calibration blocks, drivers, extracted core) from preset nodes, as in the steady bench, at 200 mV and 100 nA; vout over the last 10 us of 61 us. The bench fails unless pgood stands high through that span and the controller has loaded width code 1 and the strength setting that the model takes |
 
 A stage's drop is its lower DC node plus k·Vpin less its upper DC node, and its switch resistance is drop/I − 1/(2f·C). The model takes the mean over the three stages. Stage 1 is not forced, since no port lies between it and stage 2, so its current is whatever the n1 hold draws from it. Its resistance joins the mean only where that current lies within a factor of two of the forced one. At 100 mV it carries 4 nA at 100 nA forced and runs backwards at 1 nA. The driver energy is the drivers' draw from the pin less the bottom- and top-plate charge of the model's own terms. The leakage term is the rail's draw in the stage-2 run, which is a fraction of a nanowatt below zero at tt and ss_cold, and the model takes it as it is.
 
