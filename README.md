@@ -44,7 +44,7 @@ The rows of the specification and the project's own rows, at the three corners, 
 | VCE from empty at 100 mV, 10 nA after 1 ms, typical silicon at 0 C | at least 25% | 5.98% |  |  | core, drawn core extracted, drivers on the schematic |
 <!-- end of specification table -->
 
-The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 2 jobs on two cores) in the clean-clone `.ci/run` of commit 24465c4, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
+The table comes from `make signoff` (`signoff run` on signoff/lift.toml and signoff/lift_core.toml, 2 jobs on two cores) in the clean-clone `.ci/run` of commit 258967b, which ended in SIGNOFF OPEN for both (every failure listed in signoff/pending). Every lift, cal, steady, pump_fall, top_plate, core and core_ideal figure is the extracted pump core from the present layout with the other blocks on the schematic, the model row is the real-number model against the whole circuit on the extracted core, and the flow rows are the routed controller. The commit that carries this table changes no circuit, bench or configuration after it.
 
 ```
  harvester ─ vin ─┬──────────── phase_driver ×2 (supply vin) ─ phi1, phi2 ─┐

@@ -2,7 +2,7 @@
 
 ## Whole-circuit results
 
-The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, strength_sense, and the controller as the routed netlist of kit cells) pumps and calibrates at every corner. The figures below come from the clean-clone `.ci/run` of commit 24465c4 (`signoff run signoff/lift.toml`), bench lift at 200 mV and 100 nA from a cold start, with the blocks on the schematic and the pump core extracted from the present layout. At ff_hot the stage wells are still rising at the end of the run (section Held settings).
+The whole circuit (pump_core, two phase_driver, ladder, sense_rc, comparator, strength_sense, and the controller as the routed netlist of kit cells) pumps and calibrates at every corner. The figures below come from the clean-clone `.ci/run` of commit 258967b (`signoff run signoff/lift.toml`), bench lift at 200 mV and 100 nA from a cold start, with the blocks on the schematic and the pump core extracted from the present layout. At ff_hot the stage wells are still rising at the end of the run (section Held settings).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -327,7 +327,7 @@ Each attempt is one run of the named bench at 200 mV on the tree of its time, wi
 - **Enable bodies on the lower node at the upper terminal.** Moving the delivering enables' bodies to the lower DC node without moving the enables put vout's diffusion under n2's p-well at every cold start (body_bias 1.15 at tt, x21). Mended by moving the enables to the plate side.
 - **Planted faults on the old files.** The code-reset patch no longer applied to the controller once its lines changed, and the widened native segment of the model fault no longer fitted the new core's row height, so its build failed DRC, which counts as no catch. The code-reset patch was made again on the present controller, and the model fault replaced (section Planted model fault).
 - **CI over its CPU time.** The clean-clone `.ci/run` of d934213 passed but took 9018 s of user time, over the 150 minutes wanted: the new model fault reruns the model bench at three corners (about 20 CPU-minutes), and the lift runs grew with the extra devices. The offset bench now stops once the comparator has flipped (the same offsets in four samples compared), and the clean-clone run of 77967e5 took 8853 s (147.6 min). Two rows later (settle_fast_held_cold and cold_start_100mv, a 1 ms run) and the three-diode well lift took the clean-clone run of 6754296 to 17162 s of user time on this 8-core machine, with other simulations running beside it. Most of the time went to the twelve lift runs, which ran clk18 and its 1 ns edges for the whole run at trtol=1. The lift, steady and model reference decks now give clk18 during calibration only, as the specification's bench does (20 periods); the lift deck puts breakpoints around every clk18 edge of the calibration and runs at trtol=3 (VCE +0.20 and PCE +0.31 points at tt against trtol=1 with clk18 stopped in both, same codes and clocks at every corner); and the 250 mV runs, which serve only the forward-bias row, stop at 110 us. The sum of the runs' wall times fell from 20318 to 14243 s, and the clean-clone run of b659647 took 12118 s of user time (202 min) and 2333 s of wall time on this machine with no other simulation beside it. That is still over the 150 minutes as this machine counts it, so it was listed in `signoff/pending` (ci_cpu_time) until the cut below; no clean run of 6754296 alone was made here to compare with.
-- **CI over its CPU time, second cut.** The decks of the lift, steady, calibration, model reference and both core benches now let the simulator bypass a device whose terminals stand still, as the controller's do once its clock is gated. The lift and steady decks take steps of up to 50 ns rather than 20 ns, the model's reference takes the lift deck's clk18 breakpoints and trtol=3, and the core decks solve with KLU. Single runs of the same tree with one ngspice thread, before and after, took 672 and 411 s of CPU for the lift bench at tt (200 mV, 100 nA), 496 and 331 s for the model bench at ff_hot, 559 and 409 s for three core runs at tt, 486 and 360 s for the steady bench, 107 and 56 s for the ideal-phase core, and 545 and 475 s for eleven calibration runs. No figure moved by more than 0.31 points (VCE of the lift bench at ss_cold, 69.49 to 69.19%), and each deck gives its own. The clean-clone `.ci/run` of 24465c4, started under taskset on two of this machine's cores, so that make and signoff ran two jobs a configuration as on a two-core machine, passed with 7624 s of user time (127 min) in 4285 s (71 min). The earlier figures were taken with sixteen jobs on eight cores and are not strictly comparable with it.
+- **CI over its CPU time, second cut.** The decks of the lift, steady, calibration, model reference and both core benches now let the simulator bypass a device whose terminals stand still, as the controller's do once its clock is gated. The lift and steady decks take steps of up to 50 ns rather than 20 ns, the model's reference takes the lift deck's clk18 breakpoints and trtol=3, and the core decks solve with KLU. Single runs of the same tree with one ngspice thread, before and after, took 672 and 411 s of CPU for the lift bench at tt (200 mV, 100 nA), 496 and 331 s for the model bench at ff_hot, 559 and 409 s for three core runs at tt, 486 and 360 s for the steady bench, 107 and 56 s for the ideal-phase core, and 545 and 475 s for eleven calibration runs. No figure moved by more than 0.31 points (VCE of the lift bench at ss_cold, 69.49 to 69.19%), and each deck gives its own. The clean-clone `.ci/run` of 24465c4, started under taskset on two of this machine's cores, so that make and signoff ran two jobs a configuration as on a two-core machine, passed with 7624 s of user time (127 min) in 4285 s (71 min), and that of 258967b, which moved the clk18 breakpoints into one include and added the model reference's check, with 7472 s (125 min) in 4189 s and the same figures. The earlier figures were taken with sixteen jobs on eight cores and are not strictly comparable with it.
 - **Drivers stall at 100 mV on ss_cold.** Not mended. The driver's high-side PMOS have 3 Vin of drive, which at 100 mV lies under their threshold on slow, cold silicon, so the drivers neither start there (driver bench: phi at 42 to 44 mV) nor keep running after a fall from 250 mV (pump_fall). The specification's rows at 100 mV are judged at tt only; the datasheet states the limit.
 
 ## Corner step: strength code, new drivers and pump core, drawn core
