@@ -98,7 +98,32 @@ To size a mend, the start line of the core bench was held high for a fixed windo
 | slow | 200 us | vout still rising at 250 us | 28.5% | | 1.69 |
 | slow | the whole run | vout still rising at 250 us | 34.1% | 9.3% | 1.53 |
 
-On typical silicon a window of 20 us meets the settling time and leaves PCE where it was, since the start switches are off once the pump runs. Slow silicon in the typical setting starts only while the start switches stay on, for more than 200 us there, so no fixed window serves both. A start line that follows the pump's own state, on while vout stands below a few Vin, is the next step; it needs a detector drawn into the core, and was not built.
+On typical silicon a window of 20 us meets the settling time and leaves PCE where it was, since the start switches are off once the pump runs. Slow silicon in the typical setting starts only while the start switches stay on, for more than 200 us there, so no fixed window serves both. A start path that follows the pump's own state was tried next, with the pump's nodes as the detector (below).
+
+### Start switches that follow the pump
+
+We added natives that conduct only while a stage lags the one below it and need no line. A charging switch of stage k takes its gate from the previous stage's opposite plate (the opposite phase at stage 1), and a delivering switch from the previous stage's plate of the same phase (the same phase at stage 1). While the DC nodes are bunched the gate stands about Vin above the source. Once the stages have separated it is about Vin below it in the off half-cycle and near zero in the on half-cycle, so the switch neither returns charge nor needs core_start. Each attempt was drawn and extracted by the layout script in a scratch copy of the tree of 36f8ad3 (2/0.9 um natives unless the row says otherwise, bodies on each stage's p-well) and run as `signoff sim signoff/lift_core.toml core --corner C -j 1 --at vin=0.2 --at iload=1e-7 --at code=1 --at wake=0 --at tstop=250e-6 --at temp=T --at str=1`. PCE is the same bench on typical silicon at 27 C, where the present core gives 20.6%.
+
+| Attempt | Typical, 0 C: t90 | Slow, 0 C: VCE at 250 us | PCE, typical, 27 C | Kept |
+|---|---|---|---|---|
+| present core | 104.3 us | 0.09% | 20.6% | |
+| 4. charging switches of stages 2 and 3 (4 devices) | 101.8 us | 0.10% | 20.3% | no |
+| 5. as 4, and stage 1 gated from the opposite phase (6 devices) | 100.8 us | 10.7% | 19.9% | no |
+| 6. as 5, and the delivering switches of every stage (12 devices) | 97.3 us | 17.9% | 19.6% | no |
+| 6 at 1 um, 3 um, and with the stage-1 charging switches at 4 um | 100.4, 94.8, 95.8 us | | 19.7, 19.5, 19.6% | no |
+| 7. all 12 gated from the phases alone | 106.4 us | 9.1% | 19.7% | no |
+| 5 with the delivering switches of stage 3 alone, or of stages 2 and 3 | 130.7, 97.8 us | 0.09, 1.0% | 19.8, 19.8% | no |
+| the delivering switches of every stage alone (6 devices) | 116.8 us | 4.3% | 20.0% | no |
+
+Attempt 6 was also run in the other held settings and at the top level. The restarts in the fast setting settle faster (68.2 us at ff and 0 C against 75.8 us, 44.7 us at ff_hot against 50.6 us) and slow silicon in its own setting at 0 C in 190.4 us against 195.9 us. The largest forward bias of the typical and fast restarts falls to 0.91 to 0.97, from 1.13 to 1.43, and moves from the cut stage-3 segment's middle node to a driver clamp. On slow silicon in its own setting it falls to 1.29 from 1.55. PCE falls by about a point on typical and fast silicon (17.3% against 18.3% at ff_hot in the fast setting) and by 0.2 points on slow silicon. With the rail dead at ss_cold (`signoff sim signoff/lift.toml lift --corner ss_cold --at vin=0.2 --at iload=1e-8 --at rail=0`) the pump now starts, to 39.6% VCE against 0.34%, but the largest forward bias there rises to 1.07 against 0.98, over the specification's limit. The top_plate bench gives 153.5 fF for the worst flying node against 123.6 fF.
+
+None was kept, for three reasons.
+
+- The added devices cost more than they save. The layout script gives every net a track along the whole row, and each native lengthens the row by its width and its spacing, so twelve of them put 30 fF on the worst flying node. The loss does not follow the devices' width (19.7% at 1 um, 19.5% at 3 um) or their gates (19.7% with every gate on a phase line), so the longer tracks, not the devices, take the point of PCE.
+- They help only while the DC nodes are bunched. On typical silicon at 0 C vout reaches 0.15 V about 20 us earlier (attempt 6), but from 60 us on the settling is set by the stage-1 charging natives, whose plate stays 30 to 70 mV under the pin through the first 100 us. Code 1 at 0 C carries too little charging current, and a switch that turns off as the stages separate cannot add any. The best t90, 94.8 us, leaves 5% of margin for a point of PCE.
+- Slow silicon in the typical setting still does not start. n1 stays under the pin and the latches never swing, so every switch gated from the pump's own nodes has at most Vin of drive on a bunched stage. Only the slow setting, with the start switches on at Vin from the opposite plate and every segment on, starts it.
+
+A held setting meets the settling time at 0 C only if the start drive and width follow the die's temperature at the restart, and a code read at wake cannot give that. The strength would have to be read again at the restart (clk18 is absent after calibration), or a rail-powered detector of the pump's state would have to raise core_start and the segment lines, within the rail draw limit. Neither is built.
 
 ### Design failures
 
