@@ -110,7 +110,7 @@ We added natives that conduct only while a stage lags the one below it and need 
 | 4. charging switches of stages 2 and 3 (4 devices) | 101.8 us | 0.10% | 20.3% | no |
 | 5. as 4, and stage 1 gated from the opposite phase (6 devices) | 100.8 us | 10.7% | 19.9% | no |
 | 6. as 5, and the delivering switches of every stage (12 devices) | 97.3 us | 17.9% | 19.6% | no |
-| 6 at 1 um, 3 um, and with the stage-1 charging switches at 4 um | 100.4, 94.8, 95.8 us | | 19.7, 19.5, 19.6% | no |
+| 6 at 1 um, 3 um, and with the stage-1 charging switches at 4 um | 100.4, 94.8, 95.8 us | not run | 19.7, 19.5, 19.6% | no |
 | 7. all 12 gated from the phases alone | 106.4 us | 9.1% | 19.7% | no |
 | 5 with the delivering switches of stage 3 alone, or of stages 2 and 3 | 130.7, 97.8 us | 0.09, 1.0% | 19.8, 19.8% | no |
 | the delivering switches of every stage alone (6 devices) | 116.8 us | 4.3% | 20.0% | no |
